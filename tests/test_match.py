@@ -1,0 +1,160 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from whetra import match
+
+ROOT = Path(__file__).resolve().parents[1]
+PI_NETLIST = ROOT / "circuit" / "pi_match.spice"
+
+
+def run_cli(*args):
+    return subprocess.run([sys.executable, "-m", "whetra.match", *args], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+# L-SECTION, 20 TO 50 OHM AT 1.8 GHZ
+
+def test_ideal_section():
+    section = match.lsection(20, 50, q_l=None, q_c=None)
+    assert section.l == pytest.approx(2.166e-9, rel=0.005)
+    assert section.c == pytest.approx(2.166e-12, rel=0.005)
+
+
+def test_lossy_section_driven_from_50_ohm():
+    section = match.lsection(20, 50, q_l=5, q_c=30, driven="high")
+    assert section.l == pytest.approx(2.285e-9, rel=0.01)
+    assert section.c == pytest.approx(1.756e-12, rel=0.01)
+
+
+def test_lossy_section_driven_from_20_ohm():
+    section = match.lsection(20, 50, q_l=5, q_c=30, driven="low")
+    assert section.l == pytest.approx(1.974e-9, rel=0.01)
+    assert section.c == pytest.approx(2.668e-12, rel=0.01)
+
+
+def test_directions_differ():
+    # Solving in the wrong direction must not pass for the right one.
+    high = match.lsection(20, 50, driven="high")
+    low = match.lsection(20, 50, driven="low")
+    assert abs(high.l - low.l) / low.l > 0.1
+    assert abs(high.c - low.c) / low.c > 0.3
+
+
+@pytest.mark.parametrize("q_l,q_c", [(None, None), (5, 30), (10, 50), (3, 20)])
+@pytest.mark.parametrize("r_low,r_high", [(20, 50), (35, 50), (35, 120), (12, 150)])
+def test_sections_present_target_as_two_ports(r_low, r_high, q_l, q_c):
+    high = match.lsection(r_low, r_high, q_l=q_l, q_c=q_c, driven="high")
+    result = match.evaluate(high.elements(), r_high, r_low)
+    assert abs(result.z_in - r_high) < 1.0
+
+    low = match.lsection(r_low, r_high, q_l=q_l, q_c=q_c, driven="low")
+    reversed_elements = list(reversed(low.elements()))
+    result = match.evaluate(reversed_elements, r_low, r_high)
+    assert abs(result.z_in - r_low) < 1.0
+
+
+@pytest.mark.parametrize("r_gate,r_virtual", [(120, 40), (150, 42), (100, 35), (50.0001, 20)])
+def test_assembled_pi_presents_source_resistance(r_gate, r_virtual):
+    pi = match.pi_match(50, r_gate, r_virtual)
+    result = match.evaluate(pi.elements(), 50, r_gate)
+    assert abs(result.z_in - 50) < 1.0
+    assert pi.l == pytest.approx(pi.antenna.l + pi.gate.l)
+
+
+# TWO-PORT EVALUATION
+
+def test_evaluate_known_answers():
+    # A through line: no loss, no reflection.
+    through = match.evaluate([("series_z", 0.0, None)], 50, 50)
+    assert through.s21_db == pytest.approx(0.0, abs=1e-9)
+    assert through.loss_db == pytest.approx(0.0, abs=1e-9)
+    # A series 50 ohm resistor between 50 ohm ports: S21 = 2/3, S11 = 1/3.
+    pad = match.evaluate([("series_r", 50.0, None)], 50, 50)
+    assert pad.s21_db == pytest.approx(20 * math.log10(2 / 3), abs=1e-9)
+    assert pad.s11_db == pytest.approx(20 * math.log10(1 / 3), abs=1e-9)
+    assert pad.z_in == pytest.approx(100)
+    # Half the entering power is lost in the series resistor.
+    assert pad.loss_db == pytest.approx(10 * math.log10(2), abs=1e-9)
+
+
+def test_loss_grows_with_lower_q():
+    lossy = match.pi_match(50, 120, 40, q_l=5, q_c=30)
+    better = match.pi_match(50, 120, 40, q_l=10, q_c=30)
+    loss_low_q = match.evaluate(lossy.elements(), 50, 120).loss_db
+    loss_high_q = match.evaluate(better.elements(), 50, 120).loss_db
+    assert loss_low_q > loss_high_q > 0
+
+
+# BAD INPUT
+
+@pytest.mark.parametrize("kwargs", [dict(q_l=-5), dict(q_c=-30), dict(q_l=0), dict(q_l="abc")])
+def test_bad_q_rejected(kwargs):
+    with pytest.raises(match.MatchError):
+        match.lsection(20, 50, **kwargs)
+
+
+@pytest.mark.parametrize("args", [
+    ["lsection", "--r-low", "20", "--r-high", "50", "--q-l", "-5"],
+    ["lsection", "--r-low", "20", "--r-high", "50", "--q-c", "-30"],
+    ["lsection", "--r-low", "abc", "--r-high", "50"],
+    ["lsection", "--r-high", "50"],
+    ["lsection", "--r-low", "50", "--r-high", "20"],
+    ["pi", "--r2", "120", "--rv", "40"],
+])
+def test_cli_rejects_bad_input(args):
+    result = run_cli(*args)
+    assert result.returncode == 2
+    assert result.stderr.strip()
+    assert "Traceback" not in result.stderr
+
+
+def test_cli_solves_section():
+    result = run_cli("lsection", "--r-low", "20", "--r-high", "50", "--driven", "low")
+    assert result.returncode == 0
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(values["l_nh"]) == pytest.approx(1.974, rel=0.01)
+    assert float(values["c_pf"]) == pytest.approx(2.668, rel=0.01)
+
+
+def test_cli_failure_keeps_existing_output(tmp_path):
+    out = tmp_path / "pi.spice"
+    out.write_text("keep\n")
+    result = run_cli("pi", "--r2", "120", "--cdev", "5e-12", "--rv", "40", "--unit-mim", "1e-13",
+                     "--unit-cj", "4e-14", "--unit-q-on", "40", "--unit-q-off", "20",
+                     "--centre", "7", "--out", str(out))
+    assert result.returncode == 2
+    assert out.read_text() == "keep\n"
+
+
+# SHIPPED DESIGN
+
+@pytest.fixture(scope="module")
+def shipped():
+    design, words = match.design_from_netlist(PI_NETLIST)
+    return design, words
+
+
+def test_shipped_netlist_is_regenerated(shipped, tmp_path):
+    _, words = shipped
+    out = tmp_path / "pi_match.spice"
+    words = [w for w in words]
+    index = words.index("--out")
+    words[index + 1] = str(out)
+    assert run_cli(*words).returncode == 0
+    regenerated = out.read_text().splitlines()[1:]
+    assert regenerated == PI_NETLIST.read_text().splitlines()[1:]
+
+
+def test_shipped_pi_loss(shipped):
+    design, _ = shipped
+    assert design.evaluate(design.centre).loss_db <= 2.0
+
+
+@pytest.mark.parametrize("factor", [0.85, 1.0, 1.17])
+def test_shipped_peak_inside_codes_3_to_12(shipped, factor):
+    design, _ = shipped
+    assert 3 <= design.best_code(factor) <= 12

@@ -1,0 +1,435 @@
+"""Loss-aware synthesis of the input Pi-match.
+
+Each L-section is a series inductor on its low-resistance side and a shunt
+capacitor on its high-resistance side. Parts carry their finite Q as a series
+resistance (inductor R = X/Q_L, capacitor R = X/Q_C), and a section is solved
+so that it presents the source resistance at the port from which it is driven
+(Kumar, Singh and Dutta, "Analytical design technique for real-to-real single-
+and dual-frequency impedance matching networks in lossy passive environment",
+Section 3). The Pi is a section driven from the antenna into a virtual
+resistance, then a section driven from that resistance into the gate, with the
+two series inductors summed into one coil (same paper, Section 4).
+"""
+
+import argparse
+import math
+import shlex
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+F0 = 1.8e9
+Q_COIL = 5.0
+Q_MIM = 30.0
+
+# KIT MIM DENSITY (cap_mim_m3_1, nominal)
+MIM_CA = 2.0e-15      # F/um^2
+MIM_DW = 0.15         # um added to each side
+
+
+class MatchError(ValueError):
+    """Input that no network can be built from."""
+
+
+def _check_positive(name, value):
+    if value is None:
+        raise MatchError(f"{name} is missing")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MatchError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number) or number <= 0:
+        raise MatchError(f"{name} must be positive and finite, got {value!r}")
+    return number
+
+
+def _loss_factor(name, q):
+    """1/Q, or 0 for an ideal part (Q given as None or inf)."""
+    if q is None or (isinstance(q, str) and q.strip().lower() == "inf"):
+        return 0.0
+    if isinstance(q, float) and q == math.inf:
+        return 0.0
+    return 1.0 / _check_positive(name, q)
+
+
+def _positive_root(a, b, c, what):
+    disc = b * b - 4 * a * c
+    if disc < 0:
+        raise MatchError(f"no real solution for {what}")
+    roots = [(-b + s * math.sqrt(disc)) / (2 * a) for s in (1, -1)]
+    roots = [r for r in roots if r > 0]
+    if not roots:
+        raise MatchError(f"no positive solution for {what}")
+    return min(roots)
+
+
+@dataclass
+class Section:
+    """A solved L-section: series L toward r_low, shunt C across r_high."""
+    r_low: float
+    r_high: float
+    freq: float
+    l: float
+    c: float
+    q_l: float
+    q_c: float
+    driven: str
+
+    def elements(self):
+        """Elements from the r_high port to the r_low port."""
+        return [("shunt_c", self.c, self.q_c), ("series_l", self.l, self.q_l)]
+
+
+def lsection(r_low, r_high, freq=F0, q_l=Q_COIL, q_c=Q_MIM, driven="high"):
+    """Series L on the r_low side, shunt C on the r_high side.
+
+    driven="high": the source sits at the capacitor port and the section,
+    loaded by r_low, presents r_high there. driven="low": the source sits at
+    the inductor port and the section, loaded by r_high, presents r_low.
+    Q of None or inf means an ideal part.
+    """
+    r_low = _check_positive("r_low", r_low)
+    r_high = _check_positive("r_high", r_high)
+    freq = _check_positive("freq", freq)
+    g_l = _loss_factor("q_l", q_l)
+    g_c = _loss_factor("q_c", q_c)
+    if r_high <= r_low:
+        raise MatchError(f"r_high ({r_high}) must exceed r_low ({r_low})")
+    if driven not in ("high", "low"):
+        raise MatchError(f"driven must be 'high' or 'low', got {driven!r}")
+    omega = 2 * math.pi * freq
+
+    if driven == "high":
+        # (r_low + X_L g_l + j X_L) || Z_C = r_high
+        x_l = _positive_root(1 + g_l * g_l,
+                             2 * r_low * g_l - r_high * (g_l + g_c),
+                             r_low * r_low - r_high * r_low,
+                             "the series reactance")
+        r_a = r_low + x_l * g_l
+        b_c = x_l / (r_a * r_a + x_l * x_l)
+    else:
+        # X_L g_l + j X_L + (r_high || Z_C) = r_low
+        b_c = _positive_root(r_low * (g_c * g_c + 1),
+                             2 * r_low * g_c / r_high - g_l - g_c,
+                             r_low / r_high ** 2 - 1 / r_high,
+                             "the shunt susceptance")
+        g = 1 / r_high + b_c * g_c
+        x_l = b_c / (g * g + b_c * b_c)
+    x_c = 1 / (b_c * (1 + g_c * g_c))
+    q_l = math.inf if g_l == 0 else 1 / g_l
+    q_c = math.inf if g_c == 0 else 1 / g_c
+    return Section(r_low, r_high, freq, x_l / omega, 1 / (omega * x_c), q_l, q_c, driven)
+
+
+@dataclass
+class Pi:
+    """Antenna shunt C_L, one coil L, gate shunt C_R."""
+    r_source: float
+    r_gate: float
+    r_virtual: float
+    freq: float
+    c_l: float
+    l: float
+    c_r: float
+    q_l: float
+    q_c: float
+    antenna: Section
+    gate: Section
+
+    def elements(self):
+        return [("shunt_c", self.c_l, self.q_c), ("series_l", self.l, self.q_l),
+                ("shunt_c", self.c_r, self.q_c)]
+
+
+def pi_match(r_source, r_gate, r_virtual, freq=F0, q_l=Q_COIL, q_c=Q_MIM):
+    """Pi from r_source to r_gate through the virtual resistance r_virtual.
+
+    The antenna section is driven from the antenna and loaded by r_virtual;
+    the gate section is driven from r_virtual and loaded by r_gate. The two
+    inductors become one coil.
+    """
+    r_source = _check_positive("r_source", r_source)
+    r_gate = _check_positive("r_gate", r_gate)
+    r_virtual = _check_positive("r_virtual", r_virtual)
+    if r_virtual >= min(r_source, r_gate):
+        raise MatchError(f"r_virtual ({r_virtual}) must be below both port resistances")
+    antenna = lsection(r_virtual, r_source, freq, q_l, q_c, driven="high")
+    gate = lsection(r_virtual, r_gate, freq, q_l, q_c, driven="low")
+    return Pi(r_source, r_gate, r_virtual, freq, antenna.c, antenna.l + gate.l, gate.c,
+              antenna.q_l, antenna.q_c, antenna, gate)
+
+
+# TWO-PORT EVALUATION
+
+def _impedance(kind, value, q, omega):
+    if kind in ("series_l", "shunt_l"):
+        x = omega * value
+        return (0 if q in (None, math.inf) else x / q) + 1j * x
+    if kind in ("series_c", "shunt_c"):
+        x = 1 / (omega * value)
+        return (0 if q in (None, math.inf) else x / q) - 1j * x
+    if kind in ("series_r", "shunt_r"):
+        return complex(value)
+    if kind in ("series_z", "shunt_z"):
+        return complex(value)
+    raise MatchError(f"unknown element kind {kind!r}")
+
+
+def abcd(elements, freq=F0):
+    """Cascade of (kind, value, q) from port 1 to port 2."""
+    omega = 2 * math.pi * _check_positive("freq", freq)
+    matrix = np.eye(2, dtype=complex)
+    for kind, value, q in elements:
+        z = _impedance(kind, value, q, omega)
+        if kind.startswith("series"):
+            step = np.array([[1, z], [0, 1]], dtype=complex)
+        else:
+            step = np.array([[1, 0], [1 / z, 1]], dtype=complex)
+        matrix = matrix @ step
+    return matrix
+
+
+@dataclass
+class TwoPort:
+    z_in: complex
+    s11_db: float
+    s21_db: float
+    loss_db: float
+
+
+def evaluate(elements, z_source, z_load, freq=F0):
+    """Port 1 driven from z_source (real), port 2 loaded by z_load.
+
+    s11 is referred to z_source. s21 is the transducer gain from the source's
+    available power to the load. loss is the power entering port 1 over the
+    power reaching the load.
+    """
+    r_source = _check_positive("z_source", z_source)
+    (a, b), (c, d) = abcd(elements, freq)
+    z_load = complex(z_load)
+    if z_load.real <= 0:
+        raise MatchError("the load must have a positive real part")
+    z_in = (a * z_load + b) / (c * z_load + d)
+    gamma = (z_in - r_source) / (z_in + r_source)
+    # V2 and I2 for one volt of source EMF
+    v_in = z_in / (z_in + r_source)
+    i_in = 1 / (z_in + r_source)
+    v_2 = d * v_in - b * i_in
+    p_load = abs(v_2) ** 2 * (1 / z_load).real / 2
+    p_in = (v_in * np.conj(i_in)).real / 2
+    p_avail = 1 / (8 * r_source)
+    return TwoPort(z_in, 20 * math.log10(abs(gamma)) if abs(gamma) > 0 else -math.inf,
+                   10 * math.log10(p_load / p_avail), 10 * math.log10(p_in / p_load))
+
+
+def gate_load(r_gate, c_dev, freq=F0):
+    """The core at its gate as R2 in parallel with C_dev."""
+    omega = 2 * math.pi * freq
+    return 1 / (1 / r_gate + 1j * omega * c_dev)
+
+
+# BANK ON C_L
+
+@dataclass
+class Bank:
+    """Binary bank of unit cells: MIM over an NMOS switch to vss.
+
+    An off unit is its MIM in series with the switch's drain capacitance.
+    Q values are those of a whole unit, on and off, from a bank simulation.
+    """
+    unit_mim: float
+    unit_cj: float
+    q_on: float
+    q_off: float
+    units: int = 15
+
+    def unit(self, on, mim_factor=1.0):
+        c_mim = self.unit_mim * mim_factor
+        if on:
+            return c_mim, self.q_on
+        return c_mim * self.unit_cj / (c_mim + self.unit_cj), self.q_off
+
+    def admittance(self, code, freq=F0, mim_factor=1.0):
+        if not 0 <= code <= self.units:
+            raise MatchError(f"code {code} is outside 0..{self.units}")
+        omega = 2 * math.pi * freq
+        total = 0j
+        for on, count in ((True, code), (False, self.units - code)):
+            c, q = self.unit(on, mim_factor)
+            total += count / _impedance("shunt_c", c, q, omega)
+        return total
+
+    def capacitance(self, code, freq=F0, mim_factor=1.0):
+        return self.admittance(code, freq, mim_factor).imag / (2 * math.pi * freq)
+
+
+@dataclass
+class Design:
+    """The shipped Pi: core load, synthesised Pi, bank and fixed MIMs."""
+    r2: float
+    cdev: float
+    pi: Pi
+    bank: Bank
+    centre: int
+
+    @property
+    def c_l_fixed(self):
+        return self.pi.c_l - self.bank.capacitance(self.centre, self.pi.freq)
+
+    @property
+    def c_r_mim(self):
+        return self.pi.c_r - self.cdev
+
+    def network(self, code, mim_factor=1.0):
+        omega = 2 * math.pi * self.pi.freq
+        y_bank = self.bank.admittance(code, self.pi.freq, mim_factor)
+        y_fixed = 1 / _impedance("shunt_c", self.c_l_fixed * mim_factor, Q_MIM, omega)
+        return [("shunt_z", 1 / (y_bank + y_fixed), None),
+                ("series_l", self.pi.l, self.pi.q_l),
+                ("shunt_c", self.c_r_mim * mim_factor, Q_MIM)]
+
+    def evaluate(self, code, mim_factor=1.0):
+        return evaluate(self.network(code, mim_factor), self.pi.r_source,
+                        gate_load(self.r2, self.cdev, self.pi.freq), self.pi.freq)
+
+    def sweep(self, mim_factor=1.0):
+        return [self.evaluate(code, mim_factor) for code in range(self.bank.units + 1)]
+
+    def best_code(self, mim_factor=1.0):
+        s21 = [result.s21_db for result in self.sweep(mim_factor)]
+        return max(range(len(s21)), key=s21.__getitem__)
+
+
+def mim_side(c, ca=MIM_CA, dw=MIM_DW):
+    """Side in um of a square cap_mim_m3_1 of capacitance c."""
+    return math.sqrt(_check_positive("capacitance", c) / ca) - dw
+
+
+def mim_value(w, l, ca=MIM_CA, dw=MIM_DW):
+    return ca * (w + dw) * (l + dw)
+
+
+# COMMAND LINE
+
+MIM_CORNERS = (0.85, 1.0, 1.17)
+
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="python3 -m whetra.match",
+                                     description="Loss-aware L and Pi synthesis")
+    sub = parser.add_subparsers(dest="command", required=True)
+
+    section = sub.add_parser("lsection", help="solve one L-section")
+    section.add_argument("--r-low", required=True)
+    section.add_argument("--r-high", required=True)
+    section.add_argument("--driven", choices=["high", "low"], default="high")
+    section.add_argument("--freq", default=str(F0))
+    section.add_argument("--q-l", default=str(Q_COIL))
+    section.add_argument("--q-c", default=str(Q_MIM))
+
+    pi = sub.add_parser("pi", help="synthesise the Pi, sweep the bank, write the on-core MIMs")
+    pi.add_argument("--r2", required=True, help="core input resistance, 1/Re(Y11) (ohm)")
+    pi.add_argument("--cdev", required=True, help="core input capacitance, Im(Y11)/omega (F)")
+    pi.add_argument("--rv", required=True, help="virtual resistance between the sections (ohm)")
+    pi.add_argument("--unit-mim", required=True, help="bank unit MIM (F)")
+    pi.add_argument("--unit-cj", required=True, help="bank unit switch capacitance when off (F)")
+    pi.add_argument("--unit-q-on", required=True, help="bank unit Q, switch on")
+    pi.add_argument("--unit-q-off", required=True, help="bank unit Q, switch off")
+    pi.add_argument("--centre", required=True, help="bank code at which C_L is met")
+    pi.add_argument("--r-source", default="50")
+    pi.add_argument("--freq", default=str(F0))
+    pi.add_argument("--out", help="SPICE file to write (circuit/pi_match.spice)")
+    return parser
+
+
+def design_from_args(args):
+    r2 = _check_positive("r2", args.r2)
+    cdev = _check_positive("cdev", args.cdev)
+    freq = _check_positive("freq", args.freq)
+    try:
+        centre = int(args.centre)
+    except (TypeError, ValueError):
+        raise MatchError(f"centre is not an integer code: {args.centre!r}") from None
+    bank = Bank(_check_positive("unit-mim", args.unit_mim), _check_positive("unit-cj", args.unit_cj),
+                _check_positive("unit-q-on", args.unit_q_on),
+                _check_positive("unit-q-off", args.unit_q_off))
+    if not 0 <= centre <= bank.units:
+        raise MatchError(f"centre {centre} is outside 0..{bank.units}")
+    design = Design(r2, cdev, pi_match(args.r_source, r2, args.rv, freq), bank, centre)
+    if design.c_r_mim <= 0:
+        raise MatchError(f"C_R ({design.pi.c_r:.4g} F) does not exceed C_dev ({cdev:.4g} F); "
+                         "resize the core")
+    if design.c_l_fixed <= 0:
+        raise MatchError(f"C_L ({design.pi.c_l:.4g} F) is below the bank's capacitance at "
+                         f"code {centre} ({design.bank.capacitance(centre):.4g} F)")
+    return design
+
+
+def design_from_netlist(path):
+    """The design whose command is on the first line of a generated netlist."""
+    with open(path) as handle:
+        first = handle.readline()
+    marker = "python3 -m whetra.match "
+    if marker not in first:
+        raise MatchError(f"{path} does not name its generating command on its first line")
+    words = shlex.split(first.split(marker, 1)[1].split(";", 1)[0])
+    return design_from_args(_parser().parse_args(words)), words
+
+
+def pi_netlist(design, command):
+    side_r = mim_side(design.c_r_mim)
+    side_l = mim_side(design.c_l_fixed)
+    pi = design.pi
+    return "\n".join([
+        f"* generated by {command}; edit the command in the Makefile, not this file",
+        f"* coil l_pi = {pi.l:.6e} H at q {pi.q_l:g}, placed at the top level",
+        f"* C_L {pi.c_l:.6e} F with the bank at code {design.centre}, "
+        f"C_R {pi.c_r:.6e} F with the core's {design.cdev:.6e} F",
+        ".subckt pi_match pi_a gate vss",
+        f"xcl pi_a vss sky130_fd_pr__cap_mim_m3_1 w={side_l:.2f} l={side_l:.2f}",
+        f"xcr gate vss sky130_fd_pr__cap_mim_m3_1 w={side_r:.2f} l={side_r:.2f}",
+        ".ends pi_match",
+        ""])
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    args = _parser().parse_args(argv)
+    try:
+        if args.command == "lsection":
+            sec = lsection(args.r_low, args.r_high, args.freq, args.q_l, args.q_c, args.driven)
+            sys.stdout.write(f"l_nh = {sec.l * 1e9:.4f}\nc_pf = {sec.c * 1e12:.4f}\n")
+            return 0
+
+        design = design_from_args(args)
+        pi = design.pi
+        nominal = design.evaluate(design.centre)
+        lines = [f"c_l_pf = {pi.c_l * 1e12:.4f}",
+                 f"c_l_fixed_pf = {design.c_l_fixed * 1e12:.4f}",
+                 f"l_pi_nh = {pi.l * 1e9:.4f}",
+                 f"c_r_pf = {pi.c_r * 1e12:.4f}",
+                 f"c_r_mim_pf = {design.c_r_mim * 1e12:.4f}",
+                 f"z_in_ohm = {nominal.z_in.real:.3f}{nominal.z_in.imag:+.3f}j",
+                 f"s11_db = {nominal.s11_db:.2f}",
+                 f"loss_db = {nominal.loss_db:.3f}"]
+        for factor in MIM_CORNERS:
+            s21 = [r.s21_db for r in design.sweep(factor)]
+            best = design.best_code(factor)
+            steps = " ".join(f"{s21[i + 1] - s21[i]:+.4f}" for i in range(max(best - 3, 0), best))
+            lines.append(f"mim x{factor:.2f}: best_code = {best}, s21_db = {s21[best]:.3f}, "
+                         f"steps from best-3 {steps}")
+        sys.stdout.write("\n".join(lines) + "\n")
+        if args.out:
+            command = "python3 -m whetra.match " + " ".join(shlex.quote(a) for a in argv)
+            text = pi_netlist(design, command)
+            with open(args.out, "w") as handle:
+                handle.write(text)
+        return 0
+    except MatchError as error:
+        sys.stderr.write(f"error: {error}\n")
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
