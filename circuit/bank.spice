@@ -32,9 +32,9 @@ cwire node vss 15f
 .ends bank
 
 .subckt bank_unit node gate vss
-xc node plate sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc node plate sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
 * switch Q above 40 at ss_hot
-xm plate gate vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=64 nf=16 ad=9.28 as=10.44 pd=68.6 ps=77.2
+xm plate gate vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=12 ad=6.96 as=8.12 pd=51.5 ps=60.1
 * off-state plate held at vss, so a code step moves no DC charge to the gate
 xr plate vss vss sky130_fd_pr__res_high_po w=0.35 l=110
 .ends bank_unit

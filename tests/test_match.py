@@ -158,3 +158,12 @@ def test_shipped_pi_loss(shipped):
 def test_shipped_peak_inside_codes_3_to_12(shipped, factor):
     design, _ = shipped
     assert 3 <= design.best_code(factor) <= 12
+
+
+def test_top_level_coil_is_the_synthesised_one(shipped):
+    design, _ = shipped
+    top = (ROOT / "circuit" / "whetra.spice").read_text().split()
+    index = top.index("xlpi")
+    value = next(word for word in top[index:] if word.startswith("l=")).removeprefix("l=")
+    assert value.endswith("n")
+    assert float(value[:-1]) * 1e-9 == pytest.approx(design.pi.l, rel=0.001)

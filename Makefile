@@ -1,0 +1,50 @@
+PYTHON ?= python3
+CONFIG := signoff/whetra.toml
+
+.PHONY: all rtl pi test pytest rtl-test signoff calibrate bench clean
+
+all: rtl
+
+# LOGIC FOR CO-SIMULATION
+rtl: build/rtl/cal_fsm.vvp
+
+build/rtl/cal_fsm.vvp: rtl/cal_fsm.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# PI SYNTHESIS
+# The core figures come from its Y11 at tt (R2 = 1/Re, C_dev = Im/omega);
+# the bank unit figures from the bank's own AC sweep.
+PI_ARGS := pi --r2 125 --cdev 0.7002e-12 --rv 39 \
+	--unit-mim 70e-15 --unit-cj 34e-15 --unit-q-on 75 --unit-q-off 19 --centre 7 \
+	--out circuit/pi_match.spice
+
+pi:
+	$(PYTHON) -m whetra.match $(PI_ARGS)
+
+# TESTS
+test: all pytest rtl-test signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+rtl-test:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/tb_cal_fsm.vvp rtl/tb_cal_fsm.sv rtl/cal_fsm.sv
+	vvp -n build/rtl/tb_cal_fsm.vvp
+
+signoff: all
+	signoff run $(CONFIG)
+
+# MAIN JOB: whole-circuit calibration at tt
+calibrate: all
+	signoff sim $(CONFIG) function --corner tt
+
+# ONE BENCH AT ONE CORNER: make bench BENCH=sparam CORNER=tt
+BENCH ?= sparam
+CORNER ?= tt
+bench: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build
