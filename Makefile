@@ -15,7 +15,7 @@ build/rtl/cal_fsm.vvp: rtl/cal_fsm.sv
 # PI SYNTHESIS
 # The core figures come from its Y11 at tt (R2 = 1/Re, C_dev = Im/omega);
 # the bank unit figures from the bank's own AC sweep.
-PI_ARGS := pi --r2 125 --cdev 0.7002e-12 --rv 39 \
+PI_ARGS := pi --r2 125.4 --cdev 0.7165e-12 --rv 39 \
 	--unit-mim 70e-15 --unit-cj 34e-15 --unit-q-on 75 --unit-q-off 19 --centre 6 --c-dc 30e-12 \
 	--out circuit/pi_match.spice
 
