@@ -36,8 +36,10 @@ while code < 16
   alter vb3 dc = supply*floor(code/8)
   ac lin 1 1.8g 1.8g
   let s21 = db(2*v(rf_out)/v(tone))
-  echo "sweep code $&code s21_db $&s21"
+  set s21_now = $&s21
   destroy
+  setplot op1
+  echo "sweep code $&code s21_db $s21_now"
   let code = code + 1
 end
 .endc

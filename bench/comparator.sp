@@ -1,0 +1,125 @@
+* Residual offset of the decision chain, trim search on the tone step
+.param amp=0.1 ftone=1.80037g rtank=300 ibias=20u delta=0
+.options reltol=1e-4 vntol=1e-7 method=gear
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vss vss 0 0
+iidet vdd idet {ibias}
+iipre vdd ipre {ibias}
+
+* TANK STAND-IN
+* The tone amplitude steps by delta at the code change that starts cycle 3
+vk k 0 pwl(0 1 200.3n 1 201.3n {1+delta})
+btank tank 0 v = {vdd} + {amp}*v(k)*sin(6.283185307*{ftone}*time)
+rtank tank drain {rtank}
+ctank drain 0 20f
+
+* LOGIC STAND-IN
+* Reset and cycle 1 are offset storage with both capacitors tracking, A tracks in
+* cycle 2, B in cycle 3, and the latch fires on the falling edge inside cycle 4
+vclk clkr 0 pulse(0 {vdd} 0.2n 0.1n 0.1n 24.9n 50n)
+voos oosr 0 pwl(0 {vdd} 150.3n {vdd} 150.4n 0)
+vta tar 0 pwl(0 {vdd} 200.3n {vdd} 200.4n 0)
+vtb tbr 0 pwl(0 {vdd} 150.3n {vdd} 150.4n 0 200.3n 0 200.4n {vdd} 250.3n {vdd} 250.4n 0)
+xbc1 clkr vss vss vdd vdd clkm sky130_fd_sc_hd__inv_1
+xbc2 clkm vss vss vdd vdd clk sky130_fd_sc_hd__inv_1
+xbo1 oosr vss vss vdd vdd oosm sky130_fd_sc_hd__inv_1
+xbo2 oosm vss vss vdd vdd oos sky130_fd_sc_hd__inv_1
+xba1 tar vss vss vdd vdd tam sky130_fd_sc_hd__inv_1
+xba2 tam vss vss vdd vdd track_a sky130_fd_sc_hd__inv_1
+xbb1 tbr vss vss vdd vdd tbm sky130_fd_sc_hd__inv_1
+xbb2 tbm vss vss vdd vdd track_b sky130_fd_sc_hd__inv_1
+
+* CHAIN
+xdet drain det oos idet vdd vss detector
+xth det hold_a hold_b track_a track_b vdd vss track_hold
+xpre hold_a hold_b out_p out_n oos ipre vdd vss preamp
+xlat out_p out_n clk cmp vdd vss latch
+cdet det vss 5f   $ wire estimate
+cout cmp vss 5f   $ logic input
+
+.control
+set num_threads=1
+save v(det) v(hold_a) v(hold_b) v(out_p) v(out_n) v(cmp)
+
+* NO STEP
+tran 20p 300n 0 20p
+meas tran det_a avg v(det) from=199n to=200n
+meas tran det_b avg v(det) from=249n to=250n
+meas tran hold_a avg v(hold_a) from=272n to=274n
+meas tran hold_b avg v(hold_b) from=272n to=274n
+meas tran out_p avg v(out_p) from=272n to=274n
+meas tran out_n avg v(out_n) from=272n to=274n
+let value = det_b-det_a
+set diff0 = "$&value"
+let value = hold_b-hold_a
+set held0 = "$&value"
+let value = out_p-out_n
+set out0 = "$&value"
+set level = "$&det_a"
+
+* STEP OF 0.01 DB
+alterparam delta = 0.00115
+reset
+tran 20p 300n 0 20p
+meas tran det_a avg v(det) from=199n to=200n
+meas tran det_b avg v(det) from=249n to=250n
+meas tran hold_a avg v(hold_a) from=272n to=274n
+meas tran hold_b avg v(hold_b) from=272n to=274n
+meas tran out_p avg v(out_p) from=272n to=274n
+meas tran out_n avg v(out_n) from=272n to=274n
+let value = det_b-det_a
+set diff1 = "$&value"
+let value = hold_b-hold_a
+set held1 = "$&value"
+let value = out_p-out_n
+set out1 = "$&value"
+
+* TRIM SEARCH
+* Bisection on the tone step around the preamp's own zero crossing. The window
+* spans several latch offsets divided by the preamp gain.
+let value = -($out0)*0.00115/(($out1)-($out0))
+set center = "$&value"
+let value = ($center)-3e-4
+set low = "$&value"
+let value = ($center)+3e-4
+set high = "$&value"
+repeat 7
+  let value = (($low)+($high))/2
+  set middle = "$&value"
+  alterparam delta = $middle
+  reset
+  tran 20p 300n 0 20p
+  let cmp_wave = v(cmp)
+  let cmp_last = cmp_wave[length(cmp_wave)-1]
+  if cmp_last gt 0.9
+    set low = "$middle"
+  else
+    set high = "$middle"
+  end
+end
+
+* RESULTS
+* A trip point at the window edge means the window missed it
+let trip = (($low)+($high))/2
+let reach = abs(trip-($center))/3e-4
+let offset_mv = 1000*(($diff0)+(($diff1)-($diff0))*trip/0.00115)
+if reach gt 0.98
+  let offset_mv = 99
+end
+let step_mv = 1000*(($diff1)-($diff0))
+let held_step_mv = 1000*(($held1)-($held0))
+let systematic_mv = 1000*($diff0)
+let th_error_mv = 1000*(($held0)-($diff0))
+let preamp_gain = -(($out1)-($out0))/(($held1)-($held0))
+let det_level = $level
+echo "offset_mv = $&offset_mv"
+echo "step_mv = $&step_mv"
+echo "held_step_mv = $&held_step_mv"
+echo "systematic_mv = $&systematic_mv"
+echo "th_error_mv = $&th_error_mv"
+echo "preamp_gain = $&preamp_gain"
+echo "det_level = $&det_level"
+.endc
+.end
