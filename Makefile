@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/whetra.toml
 
-.PHONY: all rtl pi test pytest rtl-test signoff calibrate bench clean
+.PHONY: all rtl pi test pytest rtl-test signoff calibrate bench powerup clean
 
 all: rtl
 
@@ -15,7 +15,7 @@ build/rtl/cal_fsm.vvp: rtl/cal_fsm.sv
 # PI SYNTHESIS
 # The core figures come from its Y11 at tt (R2 = 1/Re, C_dev = Im/omega);
 # the bank unit figures from the bank's own AC sweep.
-PI_ARGS := pi --r2 125.4 --cdev 0.7165e-12 --rv 39 \
+PI_ARGS := pi --r2 131.3 --cdev 0.7095e-12 --rv 39 \
 	--unit-mim 70e-15 --unit-cj 34e-15 --unit-q-on 75 --unit-q-off 19 --centre 6 --c-dc 30e-12 \
 	--out circuit/pi_match.spice
 
@@ -48,3 +48,8 @@ bench: all
 
 clean:
 	rm -rf build
+
+# CALIBRATION FROM A SUPPLY RAMP (about 20 minutes a corner)
+powerup: all
+	signoff sim bench/powerup.toml powerup --corner tt
+	signoff sim bench/powerup.toml powerup --corner ss_cold

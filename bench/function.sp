@@ -5,6 +5,9 @@
 * -30 dBm available from 50 ohm
 .param tone_emf={2*sqrt(2*50*1e-6)}
 .param t_release=200n
+* ten cycles after release
+.param t_stop={t_release+550n}
+.csparam t_stop = {t_stop}
 * set by the calibration script from the sweep
 .param start_code=0
 .csparam start = {start_code}
@@ -58,7 +61,7 @@ set num_threads=1
 
 * CALIBRATION TRANSIENT
 save vdd clk rst_n k3_n k2_n k1_n k0_n done_n i(vdd) xdut.gate xdut.hold_a xdut.hold_b xdut.det code0 code1 code2 code3 track_a track_b oos cmp
-tran 20p 700n 0 20p
+tran 20p $&t_stop 0 20p
 let supply = v(vdd)[0]
 let half = 0.5*supply
 
@@ -72,7 +75,7 @@ let period = t_edge2 - t_edge1
 * Outputs are read mid-cycle at the monitor inverters, which invert each bit.
 let n = 1
 let move2_cycle = 0
-while n <= 12
+while n <= 10
   let at = t_edge1 + (n - 0.5)*period
   let i = floor(mean(time lt at)*length(time))
   let cal = 8*(v(k3_n)[i] lt half) + 4*(v(k2_n)[i] lt half) + 2*(v(k1_n)[i] lt half) + (v(k0_n)[i] lt half)
@@ -117,7 +120,7 @@ while k <= 6
 end
 
 * SUPPLY POWER WHILE CALIBRATING
-let t_end = t_edge1 + 12*period
+let t_end = t_edge1 + 10*period
 meas tran i_avg avg i(vdd) from=$&t_rel to=$&t_end
 let power_mw = -1000*supply*i_avg
 

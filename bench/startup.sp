@@ -43,7 +43,8 @@ let lna_current = -i(l.xdut.xld.l1)
 meas tran t95_slow when v(vdd)=vdd95 rise=1
 meas tran on_slow when lna_current=1.375m rise=1
 let start_slow = (on_slow - t95_slow)*1e6
-echo "100 us ramp: $&start_slow us"
+let settled_ma = lna_current[length(lna_current)-1]*1e3
+echo "100 us ramp: $&start_slow us, LNA current at 110 us $&settled_ma mA"
 
 let start_us = max(tran1.start_fast, start_slow)
 print start_us

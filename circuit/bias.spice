@@ -2,7 +2,7 @@
 
 * CORE
 * The NMOS pair runs near weak inversion, so the current goes as kT/q over R and
-* holds about 0.7 of typical at ss_cold, where the square law would give half.
+* keeps about 0.68 of typical at ss_cold, where the square law would give half.
 xmp1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmp2 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmn1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74

@@ -3,17 +3,19 @@
 xcdc rf_in pi_a sky130_fd_pr__cap_mim_m3_1 w=122.3 l=122.3  ; dc block 30 pF, a smaller one eats into C_L
 
 * BIAS MIRROR
-xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; W ratio 1:63
+xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16.5 nf=1 ad=4.785 as=4.785 pd=33.58 ps=33.58  ; W ratio 1:61
 xcref ibias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* The gate resistor sets the settling of v(gate) after a bank code change.
-* Keep it near 10 kohm so it adds little noise against R2 and settles in 30 ns.
-xrg ibias gate vss sky130_fd_pr__res_high_po w=0.35 l=10
+* The gate's DC node carries the 30 pF DC block through L_pi, so the gate
+* resistor sets a 150 ns bias settling. 5 kohm keeps that inside start-up and
+* costs about 0.05 dB of noise figure against R2.
+xrg ibias gate vss sky130_fd_pr__res_high_po w=0.35 l=4.4
 
 * INPUT PAIR
 * M1 sits in an isolated p-well tied to its source. With the body on vss, gmb
 * caps 1/Re(Y11) near 65 ohm of series resistance and R2 cannot reach the Pi.
 xm1 m1d gate src src sky130_fd_pr__nfet_01v8 l=0.15 w=1008 nf=84 ad=146.16 as=149.64 pd=1032.36 ps=1056.94
-xm2 drain vdd m1d vss sky130_fd_pr__nfet_01v8 l=0.15 w=336 nf=28 ad=48.72 as=52.2 pd=344.12 ps=368.7
+* LVT cascode leaves M1 more drain voltage at ss_cold, so the mirror holds its ratio
+xm2 drain vdd m1d vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=336 nf=28 ad=48.72 as=52.2 pd=344.12 ps=368.7
 
 * OUTPUT TAP
 xct1 drain rf_out sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5  ; 50 ohm tapped to the coil's own loss
@@ -21,8 +23,10 @@ xct2 rf_out vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 xcbyp vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* isolated p-well to deep n-well, area estimate
-xdpw src vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1500 perim=160
+* Isolated p-well to deep n-well junction of M1, estimated for 1500 um^2 at 1.6 V
+* reverse bias. A linear capacitor stands in for the kit's pw2dn diode, whose
+* model stalled the 100 us start-up ramp at ss_hot.
+cdpw src vdd 0.4p
 
 * wire load estimates
 cwg gate vss 20f

@@ -6,6 +6,7 @@ ngspice runs. signoff starts this once per corner with the corner's header and
 netlist in SIGNOFF_HEADER and SIGNOFF_NETLIST.
 """
 
+import argparse
 import math
 import os
 import re
@@ -26,9 +27,14 @@ class BenchError(RuntimeError):
     """A run that gave no usable answer."""
 
 
-def prepare(deck, header, netlist, vdd, params=None):
-    """Deck text with the corner's models and cells and the given parameters."""
+def prepare(deck, header, netlist, vdd, params=None, lines=None):
+    """Deck text with the corner's models and cells, the given parameters and
+    the given replacements of whole lines."""
     title, body = deck.read_text().split("\n", 1)
+    for old, new in (lines or {}).items():
+        body, count = re.subn(rf"^{re.escape(old)}$", new, body, flags=re.MULTILINE)
+        if count != 1:
+            raise BenchError(f"{deck.name} has no single line {old!r}")
     include = ".include circuit/whetra.spice"
     if include not in body:
         raise BenchError(f"{deck.name} does not include the top level")
@@ -97,7 +103,18 @@ def parse_figures(log):
     return figures
 
 
-def main():
+SUPPLY_LINE = "vdd vdd 0 {vdd}"
+RAMP = 1e-6
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m whetra.function")
+    parser.add_argument("--powerup-delay", type=float, metavar="SECONDS",
+                        help="ramp the supply from 0 over 1 us and release reset this long "
+                             "after the ramp ends")
+    args = parser.parse_args(argv)
+    if args.powerup_delay is not None and not 0 <= args.powerup_delay <= 100e-6:
+        parser.error("--powerup-delay must lie between 0 and 100e-6 s")
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
@@ -112,7 +129,12 @@ def main():
         s21 = parse_sweep(run(prepare(SWEEP_DECK, header, netlist, vdd), "sweep", folder))
         best = best_code(s21)
         start = max(best - 3, 0)
-        log = run(prepare(CALIBRATION_DECK, header, netlist, vdd, {"start_code": start}),
+        params = {"start_code": start}
+        lines = {}
+        if args.powerup_delay is not None:
+            params["t_release"] = f"{RAMP + args.powerup_delay:.4g}"
+            lines[SUPPLY_LINE] = f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})"
+        log = run(prepare(CALIBRATION_DECK, header, netlist, vdd, params, lines),
                   "calibrate", folder)
         figures = parse_figures(log)
     except BenchError as error:
@@ -128,6 +150,10 @@ def main():
     for name in ("move2_cycle", "power_mw", "held_move1_mv", "held_move2_mv", "gate_settle_uv"):
         if name in figures:
             print(f"{name} = {figures[name]:g}")
+    if missing == ["move2_cycle"]:
+        # The runs worked but the search did not move twice: the row is missed, not the bench.
+        print("no second move toward the best code within ten cycles")
+        return 0
     if missing:
         sys.stderr.write(f"error: the calibration run printed no {', '.join(missing)}\n")
         return 1

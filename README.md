@@ -1,0 +1,70 @@
+# Whetra
+
+Whetra is a 1.8 GHz cascode LNA macro for a cellular-band receiver on SKY130. It gives at least 9 dB of gain from -40 to 125 C on a 1.62 to 1.98 V supply, and it re-centres its own input Pi-match at power-up. A 4-bit MIM bank on the antenna-side shunt of the Pi is stepped by hill-climbing logic, which compares the envelope of the LNA's resonant load at neighbouring codes through a detector, a two-capacitor track-and-hold and a comparator with offset storage.
+
+The input Pi is sized by loss-aware synthesis. Each L-section is solved with the coil at Q = 5 and the MIM at Q = 30, in the direction in which it is driven, and the two series inductors are summed into one coil (`whetra/match.py`, after Kumar, Singh and Dutta, "Analytical design technique for real-to-real single- and dual-frequency impedance matching networks in lossy passive environment", IET Microwaves, Antennas & Propagation, 2018, Sections 3 and 4). The synthesis writes the on-core Pi capacitors into `circuit/pi_match.spice` from the core's simulated Y11.
+
+## Block diagram
+
+```
+ rf_in -- Cdc --+-- L_pi (coil) --+-- gate -- M1/M2 cascode -- drain --+-- L_d (coil) to vdd
+                |                 |             |                      +-- Ctap1/Ctap2 -- rf_out (50 ohm)
+         C_L + bank[3:0]         C_R       L_s (coil) to vss           +-- detector (auto-zeroed gain)
+                                                                             |
+                                                              track-and-hold A/B -- preamp (OOS) -- StrongARM -- cmp
+ bias (constant-gm, start-up) -> LNA mirror, detector, preamp
+ cal_fsm: cmp in; bank code, track_a, track_b, oos out
+```
+
+| Block | File | Ports |
+|---|---|---|
+| LNA core | `circuit/lna_core.spice` | rf_in pi_a gate src drain rf_out ibias vdd vss |
+| Pi capacitors (generated) | `circuit/pi_match.spice` | pi_a gate vss |
+| Bank on C_L | `circuit/bank.spice` | node b0 b1 b2 b3 vdd vss |
+| Constant-gm bias | `circuit/bias.spice` | ilna idet ipre vdd vss |
+| Envelope detector | `circuit/detector.spice` | drain det oos idet vdd vss |
+| Track-and-hold | `circuit/track_hold.spice` | det hold_a hold_b track_a track_b vdd vss |
+| Preamplifier | `circuit/preamp.spice` | hold_a hold_b out_p out_n oos ipre vdd vss |
+| Latch | `circuit/latch.spice` | in_p in_n clk cmp vdd vss |
+| Coil model | `circuit/coil.spice` | a b (l, q, f0) |
+| Top level | `circuit/whetra.spice` | rf_in rf_out clk code0..3 track_a track_b oos cmp vdd vss |
+| Calibration logic | `rtl/cal_fsm.sv` | clk rst_n cmp start_code[3:0], code[3:0] track_a track_b oos cal_code[3:0] done |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The main job is the whole-circuit calibration at the typical corner. It sweeps the 16 bank codes for S21, starts the logic three codes below the best one and runs the transistor circuit with the logic co-simulated in Icarus:
+
+    make calibrate
+
+The tests are pytest, the logic's self-checking testbench and the full sign-off run:
+
+    make test
+
+One bench at one corner, while designing:
+
+    make bench BENCH=sparam CORNER=ss_hot
+
+`make pi` regenerates the Pi capacitors from the core and bank figures in the Makefile.
+
+## Required tools
+
+- `signoff`, the sign-off command of this machine. `make test` ends with `signoff run signoff/whetra.toml`, whose last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on `signoff/pending`.
+- ngspice 45 with XSPICE and d_cosim (Icarus through `ivlng`), Icarus Verilog 13, GNU make.
+- Python 3.11 with numpy and pytest (`requirements.txt`).
+- The SKY130 PDK under `$PDK_ROOT` (sky130A).
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `circuit/` | one SPICE subcircuit a block, and the top level |
+| `rtl/` | calibration logic and its testbench |
+| `bench/` | ngspice decks, one a figure group |
+| `whetra/` | synthesis module and the calibration bench script |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | pytest cases |
+| `doc/` | design review and notes on design failures |
