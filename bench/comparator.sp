@@ -78,14 +78,14 @@ set out1 = "$&value"
 
 * TRIM SEARCH
 * Bisection on the tone step around the preamp's own zero crossing. The window
-* spans several latch offsets divided by the preamp gain.
+* spans about 6 mV at det either side, several latch offsets over the preamp gain.
 let value = -($out0)*0.00115/(($out1)-($out0))
 set center = "$&value"
-let value = ($center)-3e-4
+let value = ($center)-8e-4
 set low = "$&value"
-let value = ($center)+3e-4
+let value = ($center)+8e-4
 set high = "$&value"
-repeat 7
+repeat 8
   let value = (($low)+($high))/2
   set middle = "$&value"
   alterparam delta = $middle
@@ -103,18 +103,19 @@ end
 * RESULTS
 * A trip point at the window edge means the window missed it
 let trip = (($low)+($high))/2
-let reach = abs(trip-($center))/3e-4
+let reach = abs(trip-($center))/8e-4
 let offset_mv = 1000*(($diff0)+(($diff1)-($diff0))*trip/0.00115)
-if reach gt 0.98
-  let offset_mv = 99
-end
 let step_mv = 1000*(($diff1)-($diff0))
 let held_step_mv = 1000*(($held1)-($held0))
 let systematic_mv = 1000*($diff0)
 let th_error_mv = 1000*(($held0)-($diff0))
 let preamp_gain = -(($out1)-($out0))/(($held1)-($held0))
 let det_level = $level
-echo "offset_mv = $&offset_mv"
+if reach gt 0.98
+  echo "trip point outside the search window, no offset figure"
+else
+  echo "offset_mv = $&offset_mv"
+end
 echo "step_mv = $&step_mv"
 echo "held_step_mv = $&held_step_mv"
 echo "systematic_mv = $&systematic_mv"

@@ -62,7 +62,7 @@ set num_threads=1
 * CALIBRATION TRANSIENT
 save vdd clk rst_n k3_n k2_n k1_n k0_n done_n i(vdd) xdut.gate xdut.hold_a xdut.hold_b xdut.det code0 code1 code2 code3 track_a track_b oos cmp
 tran 20p $&t_stop 0 20p
-let supply = v(vdd)[0]
+let supply = v(vdd)[length(v(vdd)) - 1]
 let half = 0.5*supply
 
 * CLOCK EDGES AFTER RELEASE
@@ -90,8 +90,8 @@ end
 * The latch fires half a cycle after B holds start+1 (cycle 4) and after A
 * holds start+2 (cycle 6). Each difference is the probe's level less the
 * level of the code it is compared with.
-let t_cmp1 = t_edge1 + 3.5*period
-let t_cmp2 = t_edge1 + 5.5*period
+let t_cmp1 = t_edge1 + 3.5*period - 2n
+let t_cmp2 = t_edge1 + 5.5*period - 2n
 meas tran hold_a1 find v(xdut.hold_a) at=$&t_cmp1
 meas tran hold_b1 find v(xdut.hold_b) at=$&t_cmp1
 meas tran hold_a2 find v(xdut.hold_a) at=$&t_cmp2

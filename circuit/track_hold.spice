@@ -13,8 +13,8 @@ xia6 tan5 vss vss vdd vdd tan6 sky130_fd_sc_hd__inv_1
 xia7 tan6 vss vss vdd vdd tan7 sky130_fd_sc_hd__inv_1
 xia8 tan7 vss vss vdd vdd tan8 sky130_fd_sc_hd__inv_1
 xna tan0 tan8 vss vss vdd vdd ena sky130_fd_sc_hd__nor2_1
-xiac ena vss vss vdd vdd onab sky130_fd_sc_hd__inv_2
-xiad onab vss vss vdd vdd ona sky130_fd_sc_hd__inv_2
+xiac ena vss vss vdd vdd onab sky130_fd_sc_hd__inv_2   $ sharp gate edges
+xiad onab vss vss vdd vdd ona sky130_fd_sc_hd__inv_2   $ sharp gate edges
 
 * B SWITCH DRIVE
 xib0 track_b vss vss vdd vdd tbn0 sky130_fd_sc_hd__inv_1
@@ -27,20 +27,20 @@ xib6 tbn5 vss vss vdd vdd tbn6 sky130_fd_sc_hd__inv_1
 xib7 tbn6 vss vss vdd vdd tbn7 sky130_fd_sc_hd__inv_1
 xib8 tbn7 vss vss vdd vdd tbn8 sky130_fd_sc_hd__inv_1
 xnb tbn0 tbn8 vss vss vdd vdd enb sky130_fd_sc_hd__nor2_1
-xibc enb vss vss vdd vdd onbb sky130_fd_sc_hd__inv_2
-xibd onbb vss vss vdd vdd onb sky130_fd_sc_hd__inv_2
+xibc enb vss vss vdd vdd onbb sky130_fd_sc_hd__inv_2   $ sharp gate edges
+xibd onbb vss vss vdd vdd onb sky130_fd_sc_hd__inv_2   $ sharp gate edges
 
 * A SAMPLE
-xmsan det ona hold_a vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmsap det onab hold_a vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdap hold_a ona hold_a vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcha hold_a vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xmsan det ona hold_a vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ lvt, minimum
+xmsap det onab hold_a vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ lvt conducts at det near 1.0 V
+xmdap hold_a ona hold_a vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ half of xmsap, takes back its charge
+xcha hold_a vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5   $ about 150 fF, against preamp kickback
 
 * B SAMPLE
-xmsbn det onb hold_b vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmsbp det onbb hold_b vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdbp hold_b onb hold_b vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xchb hold_b vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xmsbn det onb hold_b vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ matches xmsan
+xmsbp det onbb hold_b vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches xmsap
+xmdbp hold_b onb hold_b vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ matches xmdap
+xchb hold_b vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5   $ matches xcha
 
 cwa hold_a vss 3f   $ wire estimate
 cwb hold_b vss 3f   $ wire estimate

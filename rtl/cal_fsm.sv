@@ -76,15 +76,17 @@ module cal_fsm (
             best_on_b <= 1'b0;
             down      <= 1'b0;
             reversed  <= 1'b0;
-            track_a   <= 1'b0;
-            track_b   <= 1'b0;
-            oos       <= 1'b0;
+            // Offset storage and both capacitors tracking from reset on, so
+            // the auto-zero nodes start settled and the stored offset is taken
+            // at the detector's own level.
+            track_a   <= 1'b1;
+            track_b   <= 1'b1;
+            oos       <= 1'b1;
             done      <= 1'b0;
         end else begin
             case (state)
                 IDLE: begin
                     state  <= OFFSET;
-                    oos    <= 1'b1;
                     seeded <= 1'b1;
                     code_q <= start_code;
                     best_q <= start_code;
@@ -93,7 +95,7 @@ module cal_fsm (
                 OFFSET: begin
                     state   <= TRACK_REF;
                     oos     <= 1'b0;
-                    track_a <= 1'b1;
+                    track_b <= 1'b0;
                 end
 
                 TRACK: begin

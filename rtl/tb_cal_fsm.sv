@@ -142,8 +142,8 @@ module tb_cal_fsm;
         end
         if (code !== start_code || cal_code !== start_code)
             fail($sformatf("%s: code %0d cal_code %0d, start %0d", where, code, cal_code, start_code));
-        if (track_a !== 1'b0 || track_b !== 1'b0 || oos !== 1'b0 || done !== 1'b0)
-            fail($sformatf("%s: control outputs not idle", where));
+        if (track_a !== 1'b1 || track_b !== 1'b1 || oos !== 1'b1 || done !== 1'b0)
+            fail($sformatf("%s: expected offset storage with both capacitors tracking", where));
     endtask
 
     task automatic enter_reset();
@@ -189,8 +189,8 @@ module tb_cal_fsm;
 
             // Opening sequence
             case (cycle)
-                1: if (oos !== 1'b1 || track_a || track_b || code != start)
-                       fail("cycle 1: expected offset storage at the start code");
+                1: if (oos !== 1'b1 || !track_a || !track_b || code != start)
+                       fail("cycle 1: expected offset storage at the start code, both tracking");
                 2: if (oos || !track_a || track_b || code != start)
                        fail("cycle 2: expected track A at the start code");
                 3: if (oos || track_a || !track_b || code != first_probe)
@@ -201,7 +201,7 @@ module tb_cal_fsm;
             endcase
 
             // Invariants
-            if (track_a && track_b)
+            if (track_a && track_b && !oos)
                 fail($sformatf("cycle %0d: both capacitors tracking", cycle));
             if (level[cal_code] < best_level)
                 fail($sformatf("cycle %0d: cal_code %0d is worse than an accepted code", cycle, cal_code));
