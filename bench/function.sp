@@ -79,7 +79,10 @@ while n <= 10
   let at = t_edge1 + (n - 0.5)*period
   let i = floor(mean(time lt at)*length(time))
   let cal = 8*(v(k3_n)[i] lt half) + 4*(v(k2_n)[i] lt half) + 2*(v(k1_n)[i] lt half) + (v(k0_n)[i] lt half)
-  echo cycle $&n cal_code $&cal
+  let det_mid = v(xdut.det)[i]
+  let a_mid = v(xdut.hold_a)[i]
+  let b_mid = v(xdut.hold_b)[i]
+  echo cycle $&n cal_code $&cal det $&det_mid hold_a $&a_mid hold_b $&b_mid
   if (cal eq start + 2) & (move2_cycle eq 0)
     let move2_cycle = n
   end
@@ -89,7 +92,8 @@ end
 * HELD DIFFERENCES OF THE FIRST TWO MOVES
 * The latch fires half a cycle after B holds start+1 (cycle 4) and after A
 * holds start+2 (cycle 6). Each difference is the probe's level less the
-* level of the code it is compared with.
+* level of the code it is compared with. Both are read 2 ns ahead of the
+* firing, before the latch's kickback reaches the capacitors.
 let t_cmp1 = t_edge1 + 3.5*period - 2n
 let t_cmp2 = t_edge1 + 5.5*period - 2n
 meas tran hold_a1 find v(xdut.hold_a) at=$&t_cmp1
