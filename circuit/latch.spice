@@ -11,19 +11,19 @@ xic1 clkd vss vss vdd vdd clkn1 sky130_fd_sc_hd__inv_1
 xic2 clkn1 vss vss vdd vdd eval sky130_fd_sc_hd__inv_4   $ drives the tail and four resets
 
 * STRONGARM
-xmtail tail eval vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ fast discharge
-xm1 mid_p in_p tail vss sky130_fd_pr__nfet_01v8 l=0.3 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ area for offset
-xm2 mid_n in_n tail vss sky130_fd_pr__nfet_01v8 l=0.3 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches xm1
-xm3 lat_p lat_n mid_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum
-xm4 lat_n lat_p mid_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches xm3
-xm5 lat_p lat_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum
-xm6 lat_n lat_p vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches xm5
+xmtail tail eval vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ fast discharge of the larger pair
+xm1 mid_p in_p tail vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ area for offset
+xm2 mid_n in_n tail vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ matches xm1
+xm3 lat_p lat_n mid_p vss sky130_fd_pr__nfet_01v8 l=0.3 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ area for offset
+xm4 lat_n lat_p mid_n vss sky130_fd_pr__nfet_01v8 l=0.3 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches xm3
+xm5 lat_p lat_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ area for offset
+xm6 lat_n lat_p vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches xm5
 
 * RESET
-xm7 lat_p eval vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ minimum
-xm8 lat_n eval vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ minimum
-xm9 mid_p eval vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ minimum
-xm10 mid_n eval vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ minimum
+xm7 lat_p eval vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm8 lat_n eval vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm9 mid_p eval vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm10 mid_n eval vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SR LATCH AND OUTPUT
 * Matched inverters isolate the StrongARM outputs from the SR latch, whose

@@ -2,39 +2,70 @@
 
 * BIAS
 xmref ipre ipre vss vss sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ mirror input
-xmtail tail ipre vss vss sky130_fd_pr__nfet_01v8 l=1 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ 40 uA
+xmt1 tail1 ipre vss vss sky130_fd_pr__nfet_01v8 l=1 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ 40 uA
+xmt2 tail2 ipre vss vss sky130_fd_pr__nfet_01v8 l=1 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ 40 uA
 xmrs vref ipre vss vss sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 5 uA
 xmrd vref vref vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt diode, vref near vdd - 0.55 V
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ about 200 fF
+xmcs vcas ipre vss vss sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 5 uA
+xrcas vdd vcas vss sky130_fd_pr__res_high_po w=0.35 l=59.25   $ 60k, vcas 0.3 V below vdd
+xccas vcas vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ about 200 fF, follows vdd
 
 * OFFSET STORAGE DRIVE
-* The RC delays the release by about 7 ns, so the offset is stored after the
-* latch reset kick at the same rising edge has died away
+* The interstage reset opens about 7 ns after oos falls, once the latch reset
+* kick has died away. The output reset and the input short open about 10 ns
+* later, so the output also stores what the first release injected. The
+* inputs must stay shorted until then, because the detector is still slewing
+* from its own release and a held B side lagging it is stored as offset.
 xioos oos vss vss vdd vdd oosn sky130_fd_sc_hd__inv_1
 xrosd oosn oosd vss sky130_fd_pr__res_high_po w=0.35 l=99.3   $ 100k
 xcosd oosd vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ about 100 fF
 xiaz oosd vss vss vdd vdd az sky130_fd_sc_hd__inv_1
 xioosb az vss vss vdd vdd oosb sky130_fd_sc_hd__inv_1
+xrosd2 oosb oosd2 vss sky130_fd_pr__res_high_po w=0.35 l=149.5   $ 150k, still clear of the evaluation at ss
+xcosd2 oosd2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ about 100 fF
+xiaz2 oosd2 vss vss vdd vdd az2 sky130_fd_sc_hd__inv_1
+xioosb2 az2 vss vss vdd vdd oosb2 sky130_fd_sc_hd__inv_1
 
 * INPUT SHORT
-xmsin hold_a az hold_b vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ lvt, minimum
-xmsip hold_a oosb hold_b vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ lvt minimum length
+xmsin hold_a az2 hold_b vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ lvt, minimum
+xmsip hold_a oosb2 hold_b vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ low resistance against detector slew
 
-* INPUT PAIR
-xma drn_a hold_a tail vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt for tail room at 1.62 V, small Cgd
-xmb drn_b hold_b tail vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches xma
-xrla vdd drn_a vss sky130_fd_pr__res_high_po w=0.35 l=29.1   $ 30k, 0.6 V drop, gain near 7
-xrlb vdd drn_b vss sky130_fd_pr__res_high_po w=0.35 l=29.1   $ matches xrla
+* FIRST STAGE
+* The cascode holds the pair drains still, so the output swing does not reach
+* the hold capacitors through Cgd
+xma ca hold_a tail1 vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt for tail room at 1.62 V, small Cgd
+xmb cb hold_b tail1 vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches xma
+xmca d1a vcas ca vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt, pair keeps 0.2 V of Vds
+xmcb d1b vcas cb vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches xmca
+xrl1a vdd d1a vss sky130_fd_pr__res_high_po w=0.35 l=24.07   $ 25k, 0.5 V drop leaves cascode room
+xrl1b vdd d1b vss sky130_fd_pr__res_high_po w=0.35 l=24.07   $ matches xrl1a
+
+* INTERSTAGE OFFSET STORAGE
+xcia d1a g2a sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ about 200 fF, ten times the pair gate
+xcib d1b g2b sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ matches xcia
+xmian g2a az vref vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ lvt, minimum
+xmiap g2a oosb vref vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ lvt minimum length
+xmibn g2b az vref vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ matches xmian
+xmibp g2b oosb vref vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ matches xmiap
+
+* SECOND STAGE
+xm2a d2a g2a tail2 vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ as xma
+xm2b d2b g2b tail2 vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches xm2a
+xrl2a vdd d2a vss sky130_fd_pr__res_high_po w=0.35 l=29.1   $ 30k, 0.6 V drop, gain near 7
+xrl2b vdd d2b vss sky130_fd_pr__res_high_po w=0.35 l=29.1   $ matches xrl2a
 
 * OUTPUT OFFSET STORAGE
-xcsn drn_a out_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ about 200 fF, ten times the latch gate
-xcsp drn_b out_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ matches xcsn
-xmrnn out_n az vref vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ lvt, minimum
-xmrnp out_n oosb vref vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ lvt minimum length
-xmrpn out_p az vref vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ matches xmrnn
-xmrpp out_p oosb vref vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ matches xmrnp
+xcsp d2a out_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ about 200 fF, six times the latch gate
+xcsn d2b out_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ matches xcsp
+xmrpn out_p az2 vref vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ lvt, minimum
+xmrpp out_p oosb2 vref vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ lvt minimum length
+xmrnn out_n az2 vref vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ matches xmrpn
+xmrnp out_n oosb2 vref vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ matches xmrpp
 
-cwa drn_a vss 3f   $ wire estimate
-cwb drn_b vss 3f   $ wire estimate
+cw1a d1a vss 3f   $ wire estimate
+cw1b d1b vss 3f   $ wire estimate
+cw2a d2a vss 3f   $ wire estimate
+cw2b d2b vss 3f   $ wire estimate
 
 .ends preamp

@@ -34,13 +34,13 @@ xibd onbb vss vss vdd vdd onb sky130_fd_sc_hd__inv_2   $ sharp gate edges
 xmsan det ona hold_a vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ lvt, minimum
 xmsap det onab hold_a vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ lvt conducts at det near 1.0 V
 xmdap hold_a ona hold_a vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ half of xmsap, takes back its charge
-xcha hold_a vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5   $ about 150 fF, against preamp kickback
+xcha hold_a vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12   $ about 300 fF, halves switch charge mismatch
 
 * B SAMPLE
 xmsbn det onb hold_b vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ matches xmsan
 xmsbp det onbb hold_b vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches xmsap
 xmdbp hold_b onb hold_b vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ matches xmdap
-xchb hold_b vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5   $ matches xcha
+xchb hold_b vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12   $ matches xcha
 
 cwa hold_a vss 3f   $ wire estimate
 cwb hold_b vss 3f   $ wire estimate
