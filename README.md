@@ -30,6 +30,20 @@ The input Pi is sized by loss-aware synthesis. Each L-section is solved with the
 | Top level | `circuit/whetra.spice` | rf_in rf_out clk code0..3 track_a track_b oos cmp vdd vss |
 | Calibration logic | `rtl/cal_fsm.sv` | clk rst_n cmp start_code[3:0], code[3:0] track_a track_b oos cal_code[3:0] done |
 
+## Operation
+
+The clock runs at 20 MHz. Reset (`rst_n` low) must stay asserted for at least 5 us after the supply has reached its final value, so that the bias, the gate and the detector have settled before the search starts. During reset and the first cycle after its release the preamplifier stores its output offset, the detector's gain stages are auto-zeroed and both hold capacitors track. From then on a code change comes on a rising edge, the probed level is held on the next rising edge and the latch fires on the falling edge between. A move costs two cycles, and the second move from three codes below the best code comes at cycle 7.
+
+| Signal | Direction | Meaning |
+|---|---|---|
+| rf_in | in | antenna, 50 ohm |
+| rf_out | out | LNA output, 50 ohm |
+| clk | in | 20 MHz calibration clock |
+| rst_n | in | calibration restarts on its release |
+| start_code[3:0] | in | first bank code, tied to 8 in the product |
+| cal_code[3:0] | out | best code accepted so far |
+| done | out | asserted when the search has ended, until the next reset |
+
 ## Results
 
 RESULTS_TABLE
