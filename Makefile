@@ -52,4 +52,4 @@ clean:
 # CALIBRATION FROM A SUPPLY RAMP (about 20 minutes a corner)
 powerup: all
 	signoff sim bench/powerup.toml powerup --corner tt
-	signoff sim bench/powerup.toml powerup --corner ss_cold
+	signoff sim bench/powerup.toml powerup --corner ss_cold --out build/signoff/powerup_ss_cold

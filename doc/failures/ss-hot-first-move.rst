@@ -1,0 +1,18 @@
+First move lost at ss_hot
+=========================
+
+At ss_hot the calibration bench loses its first probe and reverses, so the second move toward the best code never comes. The held difference of the first move was -13 mV, and later -32 mV, against a true step of a few millivolts. The other three corners and tt pass. This failure is still open and the row stays on the pending list.
+
+Cause
+-----
+Two causes were found by simulation at ss_hot (schematic).
+
+- The auto-zero reference of the detector's gain stages is pulled down while the auto-zero switches are closed and recovers with a time constant near 100 ns, so the detector output falls by about 140 mV after the release and is still moving when A and B are held.
+- Each code step dips the RF amplitude by about 0.5%, which recovers with a time constant of about 20 ns. The dip is gone with the bank code held, and it is not seen by the detector's replica, so it is a real change at the tank. The likely source is the off-state plate of the bank settling through its 100 kohm pull-down at the high resistor corner. B is held 48 ns after the step and reads low.
+
+Attempts
+--------
+1. First cut of the chain: held_move1_mv -13 at ss_hot.
+2. A detector with a stiffer auto-zero reference and a separate reference for the first stage removed the drift after release (held_move1_mv -10 at ss_hot, tt, ss_cold and ff_cold still at cycle 7). It raised the decision chain's offset to 2.33 mV at 3 sigma, so it was not adopted.
+
+The next attempt is to shorten the bank plate's settling without losing the off-state Q, and then take the stiffer auto-zero reference with the offset brought back inside 2 mV.
