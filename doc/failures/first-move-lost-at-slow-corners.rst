@@ -1,11 +1,11 @@
-First move lost at ss_hot
-=========================
+First move lost at the slow corners
+===================================
 
-At ss_hot the calibration bench loses its first probe and reverses, so the second move toward the best code never comes. The held difference of the first move was -13 mV, and later -32 mV, against a true step of a few millivolts. The other three corners and tt pass. This failure is still open and the row stays on the pending list.
+At ss_hot the calibration bench loses its first probe and reverses, so the second move toward the best code never comes. The held difference of the first move was -13 mV, and later -32 mV, against a true step of a few millivolts. With the final decision chain (two-stage preamplifier, 300 fF hold capacitors) ss_cold fails the same way, with -2.1 mV, where the first chain had given +2.4 mV. tt and ff_cold pass. This failure is still open and the row stays on the pending list.
 
 Cause
 -----
-Two causes were found by simulation at ss_hot (schematic).
+Two causes were found by simulation at ss_hot (schematic). The ss_cold case has not been analysed yet.
 
 - The auto-zero reference of the detector's gain stages is pulled down while the auto-zero switches are closed and recovers with a time constant near 100 ns, so the detector output falls by about 140 mV after the release and is still moving when A and B are held.
 - Each code step dips the RF amplitude by about 0.5%, which recovers with a time constant of about 20 ns. The dip is gone with the bank code held, and it is not seen by the detector's replica, so it is a real change at the tank. The likely source is the off-state plate of the bank settling through its 100 kohm pull-down at the high resistor corner. B is held 48 ns after the step and reads low.

@@ -46,7 +46,37 @@ The clock runs at 20 MHz. Reset (`rst_n` low) must stay asserted for at least 5 
 
 ## Results
 
-RESULTS_TABLE
+All figures are from transistor schematics with estimated wire loads (no layout is extracted yet). The sign-off figures come from `signoff run signoff/whetra.toml` in the CI script on a clean clone of commit 598b367 (run "CI 598b367"), whose verdict was SIGNOFF OPEN: every failure is on `signoff/pending`. The power-up figures come from `make powerup` on the same circuit (run "powerup").
+
+| Row | Limit | Worst figure | Where | Run | Status |
+|---|---|---|---|---|---|
+| S11 at the best code | at most -8 dB | -26.3 dB | ss_hot | CI 598b367, sparam | met |
+| S21 at the best code | at least 9 dB | 12.87 dB | ss_cold | CI 598b367, sparam | met |
+| Noise figure, coils included | at most 7 dB | 4.30 dB | ss_hot | CI 598b367, noise | met |
+| Input P1dB | at least -22 dBm | -18.7 dBm | ff_cold | CI 598b367, compression | met |
+| Supply power, calibration running | at most 16 mW | 10.73 mW | tt | CI 598b367, function | met |
+| Second move from best - 3, typical | at most 8 cycles | 7 | tt | CI 598b367, function | met |
+| Second move from best - 3, every corner | at most 8 cycles | none at ss_hot and ss_cold (7 at tt and ff_cold) | ss_hot, ss_cold | CI 598b367, function | unmet, pending |
+| Bias start-up, 1 us and 100 us ramps | at most 5 us | 0.494 us | ss_cold | CI 598b367, startup | met |
+| Decision-chain offset, 3 sigma of 30 samples | within 2 mV | -1.20 to +1.32 mV | tt | CI 598b367, comparator | met |
+| Calibration error and cycles, model S21 | | not built | | | pending |
+| Logic bench and flow | | not built | | | pending |
+| S11 (stretch) | at most -12 dB | -26.3 dB | ss_hot | CI 598b367, sparam | met |
+| Rollett factor, 0.1 to 6 GHz (stretch) | above 1 | 1.90 | ff_cold | CI 598b367, stability | met |
+| Start-up at -40 and 125 C (stretch) | at most 5 us | 0.494 us | -40 C | CI 598b367, startup | met |
+| IIP3 (stretch) | at least -10 dBm | no bench | | | pending |
+| Calibration from a supply ramp, reset 5 us after it | at most 8 cycles | 7 at tt, none at ss_cold | ss_cold | powerup | unmet at ss_cold, pending |
+
+The calibration bench also prints the held difference of the first two moves (at the track-and-hold, probe less best) and the gate's settling error at the hold edges (run CI 598b367, function):
+
+| Corner | best code | held_move1_mv | held_move2_mv | gate_settle_uv | power_mw |
+|---|---|---|---|---|---|
+| tt | 7 | 7.50 | 8.38 | 18.0 | 10.73 |
+| ss_hot | 6 | -32.3 | 37.0 | 10.3 | 9.25 |
+| ss_cold | 8 | -2.14 | 15.8 | 16.0 | 5.93 |
+| ff_cold | 8 | 6.64 | 6.09 | 14.1 | 13.27 |
+
+The synthesised Pi has a computed loss of 1.95 dB (`make pi`), and its S21 peak lies at codes 4, 6 and 8 with the MIMs at 0.85, 1.0 and 1.17 of nominal (pytest).
 
 ## Use
 
