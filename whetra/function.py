@@ -20,6 +20,7 @@ CALIBRATION_DECK = ROOT / "bench" / "function.sp"
 CODES = 16
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
+FIGURES = ("move2_cycle", "power_mw", "held_move1_mv", "held_move2_mv", "gate_settle_uv")
 SWEEP_LINE = re.compile(r"^sweep code (\d+) s21_db (\S+)\s*$")
 
 
@@ -145,9 +146,8 @@ def main(argv=None):
         print(f"code {code}: s21 {value:.4f} dB")
     print(f"best_code = {best}")
     print(f"start_code = {start}")
-    missing = [name for name in ("move2_cycle", "power_mw", "held_move1_mv", "held_move2_mv",
-                                 "gate_settle_uv") if name not in figures]
-    for name in ("move2_cycle", "power_mw", "held_move1_mv", "held_move2_mv", "gate_settle_uv"):
+    missing = [name for name in FIGURES if name not in figures]
+    for name in FIGURES:
         if name in figures:
             print(f"{name} = {figures[name]:g}")
     if missing == ["move2_cycle"]:

@@ -324,10 +324,6 @@ def mim_side(c, ca=MIM_CA, dw=MIM_DW):
     return math.sqrt(_check_positive("capacitance", c) / ca) - dw
 
 
-def mim_value(w, l, ca=MIM_CA, dw=MIM_DW):
-    return ca * (w + dw) * (l + dw)
-
-
 # COMMAND LINE
 
 MIM_CORNERS = (0.85, 1.0, 1.17)
