@@ -2,6 +2,7 @@
 .include circuit/whetra.spice
 
 .param tone_freq=1.80037g
+.csparam t_carrier = {1/tone_freq}
 * -30 dBm available from 50 ohm
 .param tone_emf={2*sqrt(2*50*1e-6)}
 .param t_release=200n
@@ -106,7 +107,6 @@ let held_move2_mv = 1000*(hold_a2 - hold_b2)
 * GATE SETTLING
 * The gate's DC level does not depend on the code, so its mean over whole
 * carrier periods before reset release is the final value for every code.
-let t_carrier = 1/1.80037e9
 let t_ref = t_rel - 40*t_carrier
 meas tran gate_ref avg v(xdut.gate) from=$&t_ref to=$&t_rel
 let k = 3

@@ -22,6 +22,8 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
 FIGURES = ("move2_cycle", "power_mw", "held_move1_mv", "held_move2_mv", "gate_settle_uv")
 SWEEP_LINE = re.compile(r"^sweep code (\d+) s21_db (\S+)\s*$")
+SUPPLY_LINE = "vdd vdd 0 {vdd}"
+RAMP = 1e-6                     # supply ramp of a power-up run (s)
 
 
 class BenchError(RuntimeError):
@@ -102,10 +104,6 @@ def parse_figures(log):
             except ValueError:
                 raise BenchError(f"garbled figure: {line.strip()!r}") from None
     return figures
-
-
-SUPPLY_LINE = "vdd vdd 0 {vdd}"
-RAMP = 1e-6
 
 
 def main(argv=None):

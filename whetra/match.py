@@ -272,7 +272,7 @@ class Design:
     pi: Pi
     bank: Bank
     centre: int
-    c_dc: float = math.inf
+    c_dc: float
 
     @property
     def c_dc_share(self):
@@ -281,8 +281,6 @@ class Design:
         Seen from pi_a, the source through the DC block has a capacitive
         susceptance, so the Pi's own C_L is reduced by that much.
         """
-        if self.c_dc == math.inf:
-            return 0.0
         omega = 2 * math.pi * self.pi.freq
         z_source = self.pi.r_source + _impedance("series_c", self.c_dc, Q_MIM, omega)
         return (1 / z_source).imag / omega
@@ -300,10 +298,8 @@ class Design:
         omega = 2 * math.pi * self.pi.freq
         y_bank = self.bank.admittance(code, self.pi.freq, mim_factor)
         y_fixed = 1 / _impedance("shunt_c", self.c_l_fixed * mim_factor, Q_MIM, omega)
-        dc_block = []
-        if self.c_dc != math.inf:
-            dc_block = [("series_c", self.c_dc * mim_factor, Q_MIM)]
-        return dc_block + [("shunt_z", 1 / (y_bank + y_fixed), None),
+        return [("series_c", self.c_dc * mim_factor, Q_MIM),
+                ("shunt_z", 1 / (y_bank + y_fixed), None),
                 ("series_l", self.pi.l, self.pi.q_l),
                 ("shunt_c", self.c_r_mim * mim_factor, Q_MIM)]
 
