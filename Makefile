@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/whetra.toml
 
-.PHONY: all rtl pi test pytest rtl-test signoff calibrate bench powerup clean
+.PHONY: all rtl pi test pytest rtl-test signoff calibrate bench twotone powerup calibrate-mid crossings clean
 
 all: rtl
 
@@ -49,7 +49,39 @@ bench: all
 clean:
 	rm -rf build
 
-# CALIBRATION FROM A SUPPLY RAMP (about 20 minutes a corner)
+# TWO-TONE INTERCEPT AT TT
+twotone:
+	signoff sim $(CONFIG) twotone --corner tt
+
+# RECORDS OUTSIDE CI
+# One signoff sim a corner, side by side, each in its own folder. A corner
+# that fails is reported at the end and the others still run.
+CORNERS := tt ss_hot ss_cold ff_cold
+
+define corner_runs
+	@failed=""; for corner in $(2); do \
+	    signoff sim $(1) --corner $$corner --out build/signoff/$(3)_$$corner \
+	        > build/signoff/$(3)_$$corner.log 2>&1 & \
+	done; \
+	for corner in $(2); do wait -n || failed="$$failed x"; done; \
+	for corner in $(2); do tail -n 4 build/signoff/$(3)_$$corner.log; done; \
+	test -z "$$failed"
+endef
+
+# Calibration from a supply ramp, reset released 5 us after it (about 20 minutes)
 powerup: all
-	signoff sim bench/powerup.toml powerup --corner tt
-	signoff sim bench/powerup.toml powerup --corner ss_cold --out build/signoff/powerup_ss_cold
+	mkdir -p build/signoff
+	$(call corner_runs,bench/powerup.toml powerup,$(CORNERS),powerup)
+
+# Calibration from code 8 until the search ends (about 10 minutes)
+calibrate-mid: all
+	mkdir -p build/signoff
+	$(call corner_runs,bench/calibrate_mid.toml calibrate_mid,$(CORNERS),calibrate_mid)
+
+# Each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS := x_ss_cold x_ff_hot x_ss_passives_low x_ff_passives_high
+crossings: all
+	mkdir -p build/signoff
+	$(call corner_runs,bench/crossings.toml sparam,$(CROSSINGS),crossings_sparam)
+	$(call corner_runs,bench/crossings.toml startup,$(CROSSINGS),crossings_startup)
+	$(call corner_runs,bench/crossings.toml comparator,$(CROSSINGS),crossings_comparator)

@@ -29,10 +29,13 @@ let supply_final = v(vdd)[length(v(vdd))-1]
 let vdd95 = 0.95*supply_final
 let lna_current = -i(l.xdut.xld.l1)
 meas tran t95_fast when v(vdd)=vdd95 rise=1
+* A bias stuck at zero never crosses, and a failed measure keeps its preset
+let on_fast = -1
 meas tran on_fast when lna_current=1.375m rise=1
 let start_fast = (on_fast - t95_fast)*1e6
 let settled_ma = lna_current[length(lna_current)-1]*1e3
 echo "1 us ramp: $&start_fast us, LNA current at 3 us $&settled_ma mA"
+let stuck = on_fast lt 0
 
 alterparam ramp=100u
 reset
@@ -41,12 +44,17 @@ let supply_final = v(vdd)[length(v(vdd))-1]
 let vdd95 = 0.95*supply_final
 let lna_current = -i(l.xdut.xld.l1)
 meas tran t95_slow when v(vdd)=vdd95 rise=1
+let on_slow = -1
 meas tran on_slow when lna_current=1.375m rise=1
 let start_slow = (on_slow - t95_slow)*1e6
 let settled_ma = lna_current[length(lna_current)-1]*1e3
 echo "100 us ramp: $&start_slow us, LNA current at 110 us $&settled_ma mA"
 
-let start_us = max(tran1.start_fast, start_slow)
-print start_us
+if (tran1.stuck gt 0) | (on_slow lt 0)
+  echo "the LNA current never reached a quarter of typical, no start-up figure"
+else
+  let start_us = max(tran1.start_fast, start_slow)
+  print start_us
+end
 .endc
 .end
