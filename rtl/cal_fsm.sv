@@ -15,26 +15,35 @@ module cal_fsm (
     output logic       done
 );
 
+    // Ten compares end by cycle 31 whatever the comparator says
+    localparam logic [3:0] MAX_COMPARES = 4'd10;
+
     typedef enum logic [2:0] {
-        IDLE,
-        OFFSET,
-        TRACK_REF,
-        TRACK,
-        COMPARE,
+        START,
+        TRACK,          // first cycle after a code change
+        TRACK_LAST,
+        COMPARE,        // both held, latch fires mid-cycle
         FINISHED
     } state_t;
 
     state_t     state;
-    logic       seeded;         // registers hold start_code
     logic [3:0] code_q;
     logic [3:0] best_q;
     logic       best_on_b;      // capacitor holding cal_code
     logic       down;           // search direction
     logic       reversed;
+    logic [3:0] compares;
+    logic       track_a_q;
+    logic       track_b_q;
+    logic       oos_q;
+    logic       done_q;
 
     // NEXT PROBE
+    logic       starting;
+    logic       deciding;
     logic       probe_won;
-    logic       accept;
+    logic       won;
+    logic       lost;
     logic [3:0] best_next;
     logic       heading_down;
     logic [4:0] ahead;
@@ -44,88 +53,97 @@ module cal_fsm (
     logic       finish;
     logic       down_next;
     logic [3:0] probe_code;
-    logic       holder_b;       // capacitor of the best code after this decision
+    logic       holder_b;       // capacitor of the best code after this edge
 
+    assign starting     = state == START;
+    assign deciding     = state == COMPARE;
     assign probe_won    = best_on_b ? cmp : ~cmp;
-    assign accept       = (state == TRACK_REF) || (state == COMPARE && probe_won);
-    assign best_next    = accept ? code_q : best_q;
-    assign heading_down = accept ? down : ~down;
+    assign won          = deciding && probe_won;
+    assign lost         = deciding && !probe_won;
+    assign best_next    = starting ? start_code : won ? code_q : best_q;
+    assign heading_down = lost ? ~down : down;
     assign ahead        = heading_down ? {1'b0, best_next} - 5'd1 : {1'b0, best_next} + 5'd1;
     assign behind       = heading_down ? best_next + 4'd1 : best_next - 4'd1;
 
     // A step past 0 or 15 counts as a lost probe, decided without a compare
     assign off_range  = ahead[4];
-    assign losses     = {1'b0, reversed} + {1'b0, ~accept} + {1'b0, off_range};
-    assign finish     = losses >= 2'd2;
+    assign losses     = {1'b0, reversed} + {1'b0, lost} + {1'b0, off_range};
+    assign finish     = losses >= 2'd2 || (deciding && compares == MAX_COMPARES - 4'd1);
     assign down_next  = heading_down ^ off_range;
     assign probe_code = off_range ? behind : ahead[3:0];
-    assign holder_b   = best_on_b ^ (state == COMPARE && probe_won);
+    assign holder_b   = best_on_b ^ won;
 
-    // Reset shows start_code through a mux, because a flop loaded from a port
-    // at reset needs an async-load cell that sky130hd does not have.
-    assign code     = seeded ? code_q : start_code;
-    assign cal_code = seeded ? best_q : start_code;
+    // OUTPUTS
+    // Reset reaches the outputs through gates, so they show the reset state
+    // from time zero, before any flop has seen a reset edge. With rst_n high
+    // every output follows one flop through a gate whose other input is
+    // steady, so none can glitch.
+    assign code     = rst_n ? code_q : start_code;
+    assign cal_code = rst_n ? best_q : start_code;
+    assign track_a  = track_a_q | ~rst_n;
+    assign track_b  = track_b_q | ~rst_n;
+    assign oos      = oos_q | ~rst_n;
+    assign done     = done_q & rst_n;
 
     // SEQUENCER
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state     <= IDLE;
-            seeded    <= 1'b0;
-            code_q    <= 4'd0;
-            best_q    <= 4'd0;
+            state     <= START;
             best_on_b <= 1'b0;
             down      <= 1'b0;
             reversed  <= 1'b0;
-            // Offset storage and both capacitors tracking from reset on, so
-            // the auto-zero nodes start settled and the stored offset is taken
-            // at the detector's own level.
-            track_a   <= 1'b1;
-            track_b   <= 1'b1;
-            oos       <= 1'b1;
-            done      <= 1'b0;
+            compares  <= 4'd0;
+            track_a_q <= 1'b1;
+            track_b_q <= 1'b1;
+            oos_q     <= 1'b1;
+            done_q    <= 1'b0;
         end else begin
             case (state)
-                IDLE: begin
-                    state  <= OFFSET;
-                    seeded <= 1'b1;
-                    code_q <= start_code;
-                    best_q <= start_code;
+                TRACK:      state <= TRACK_LAST;
+
+                TRACK_LAST: begin
+                    state     <= COMPARE;
+                    track_a_q <= 1'b0;
+                    track_b_q <= 1'b0;
                 end
 
-                OFFSET: begin
-                    state   <= TRACK_REF;
-                    oos     <= 1'b0;
-                    track_b <= 1'b0;
-                end
-
-                TRACK: begin
-                    state   <= COMPARE;
-                    track_a <= 1'b0;
-                    track_b <= 1'b0;
-                end
-
-                TRACK_REF, COMPARE: begin
-                    best_q    <= best_next;
-                    down      <= down_next;
-                    reversed  <= losses != 2'd0;
-                    track_a   <= 1'b0;
-                    track_b   <= 1'b0;
+                START, COMPARE: begin
+                    oos_q    <= 1'b0;
+                    down     <= down_next;
+                    reversed <= losses != 2'd0;
+                    if (deciding)
+                        compares <= compares + 4'd1;
                     if (finish) begin
-                        state  <= FINISHED;
-                        code_q <= best_next;
-                        done   <= 1'b1;
+                        state     <= FINISHED;
+                        track_a_q <= 1'b0;
+                        track_b_q <= 1'b0;
+                        done_q    <= 1'b1;
                     end else begin
                         // The probe goes into the capacitor that does not hold the best code
                         state     <= TRACK;
-                        code_q    <= probe_code;
                         best_on_b <= holder_b;
-                        track_a   <= holder_b;
-                        track_b   <= ~holder_b;
+                        track_a_q <= holder_b;
+                        track_b_q <= ~holder_b;
                     end
                 end
 
                 default: ;
             endcase
+        end
+    end
+
+    // CODE REGISTERS
+    // The sky130hd library has no flop with a data-dependent asynchronous
+    // load, so start_code is loaded on the clock edges in reset. The reset
+    // must therefore span a clock edge, or code shows the old code_q between
+    // release and the first edge.
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            code_q <= start_code;
+            best_q <= start_code;
+        end else if (starting || deciding) begin
+            best_q <= best_next;
+            code_q <= finish ? best_next : probe_code;
         end
     end
 

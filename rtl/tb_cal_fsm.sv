@@ -4,13 +4,17 @@
 
 module tb_cal_fsm;
 
-    localparam real PERIOD     = 50.0;
-    localparam int  MAX_CYCLES = 32;
-    localparam int  RUN_CYCLES = 40;
+    localparam real PERIOD       = 50.0;
+    localparam int  MAX_CYCLES   = 32;
+    localparam int  RUN_CYCLES   = 40;
+    localparam int  MAX_COMPARES = 10;
+    localparam int  MAX_REPORTS  = 12;  // failure lines printed per case
 
     // DUT
+    // rst_n and clk start at their values without an event, as in
+    // co-simulation, so no flop of the DUT sees a reset edge at time zero.
     logic       clk = 1'b0;
-    logic       rst_n;          // unknown until the power-up reset
+    logic       rst_n = 1'b0;
     logic       cmp = 1'bx;
     logic [3:0] start_code = 4'd8;
     logic [3:0] code;
@@ -35,47 +39,18 @@ module tb_cal_fsm;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // PLANT
-    real level [0:15];          // held detector level per code
-    real hold_a;
-    real hold_b;
-    bit  valid_a;
-    bit  valid_b;
-
-    // Each capacitor keeps the level of the code present just before its hold edge
-    always @(posedge clk) begin
-        if (track_a === 1'b1) begin
-            hold_a  <= level[code];
-            valid_a <= 1'b1;
-        end
-        if (track_b === 1'b1) begin
-            hold_b  <= level[code];
-            valid_b <= 1'b1;
-        end
-    end
-
-    // Latch fires on the falling edge while both capacitors hold. Between a
-    // decision edge and the next firing cmp is driven unknown, so any read
-    // outside a decision edge shows up as an X on the outputs.
-    always @(negedge clk) begin
-        if (rst_n && valid_a && valid_b && track_a === 1'b0 && track_b === 1'b0 && oos === 1'b0)
-            cmp <= hold_a > hold_b;
-    end
-
-    always @(posedge clk) begin
-        #2 cmp <= 1'bx;
-    end
-
     // SCOREBOARD
-    int passed;
-    int failed;
-    int unknown_outputs;
-    int case_errors;
-    int worst_mid_scale;
+    int passed = 0;
+    int failed = 0;
+    int unknown_outputs = 0;
+    int case_errors = 0;
+    int worst_mid_scale = 0;
+    int worst_forced = 0;
 
     task automatic fail(input string what);
+        if (case_errors < MAX_REPORTS)
+            $display("FAIL %0t: %s", $time, what);
         case_errors++;
-        $display("FAIL %0t: %s", $time, what);
     endtask
 
     // Reduction XOR rather than $isunknown, which Icarus gets wrong on a concatenation
@@ -94,22 +69,93 @@ module tb_cal_fsm;
         case_errors = 0;
     endtask
 
+    // PLANT
+    real         level [0:15];  // held detector level per code
+    real         hold_a;
+    real         hold_b;
+    bit          valid_a;
+    bit          valid_b;
+    int          edge_index = 0;     // rising edges since release
+    bit          forced = 1'b0;      // comparator follows outcomes, not levels
+    logic [15:0] outcomes;           // cmp of each compare in turn
+    int          compare_index;
+
+    always @(posedge clk)
+        edge_index <= rst_n === 1'b1 ? edge_index + 1 : 0;
+
+    // Each capacitor keeps the level of the code present just before its hold edge
+    always @(posedge clk) begin
+        if (track_a === 1'b1) begin
+            hold_a  <= level[code];
+            valid_a <= 1'b1;
+        end
+        if (track_b === 1'b1) begin
+            hold_b  <= level[code];
+            valid_b <= 1'b1;
+        end
+    end
+
+    // The latch fires only at the falling edge of every third cycle, 25 ns
+    // after the hold edge, and cmp is unknown from 2 ns after each rising
+    // edge. A read at any edge but a decision edge shows as an X on the outputs.
+    always @(negedge clk) begin
+        if (rst_n === 1'b1 && done === 1'b0 && edge_index >= 3 && edge_index % 3 == 0) begin
+            if (track_a !== 1'b0 || track_b !== 1'b0 || oos !== 1'b0 || !valid_a || !valid_b)
+                fail($sformatf("cycle %0d: latch fires with a capacitor not held", edge_index));
+            cmp <= forced ? outcomes[compare_index] : hold_a > hold_b;
+            compare_index++;
+        end
+    end
+
+    always @(posedge clk) begin
+        #2 cmp <= 1'bx;
+    end
+
+    // EDGE MONITOR
+    // While rst_n is high every output may change only just after a rising
+    // edge, and at most once there.
+    realtime last_rise = 0.0;
+    int      changes [0:5];
+
+    always @(posedge clk) begin
+        last_rise = $realtime;
+        foreach (changes[i]) changes[i] = 0;
+    end
+
+    task automatic output_changed(input int which, input string name);
+        if (rst_n === 1'b1) begin
+            changes[which]++;
+            if ($realtime - last_rise > 1.0)
+                fail($sformatf("%s changed %0.1f ns after a rising edge", name, $realtime - last_rise));
+            if (changes[which] > 1)
+                fail($sformatf("%s changed twice on one edge", name));
+        end
+    endtask
+
+    always @(code)     output_changed(0, "code");
+    always @(cal_code) output_changed(1, "cal_code");
+    always @(track_a)  output_changed(2, "track_a");
+    always @(track_b)  output_changed(3, "track_b");
+    always @(oos)      output_changed(4, "oos");
+    always @(done)     output_changed(5, "done");
+
     // REFERENCE SEARCH
-    // Ideal comparator, a tie goes to B. Cycle numbers are the edges at which
-    // done rises and at which start + 2 is accepted (-1 when never).
+    // Ideal comparator with a tie going to B, or the forced outcomes. Cycle
+    // numbers are the edges at which done rises and at which start + 2 is
+    // accepted (-1 when never).
     task automatic predict(input int start, output int best, output int done_cycle,
                            output int move2_cycle);
         int  direction = 1;
         int  losses = 0;
-        int  clock_edge = 3;
+        int  compares = 0;
         bit  best_on_b = 1'b0;
         int  probe;
-        real on_a;
-        real on_b;
+        bit  a_higher;
 
         best = start;
+        done_cycle = 1;
         move2_cycle = -1;
-        forever begin
+        for (int step = 0; step < 40; step++) begin
             probe = best + direction;
             if (probe < 0 || probe > 15) begin
                 losses++;
@@ -118,20 +164,27 @@ module tb_cal_fsm;
                 continue;
             end
 
-            on_a = best_on_b ? level[probe] : level[best];
-            on_b = best_on_b ? level[best] : level[probe];
-            clock_edge += 2;
-            if ((on_a > on_b) == best_on_b) begin
+            // The probe goes on the capacitor that does not hold the best code
+            if (forced)
+                a_higher = outcomes[compares];
+            else if (best_on_b)
+                a_higher = level[probe] > level[best];
+            else
+                a_higher = level[best] > level[probe];
+            compares++;
+            done_cycle += 3;
+
+            if (a_higher == best_on_b) begin
                 best = probe;
                 best_on_b = !best_on_b;
-                if (best == start + 2 && move2_cycle < 0) move2_cycle = clock_edge;
+                if (best == start + 2 && move2_cycle < 0) move2_cycle = done_cycle;
             end else begin
                 losses++;
                 if (losses == 2) break;
                 direction = -direction;
             end
+            if (compares == MAX_COMPARES) break;
         end
-        done_cycle = clock_edge;
     endtask
 
     // RESET CHECK
@@ -153,84 +206,112 @@ module tb_cal_fsm;
         valid_b = 1'b0;
         cmp = 1'bx;
         #1 check_reset_values("reset");
+        @(posedge clk);
+        #1 check_reset_values("clocked in reset");
     endtask
 
     // ONE SEARCH
-    // expect_best and expect_done are -1 where only the generic rules apply.
-    task automatic run_search(input string name, input int start, input int expect_best,
-                              input int expect_done, input bit check_move2);
+    // expect_best and expect_done are -1 where only the reference applies.
+    // Returns the cycle at which done rose.
+    task automatic run_search(input int start, input int expect_best, input int expect_done,
+                              input bit check_move2, input bit in_reset, output int done_cycle);
         int  model_best;
         int  model_done;
         int  model_move2;
-        int  done_cycle = -1;
         int  move2_cycle = -1;
-        real best_level;
+        int  phase;
         int  first_probe;
+        real best_level;
+        logic [3:0] last_code;
+        logic       last_track_a;
+        logic       last_track_b;
 
+        done_cycle = -1;
         start_code = start[3:0];
-        enter_reset();
+        if (!in_reset) enter_reset();
+        compare_index = 0;
         predict(start, model_best, model_done, model_move2);
         first_probe = start == 15 ? 14 : start + 1;
 
         // Release away from an edge
+        @(negedge clk);
         #7 check_reset_values("before release");
         rst_n = 1'b1;
         best_level = level[start];
+        last_code = code;
+        last_track_a = track_a;
+        last_track_b = track_b;
 
         for (int cycle = 1; cycle <= RUN_CYCLES; cycle++) begin
             @(posedge clk);
             #5;
+            phase = (cycle - 1) % 3;
 
             if (!outputs_known()) begin
                 unknown_outputs++;
                 fail($sformatf("cycle %0d: unknown output", cycle));
                 continue;
             end
+            if (oos)
+                fail($sformatf("cycle %0d: oos asserted", cycle));
+            if (cycle == 1 && (track_a || !track_b || code != first_probe))
+                fail("cycle 1: expected A held, B tracking the first probe");
 
-            // Opening sequence
-            case (cycle)
-                1: if (oos !== 1'b1 || !track_a || !track_b || code != start)
-                       fail("cycle 1: expected offset storage at the start code, both tracking");
-                2: if (oos || !track_a || track_b || code != start)
-                       fail("cycle 2: expected track A at the start code");
-                3: if (oos || track_a || !track_b || code != first_probe)
-                       fail("cycle 3: expected track B at the first probe");
-                4: if (oos || track_a || track_b || code != first_probe)
-                       fail("cycle 4: expected both held");
-                default: if (oos) fail($sformatf("cycle %0d: oos asserted", cycle));
-            endcase
+            // Best code
+            if (!forced) begin
+                if (level[cal_code] < best_level)
+                    fail($sformatf("cycle %0d: cal_code %0d is worse than an accepted code",
+                                   cycle, cal_code));
+                if (level[cal_code] > best_level)
+                    best_level = level[cal_code];
+            end
+            if (move2_cycle < 0 && cal_code == start + 2) move2_cycle = cycle;
 
-            // Invariants
-            if (track_a && track_b && !oos)
-                fail($sformatf("cycle %0d: both capacitors tracking", cycle));
-            if (level[cal_code] < best_level)
-                fail($sformatf("cycle %0d: cal_code %0d is worse than an accepted code", cycle, cal_code));
-            if (level[cal_code] > best_level)
-                best_level = level[cal_code];
-            if (cycle > 2 && (track_a || track_b)) begin
+            // Done
+            if (done_cycle > 0 && !done)
+                fail($sformatf("cycle %0d: done fell", cycle));
+            if (done && done_cycle < 0) begin
+                done_cycle = cycle;
+                if (phase != 0 || cycle < 4)
+                    fail($sformatf("cycle %0d: done away from a decision edge", cycle));
+            end
+
+            // Probe timing
+            if (done) begin
+                if (track_a || track_b || code != cal_code)
+                    fail($sformatf("cycle %0d: done with tracking or code %0d != cal_code %0d",
+                                   cycle, code, cal_code));
+            end else if (phase < 2) begin
+                if (track_a == track_b)
+                    fail($sformatf("cycle %0d: expected exactly one capacitor tracking", cycle));
                 if (code - cal_code != 1 && cal_code - code != 1)
                     fail($sformatf("cycle %0d: probe %0d is no neighbour of %0d", cycle, code, cal_code));
                 if (track_a && (!valid_b || hold_b != level[cal_code]))
                     fail($sformatf("cycle %0d: B does not hold the best code", cycle));
                 if (track_b && (!valid_a || hold_a != level[cal_code]))
                     fail($sformatf("cycle %0d: A does not hold the best code", cycle));
+                if (phase == 0 && cycle > 1 && (code == last_code || last_track_a || last_track_b))
+                    fail($sformatf("cycle %0d: expected a new probe after both held", cycle));
+                if (phase == 1 && (code != last_code || track_a != last_track_a))
+                    fail($sformatf("cycle %0d: probe or capacitor changed after one cycle", cycle));
+            end else begin
+                if (track_a || track_b)
+                    fail($sformatf("cycle %0d: expected both held", cycle));
+                if (code != last_code)
+                    fail($sformatf("cycle %0d: code changed at the hold edge", cycle));
+                if (last_track_a && hold_a != level[code] || last_track_b && hold_b != level[code])
+                    fail($sformatf("cycle %0d: probe capacitor holds no level of code %0d", cycle, code));
             end
-            if (done_cycle > 0 && !done)
-                fail($sformatf("cycle %0d: done fell", cycle));
-            if (done) begin
-                if (done_cycle < 0) done_cycle = cycle;
-                if (track_a || track_b || code != cal_code)
-                    fail($sformatf("cycle %0d: done with tracking or code %0d != cal_code %0d",
-                                   cycle, code, cal_code));
-            end
-            if (move2_cycle < 0 && cal_code == start + 2) move2_cycle = cycle;
+
+            last_code = code;
+            last_track_a = track_a;
+            last_track_b = track_b;
         end
 
         // Outcome
-        // The product starts at mid-scale; a start at either end may need a full sweep
         if (done_cycle < 0)
             fail("never done");
-        if (start == 8 && done_cycle > MAX_CYCLES)
+        if (done_cycle > MAX_CYCLES)
             fail($sformatf("done at cycle %0d, limit %0d", done_cycle, MAX_CYCLES));
         if (done_cycle != model_done)
             fail($sformatf("done at cycle %0d, reference %0d", done_cycle, model_done));
@@ -242,15 +323,19 @@ module tb_cal_fsm;
             fail($sformatf("done at cycle %0d, expected %0d", done_cycle, expect_done));
         if (move2_cycle != model_move2)
             fail($sformatf("second move at cycle %0d, reference %0d", move2_cycle, model_move2));
-        if (check_move2 && (move2_cycle < 0 || move2_cycle > 8))
-            fail($sformatf("second move at cycle %0d, limit 8", move2_cycle));
-        else if (check_move2 && move2_cycle != 7)
+        if (check_move2 && move2_cycle != 7)
             fail($sformatf("second move at cycle %0d, expected 7", move2_cycle));
-        if (start == 8 && done_cycle > worst_mid_scale)
+        if (start == 8 && !forced && done_cycle > worst_mid_scale)
             worst_mid_scale = done_cycle;
+    endtask
 
-        finish_case($sformatf("%s start %0d: cal_code %0d, done at cycle %0d, second move at cycle %0d",
-                              name, start, cal_code, done_cycle, move2_cycle));
+    task automatic search_case(input string name, input int start, input int expect_best,
+                               input int expect_done, input bit check_move2);
+        int done_cycle;
+
+        run_search(start, expect_best, expect_done, check_move2, 1'b0, done_cycle);
+        finish_case($sformatf("%s start %0d: cal_code %0d, done at cycle %0d",
+                              name, start, cal_code, done_cycle));
     endtask
 
     // TABLES
@@ -287,80 +372,133 @@ module tb_cal_fsm;
         for (int c = 0; c < 16; c++) level[c] = 30.0 - c;
     endtask
 
+    // POWER-UP
+    // rst_n low since time zero with no falling edge, no clock edge yet and
+    // the DUT flops unknown, then a search from the state the clocked reset leaves.
+    task automatic power_up();
+        int done_cycle;
+
+        table_peak(11);
+        #1;
+        if ((^{dut.state, dut.code_q, dut.best_q}) !== 1'bx)
+            fail("power-up: DUT flops already known, so the unknown start is not exercised");
+        check_reset_values("power-up, no clock edge");
+        start_code = 4'd3;
+        #1 check_reset_values("power-up, start_code changed");
+        start_code = 4'd8;
+        #1 check_reset_values("power-up, start_code back");
+        repeat (3) @(posedge clk);
+        #1 check_reset_values("power-up, clocked in reset");
+        run_search(8, 11, -1, 1'b1, 1'b1, done_cycle);
+        finish_case($sformatf("power-up from unknown flops, then start 8: cal_code %0d, done at cycle %0d",
+                              cal_code, done_cycle));
+    endtask
+
     // RESET IN FLIGHT
-    task automatic reset_mid_search();
+    // Reset asserted 13 ns after a chosen edge of a search from 8 toward 13,
+    // then a full search from 10.
+    task automatic reset_mid_search(input int at_edge);
+        int done_cycle;
+
         table_peak(13);
         start_code = 4'd8;
         enter_reset();
+        @(negedge clk);
         #7 rst_n = 1'b1;
-        repeat (6) @(posedge clk);
+        repeat (at_edge) @(posedge clk);
         #13 rst_n = 1'b0;
+        valid_a = 1'b0;
+        valid_b = 1'b0;
         #0.5 check_reset_values("reset during search");
         start_code = 4'd10;
         #0.5 check_reset_values("start_code change in reset");
-        finish_case("reset during a search returns every output at once");
+        repeat (2) @(posedge clk);
+        #1 check_reset_values("clocked in reset after the search");
+        run_search(10, 13, 16, 1'b1, 1'b1, done_cycle);
+        finish_case($sformatf("reset after edge %0d of a search, then start 10: cal_code %0d, done at cycle %0d",
+                              at_edge, cal_code, done_cycle));
+    endtask
+
+    // EVERY COMPARATOR OUTCOME
+    // At most ten compares are made, so ten outcome bits give every search.
+    task automatic every_outcome(input int start);
+        int done_cycle;
+        int worst = 0;
+        int errors;
+
+        table_rising();
+        forced = 1'b1;
+        for (int pattern = 0; pattern < 1 << MAX_COMPARES; pattern++) begin
+            outcomes = pattern[15:0];
+            errors = case_errors;
+            run_search(start, -1, -1, 1'b0, 1'b0, done_cycle);
+            if (case_errors > errors && errors < MAX_REPORTS)
+                $display("     with outcomes %b, first compare last", outcomes[MAX_COMPARES-1:0]);
+            if (done_cycle > worst) worst = done_cycle;
+        end
+        forced = 1'b0;
+        if (start == 8) worst_forced = worst;
+        finish_case($sformatf("every comparator outcome from start %0d: latest done at cycle %0d",
+                              start, worst));
     endtask
 
     // SEQUENCE
     initial begin
-        passed = 0;
-        failed = 0;
-        unknown_outputs = 0;
-        case_errors = 0;
-        worst_mid_scale = 0;
+        power_up();
 
-        // Reset with cmp still unknown
-        rst_n = 1'b0;
-        #1 check_reset_values("power-up");
-        repeat (2) @(posedge clk);
-        #1 check_reset_values("clocked in reset");
-        finish_case("reset values known with cmp unknown");
-
+        // Every best code from every start code
         for (int peak = 0; peak < 16; peak++) begin
             table_peak(peak);
-            run_search($sformatf("peak %0d", peak), 8, peak, -1, peak == 11);
-            if (peak >= 3)
-                run_search($sformatf("peak %0d", peak), peak - 3, peak, -1, 1'b1);
-            if (peak <= 12)
-                run_search($sformatf("peak %0d", peak), peak + 3, peak, -1, 1'b0);
+            for (int start = 0; start < 16; start++)
+                search_case($sformatf("peak %0d", peak), start,
+                            (start > peak ? start - peak : peak - start) <= 8 ? peak : -1,
+                            -1, start == peak - 3);
         end
 
-        for (int peak = 3; peak < 13; peak++) begin
+        for (int peak = 3; peak < 16; peak++) begin
             table_skewed(peak);
-            run_search($sformatf("skewed peak %0d", peak), peak - 3, peak, -1, 1'b1);
+            search_case($sformatf("skewed peak %0d", peak), peak - 3, peak, -1, 1'b1);
         end
         table_skewed(5);
-        run_search("skewed peak 5", 8, 5, -1, 1'b0);
+        search_case("skewed peak 5", 8, 5, -1, 1'b0);
 
+        // Ties
         table_flat();
-        run_search("flat", 8, -1, -1, 1'b0);
-        run_search("flat", 0, -1, -1, 1'b0);
-        run_search("flat", 15, -1, -1, 1'b0);
+        search_case("flat", 8, -1, -1, 1'b0);
+        search_case("flat", 0, -1, -1, 1'b0);
+        search_case("flat", 15, -1, -1, 1'b0);
         table_plateau(6, 9);
-        run_search("plateau 6..9", 8, -1, -1, 1'b0);
-        run_search("plateau 6..9", 2, -1, -1, 1'b0);
-        run_search("plateau 6..9", 13, -1, -1, 1'b0);
+        search_case("plateau 6..9", 8, -1, -1, 1'b0);
+        search_case("plateau 6..9", 2, -1, -1, 1'b0);
+        search_case("plateau 6..9", 13, -1, -1, 1'b0);
         table_terrace();
-        run_search("terrace", 8, -1, -1, 1'b0);
-        run_search("terrace", 2, -1, -1, 1'b0);
+        search_case("terrace", 8, -1, -1, 1'b0);
+        search_case("terrace", 2, -1, -1, 1'b0);
 
         // Saturation
+        // From either end the ten compares stop the search short of the far end.
         table_rising();
-        run_search("rising", 8, 15, 19, 1'b0);
-        run_search("rising", 12, 15, 11, 1'b0);
-        run_search("rising", 14, 15, 7, 1'b0);
-        run_search("rising", 15, 15, 5, 1'b0);
-        run_search("rising", 0, 15, 35, 1'b0);
+        search_case("rising", 8, 15, 25, 1'b0);
+        search_case("rising", 12, 15, 13, 1'b0);
+        search_case("rising", 14, 15, 7, 1'b0);
+        search_case("rising", 15, 15, 4, 1'b0);
+        search_case("rising", 0, 10, 31, 1'b0);
         table_falling();
-        run_search("falling", 8, 0, 21, 1'b0);
-        run_search("falling", 3, 0, 11, 1'b0);
-        run_search("falling", 1, 0, 7, 1'b0);
-        run_search("falling", 0, 0, 5, 1'b0);
-        run_search("falling", 15, 0, 33, 1'b0);
+        search_case("falling", 8, 0, 28, 1'b0);
+        search_case("falling", 3, 0, 13, 1'b0);
+        search_case("falling", 1, 0, 7, 1'b0);
+        search_case("falling", 0, 0, 4, 1'b0);
+        search_case("falling", 15, 5, 31, 1'b0);
 
-        reset_mid_search();
+        // Noisy comparator
+        for (int start = 0; start < 16; start++)
+            every_outcome(start);
 
-        $display("worst done cycle from mid-scale: %0d", worst_mid_scale);
+        for (int at_edge = 0; at_edge <= 12; at_edge++)
+            reset_mid_search(at_edge);
+
+        $display("latest done from mid-scale: cycle %0d on the level tables, cycle %0d over every outcome",
+                 worst_mid_scale, worst_forced);
         $display("unknown outputs: %0d", unknown_outputs);
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "cal_fsm testbench failed");
