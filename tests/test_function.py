@@ -68,3 +68,40 @@ def test_prepare_rejects_missing_parameter(tmp_path):
     deck.write_text("* title\n.include circuit/whetra.spice\n.end\n")
     with pytest.raises(function.BenchError):
         function.prepare(deck, "/h", "/n", 1.8, {"start_code": 5})
+
+
+# STEPS, NULL RUN
+
+def test_steps_from_best_minus_3_known_answer():
+    values = [0.0] * 16
+    values[4], values[5], values[6], values[7] = 12.000, 12.015, 12.024, 12.028
+    step1, step2 = function.steps_from_best_minus_3(values, 7)
+    assert step1 == pytest.approx(0.015)
+    assert step2 == pytest.approx(0.009)
+
+
+@pytest.mark.parametrize("best", [0, 1, 2])
+def test_steps_refuse_a_best_code_below_3(best):
+    with pytest.raises(function.BenchError, match="three codes below"):
+        function.steps_from_best_minus_3([0.0] * 16, best)
+
+
+def test_null_share_both_orders():
+    assert function.null_share(1.0, 8.0) == pytest.approx(0.125)
+    assert function.null_share(-1.0, 8.0) == pytest.approx(0.125)
+    assert function.null_share(8.0, 1.0) == pytest.approx(8.0)
+
+
+def test_null_share_is_negative_when_the_held_difference_is_wrong():
+    assert function.null_share(1.0, -4.0) < 0
+    assert function.null_share(1.0, 0.0) < 0
+
+
+def test_null_run_holds_the_bank_and_replays_the_decisions(tmp_path):
+    lines = function.calibration_lines(5, null=True)
+    text = function.prepare(function.CALIBRATION_DECK, "/h.spice", "/n.spice", 1.8,
+                            {"start_code": 5}, lines)
+    assert "held0 held1 held2 held3 track_a" in text
+    assert "code0 code1 code2 code3 track_a" not in text
+    assert "ain [clk rst_n replay s3" in text
+    assert function.calibration_lines(5, null=False) == {}

@@ -14,13 +14,21 @@ import subprocess
 import sys
 from pathlib import Path
 
+from whetra import chain_noise
+
 ROOT = Path(__file__).resolve().parents[1]
 SWEEP_DECK = ROOT / "bench" / "function_sweep.sp"
 CALIBRATION_DECK = ROOT / "bench" / "function.sp"
 CODES = 16
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
-FIGURES = ("move2_cycle", "power_mw", "held_move1_mv", "held_move2_mv", "gate_settle_uv")
+NOISE_DECK = ROOT / "bench" / "chain_noise.sp"
+FIGURES = ("move2_cycle", "power_mw", "held_move1_mv", "held_move2_mv", "settle_drift_mv",
+           "gate_settle_uv")
+NULL_FIGURES = ("held_move1_mv", "held_move2_mv", "settle_drift_mv")
+MID_FIGURES = ("power_mw", "end_code")
+CALIBRATION_DUT = "xdut rf_in rf_out clk code0 code1 code2 code3 track_a track_b oos cmp vdd 0 whetra"
+CALIBRATION_LOGIC_IN = "ain [clk rst_n cmp s3 s2 s1 s0] [d_clk d_rst_n d_cmp d_s3 d_s2 d_s1 d_s0] to_logic"
 SWEEP_LINE = re.compile(r"^sweep code (\d+) s21_db (\S+)\s*$")
 SUPPLY_LINE = "vdd vdd 0 {vdd}"
 RAMP = 1e-6                     # supply ramp of a power-up run (s)
@@ -67,6 +75,31 @@ def run(text, name, folder):
     return log
 
 
+def run_all(jobs, folder):
+    """Run (text, name) decks side by side, one ngspice process each."""
+    started = []
+    for text, name in jobs:
+        deck = folder / f"{name}.sp"
+        deck.write_text(text)
+        log = open(folder / f"{name}.log", "w")
+        started.append((name, log, subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
+                                                    stdout=log, stderr=subprocess.STDOUT)))
+    logs = {}
+    failures = []
+    for name, log, process in started:
+        code = process.wait()
+        log.close()
+        text = (folder / f"{name}.log").read_text()
+        errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+        if code != 0 or errors:
+            detail = errors[0] if errors else f"exit code {code}"
+            failures.append(f"{name}: ngspice failed ({detail}); see {folder / (name + '.log')}")
+        logs[name] = text
+    if failures:
+        raise BenchError("; ".join(failures))
+    return logs
+
+
 def parse_sweep(log):
     """S21 in dB for every code, from the sweep's log."""
     s21 = {}
@@ -106,14 +139,55 @@ def parse_figures(log):
     return figures
 
 
+def steps_from_best_minus_3(s21, best):
+    """First two S21 steps walking up from best - 3 (dB)."""
+    if best < 3:
+        raise BenchError(f"the best code is {best}, so the bench cannot start three codes "
+                         "below it; the bank's range no longer fits the corner")
+    return s21[best - 2] - s21[best - 3], s21[best - 1] - s21[best - 2]
+
+
+def null_share(null_mv, held_mv):
+    """Null-run difference over the real held difference. Negative when the
+    real difference has the wrong sign, which a max bound rejects."""
+    if held_mv == 0:
+        return -math.inf
+    return abs(null_mv) / held_mv
+
+
+def calibration_lines(start, null=False):
+    """Line replacements of the calibration deck for a null run: the bank's
+    inputs held at the start code and two winning decisions replayed."""
+    if not null:
+        return {}
+    return {CALIBRATION_DUT: CALIBRATION_DUT.replace("code0 code1 code2 code3",
+                                                     "held0 held1 held2 held3"),
+            CALIBRATION_LOGIC_IN: CALIBRATION_LOGIC_IN.replace(" cmp ", " replay ")}
+
+
+def report(name, value):
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is not finite ({value})")
+    print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m whetra.function")
+    parser.add_argument("--start-code", type=int, metavar="CODE",
+                        help="start the search here instead of three codes below the best code, "
+                             "and run the given number of cycles")
+    parser.add_argument("--cycles", type=int, default=8, metavar="N",
+                        help="cycles after reset release to run (default 8)")
     parser.add_argument("--powerup-delay", type=float, metavar="SECONDS",
                         help="ramp the supply from 0 over 1 us and release reset this long "
                              "after the ramp ends")
     args = parser.parse_args(argv)
     if args.powerup_delay is not None and not 0 <= args.powerup_delay <= 100e-6:
         parser.error("--powerup-delay must lie between 0 and 100e-6 s")
+    if args.start_code is not None and not 0 <= args.start_code < CODES:
+        parser.error(f"--start-code must lie between 0 and {CODES - 1}")
+    if not 8 <= args.cycles <= 40:
+        parser.error("--cycles must lie between 8 and 40")
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
@@ -123,20 +197,33 @@ def main(argv=None):
         sys.stderr.write(f"error: signoff's environment is incomplete ({error})\n")
         return 2
     (folder / ".spiceinit").write_text(SPICEINIT)
+    full = args.start_code is None and args.powerup_delay is None
 
     try:
         s21 = parse_sweep(run(prepare(SWEEP_DECK, header, netlist, vdd), "sweep", folder))
         best = best_code(s21)
-        start = max(best - 3, 0)
-        params = {"start_code": start}
+        if args.start_code is None:
+            steps = steps_from_best_minus_3(s21, best)
+            start = best - 3
+        else:
+            start = args.start_code
+        params = {"start_code": start, "cycles": args.cycles}
         lines = {}
         if args.powerup_delay is not None:
             params["t_release"] = f"{RAMP + args.powerup_delay:.4g}"
             lines[SUPPLY_LINE] = f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})"
-        log = run(prepare(CALIBRATION_DECK, header, netlist, vdd, params, lines),
-                  "calibrate", folder)
-        figures = parse_figures(log)
-    except BenchError as error:
+        jobs = [(prepare(CALIBRATION_DECK, header, netlist, vdd, params, lines), "calibrate")]
+        if full:
+            jobs.append((prepare(CALIBRATION_DECK, header, netlist, vdd, params,
+                                 calibration_lines(start, null=True)), "null"))
+            jobs.append((prepare(NOISE_DECK, header, netlist, vdd, {"code": best}),
+                         "chain_noise"))
+        logs = run_all(jobs, folder)
+        figures = parse_figures(logs["calibrate"])
+        if full:
+            null = parse_figures(logs["null"])
+            noise = chain_noise.parse_log(logs["chain_noise"])
+    except (BenchError, chain_noise.ChainNoiseError) as error:
         sys.stderr.write(f"error: {error}\n")
         return 1
 
@@ -144,17 +231,47 @@ def main(argv=None):
         print(f"code {code}: s21 {value:.4f} dB")
     print(f"best_code = {best}")
     print(f"start_code = {start}")
-    missing = [name for name in FIGURES if name not in figures]
-    for name in FIGURES:
-        if name in figures:
-            print(f"{name} = {figures[name]:g}")
-    if missing == ["move2_cycle"]:
-        # The runs worked but the search did not move twice: the row is missed, not the bench.
-        print("no second move toward the best code within ten cycles")
-        return 0
-    if missing:
-        sys.stderr.write(f"error: the calibration run printed no {', '.join(missing)}\n")
+    needed = FIGURES if args.start_code is None else MID_FIGURES
+    missing = [name for name in needed if name not in figures]
+    if full:
+        missing += [f"null {name}" for name in NULL_FIGURES if name not in null]
+    if missing and missing != ["move2_cycle"]:
+        sys.stderr.write(f"error: the calibration runs printed no {', '.join(missing)}\n")
         return 1
+    try:
+        for name in needed:
+            if name in figures:
+                report(name, figures[name])
+        if args.start_code is not None:
+            end = int(figures["end_code"])
+            if not 0 <= end < CODES:
+                raise BenchError(f"end code {end} is outside the bank")
+            report("s21_shortfall_db", s21[best] - s21[end])
+            if "done_cycle" in figures:
+                report("done_cycle", figures["done_cycle"])
+            else:
+                print(f"the search had not ended after {args.cycles} cycles")
+        if full:
+            report("step1_db", steps[0])
+            report("step2_db", steps[1])
+            for move, step in ((1, steps[0]), (2, steps[1])):
+                held = figures[f"held_move{move}_mv"]
+                null_mv = null[f"held_move{move}_mv"]
+                report(f"null_move{move}_mv", null_mv)
+                report(f"null_share_move{move}", null_share(null_mv, held))
+                report(f"noise_ratio_move{move}",
+                       chain_noise.noise_ratio(held, step, noise["env_noise_rel"],
+                                         noise["chain_noise_mv"]))
+            report("null_settle_drift_mv", null["settle_drift_mv"])
+            report("chain_margin_mv", noise["chain_margin_mv"])
+            print(f"smallest decision-chain margin at {noise['margin_device']}")
+            report("chain_bw_mhz", noise["chain_bw_mhz"])
+    except (BenchError, chain_noise.ChainNoiseError) as error:
+        sys.stderr.write(f"error: {error}\n")
+        return 1
+    if "move2_cycle" not in figures and args.start_code is None:
+        # The runs worked but the search did not move twice: the row is missed, not the bench.
+        print(f"no second move toward the best code within {args.cycles} cycles")
     return 0
 
 

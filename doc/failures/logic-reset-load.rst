@@ -9,4 +9,4 @@ The code registers took ``start_code`` while reset was asserted, which is an asy
 
 Fix
 ---
-The registers now have a plain asynchronous reset, and a ``seeded`` flag selects ``start_code`` until the first clock edge after reset. ``code`` can glitch for a moment at that edge, but both inputs of the select are then equal.
+The code registers have no reset of their own. They load ``start_code`` on every clock edge while ``rst_n`` is low, and ``code`` and ``cal_code`` show ``start_code`` through a select on ``rst_n`` until release. The reset must therefore span at least one clock edge, which the reset time in the README does by far.

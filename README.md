@@ -32,7 +32,18 @@ The input Pi is sized by loss-aware synthesis. Each L-section is solved with the
 
 ## Operation
 
-The clock runs at 20 MHz. Reset (`rst_n` low) must stay asserted for at least 5 us after the supply has reached its final value, so that the bias, the gate and the detector have settled before the search starts. During reset and the first cycle after its release the preamplifier stores its output offset, the detector's gain stages are auto-zeroed and both hold capacitors track. From then on a code change comes on a rising edge, the probed level is held on the next rising edge and the latch fires on the falling edge between. A move costs two cycles, and the second move from three codes below the best code comes at cycle 7.
+The clock runs at 20 MHz. Reset (`rst_n` low) must stay asserted for at least 5 us after the supply has reached its final value, and must span at least one clock edge, so that the bias, the gate and the detector have settled and the code registers hold the start code before the search starts. The logic shows its reset state as soon as `rst_n` is low, without a clock edge. During reset the preamplifier stores its output offset, the detector's gain stages are auto-zeroed and both hold capacitors track the start code.
+
+At the first rising edge after release, offset storage ends, capacitor A holds the start code and the code steps to the first probe. Every probe then follows the same pattern:
+
+| Edge | Action |
+|---|---|
+| n | the code steps to the probe, and the capacitor that does not hold the best code starts tracking |
+| n + 2 | that capacitor holds, after two cycles of tracking |
+| n + 2, falling | the latch compares the two held levels |
+| n + 3 | the decision is taken, and the next probe's code step comes with it |
+
+A probe costs three cycles, so from three codes below the best code the first move comes at cycle 4 and the second at cycle 7. A losing probe reverses the search once, and two losing probes end it (`done`). The search stops after ten compares, which a search from code 8 never needs, so that `done` comes within 31 cycles whatever the comparator decides.
 
 | Signal | Direction | Meaning |
 |---|---|---|
