@@ -1,5 +1,5 @@
 * Residual offset of the decision chain, trim search on the tone step
-.param amp=0.1 ftone=1.80037g rtank=300 ibias=20u delta=0
+.param amp=0.2 ftone=1.80037g rtank=300 ibias=20u delta=0
 .options reltol=1e-4 vntol=1e-7 method=gear
 
 * SUPPLIES
@@ -9,19 +9,21 @@ iidet vdd idet {ibias}
 iipre vdd ipre {ibias}
 
 * TANK STAND-IN
-* The tone amplitude steps by delta at the code change that starts cycle 3
-vk k 0 pwl(0 1 200.3n 1 201.3n {1+delta})
+* About the tank amplitude at tt. The tone steps by delta at the code change
+* of the first edge after reset.
+vk k 0 pwl(0 1 150.3n 1 151.3n {1+delta})
 btank tank 0 v = {vdd} + {amp}*v(k)*sin(6.283185307*{ftone}*time)
 rtank tank drain {rtank}
 ctank drain 0 20f
 
 * LOGIC STAND-IN
-* Reset and cycle 1 are offset storage with both capacitors tracking, A tracks in
-* cycle 2, B in cycle 3, and the latch fires on the falling edge inside cycle 4
+* Reset holds offset storage with both capacitors tracking. At the first edge
+* (150 ns) oos falls and A holds, B tracks two cycles and holds at the third
+* edge (250 ns), and the latch fires on the falling edge 25 ns later.
 vclk clkr 0 pulse(0 {vdd} 0.2n 0.1n 0.1n 24.9n 50n)
 voos oosr 0 pwl(0 {vdd} 150.3n {vdd} 150.4n 0)
-vta tar 0 pwl(0 {vdd} 200.3n {vdd} 200.4n 0)
-vtb tbr 0 pwl(0 {vdd} 150.3n {vdd} 150.4n 0 200.3n 0 200.4n {vdd} 250.3n {vdd} 250.4n 0)
+vta tar 0 pwl(0 {vdd} 150.3n {vdd} 150.4n 0)
+vtb tbr 0 pwl(0 {vdd} 250.3n {vdd} 250.4n 0)
 xbc1 clkr vss vss vdd vdd clkm sky130_fd_sc_hd__inv_1
 xbc2 clkm vss vss vdd vdd clk sky130_fd_sc_hd__inv_1
 xbo1 oosr vss vss vdd vdd oosm sky130_fd_sc_hd__inv_1
@@ -45,7 +47,7 @@ save v(det) v(hold_a) v(hold_b) v(out_p) v(out_n) v(cmp)
 
 * NO STEP
 tran 20p 300n 0 20p
-meas tran det_a avg v(det) from=199n to=200n
+meas tran det_a avg v(det) from=149n to=150n
 meas tran det_b avg v(det) from=249n to=250n
 meas tran hold_a avg v(hold_a) from=272n to=274n
 meas tran hold_b avg v(hold_b) from=272n to=274n
@@ -63,7 +65,7 @@ set level = "$&det_a"
 alterparam delta = 0.00115
 reset
 tran 20p 300n 0 20p
-meas tran det_a avg v(det) from=199n to=200n
+meas tran det_a avg v(det) from=149n to=150n
 meas tran det_b avg v(det) from=249n to=250n
 meas tran hold_a avg v(hold_a) from=272n to=274n
 meas tran hold_b avg v(hold_b) from=272n to=274n
@@ -78,7 +80,7 @@ set out1 = "$&value"
 
 * TRIM SEARCH
 * Bisection on the tone step around the preamp's own zero crossing. The window
-* spans about 6 mV at det either side, several latch offsets over the preamp gain.
+* spans about 8 mV at det either side, several latch offsets over the preamp gain.
 let value = -($out0)*0.00115/(($out1)-($out0))
 set center = "$&value"
 let value = ($center)-8e-4

@@ -1,83 +1,69 @@
 .subckt detector drain det oos idet vdd vss
 
 * BIAS
-xmref idet idet vss vss sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ mirror input, long for matching
-xmpm pbias idet vss vss sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 20 uA into the PMOS diode
-xmpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ lvt, Vgs leaves room at 1.62 V
-xmpvb vb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 uA into vb
-xrvb vb vblow vss sky130_fd_pr__res_high_po w=0.35 l=39.15   $ 40k puts vb near 1.2 V
-xmvb vblow vblow vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ base of vb
-xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ about 200 fF
+xmref idet idet vss vss sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ mirror input
+xcref idet vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ about 1.8 pF
 
-* FOLLOWER GATE BIAS
-* Separate from vb, so the auto-zero switches never kick the follower gates
-xmpsf vsf pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 uA into vsf
-xrsf vsf vsflow vss sky130_fd_pr__res_high_po w=0.35 l=39.15   $ as xrvb
-xmsfb vsflow vsflow vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ as xmvb
-xcsfb vsf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ about 200 fF, RF leaking back
+* GATE BIAS
+* The follower gates sit near mid-supply, between the NMOS tail's room and the PMOS tail's
+xrvg1 vdd vgate vss sky130_fd_pr__res_high_po w=0.35 l=84.3   $ 85k, vgate near 0.54 vdd
+xrvg2 vgate vss vss sky130_fd_pr__res_high_po w=0.35 l=99.3   $ 100k
+xcvg vgate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ about 1.8 pF
+xcin drain sfg sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3   $ about 80 fF on the tank
+xrsfg sfg vgate vss sky130_fd_pr__res_high_po w=0.35 l=49.2   $ 50k, corner far below 1.8 GHz
+
+* COMPLEMENTARY FOLLOWERS
+* Both followers read the same gate, so the gate resistor's noise and the
+* drain's baseband noise reach both sources alike and cancel in the first
+* stage. The NMOS source rises with the RF amplitude and the PMOS source
+* falls, so the envelope adds. Each body is tied to its source (isolated
+* p-well for the NMOS), which keeps both baseband gains near one.
+xmsn vdd sfg sfn sfn sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32   $ weak inversion at 25 uA
+* Resistor tails, because mirrored tails carry the bias noise into the two
+* sources with opposite signs
+xrsn sfn vss vss sky130_fd_pr__res_high_po w=0.35 l=13.1   $ 14k, about 25 uA
+xcsn sfn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ about 1 pF, RF short at the source
+xmsp vss sfg sfp sfp sky130_fd_pr__pfet_01v8_lvt l=0.35 w=10 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32   $ lvt, 50 uA
+xrsp vdd sfp vss sky130_fd_pr__res_high_po w=0.35 l=7.1   $ 8k, about 50 uA
+xcsp sfp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ about 1 pF
 
 * AUTO-ZERO DRIVE
 xioos oos vss vss vdd vdd oosb sky130_fd_sc_hd__inv_1
 xiaz oosb vss vss vdd vdd az sky130_fd_sc_hd__inv_1
 
-* SOURCE FOLLOWER
-xcin drain sfg sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7   $ about 30 fF on the tank
-xrsfg sfg vsf vss sky130_fd_pr__res_high_po w=0.35 l=49.2   $ 50k, corner far below 1.8 GHz
-xmsf vdd sfg sfs vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ small gate, weak inversion at 5 uA
-xmsfi sfs idet vss vss sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 5 uA
-xcsf sfs vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12   $ about 300 fF, ripple to a few mV
-
-* RIPPLE FILTER
-xrflt sfs flt vss sky130_fd_pr__res_high_po w=0.35 l=9.06   $ 10k
-xcflt flt vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5   $ about 150 fF, pole near 100 MHz
-
-* REPLICA FOLLOWER
-* Same follower with no RF, so drift of vsf, vdd and idet reaches both pair inputs
-xcinr vdd sfgr sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7   $ matches xcin
-xrsfgr sfgr vsf vss sky130_fd_pr__res_high_po w=0.35 l=49.2   $ matches xrsfg
-xmsfr vdd sfgr sfsr vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches xmsf
-xmsfir sfsr idet vss vss sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches xmsfi
-xcsfr sfsr vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12   $ matches xcsf
-xrfltr sfsr fltr vss sky130_fd_pr__res_high_po w=0.35 l=9.06   $ matches xrflt
-xcfltr fltr vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5   $ matches xcflt
+* AUTO-ZERO REFERENCE
+xrz1 vdd vaz vss sky130_fd_pr__res_high_po w=0.35 l=53.3   $ 54k
+xrz2 vaz vss vss sky130_fd_pr__res_high_po w=0.35 l=99.3   $ 100k, vaz near 0.65 vdd
+xcaz vaz vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ about 1.8 pF
 
 * FIRST STAGE
-xcc1 flt g1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ about 200 fF against the pair gate
-xcc2 fltr g2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ matches xcc1
-xmz1n g1 az vb vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ lvt, vb is near 1.2 V
-xmz1p g1 oosb vb vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ lvt minimum length
-xmz2n g2 az vb vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmz2p g2 oosb vb vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm1a o1m g1 tail1 vss sky130_fd_pr__nfet_01v8 l=0.3 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ near weak inversion at 10 uA
-xm1b o1p g2 tail1 vss sky130_fd_pr__nfet_01v8 l=0.3 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ matches xm1a
-xmt1 tail1 idet vss vss sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 20 uA
-xrl1a vdd o1m vss sky130_fd_pr__res_high_po w=0.35 l=39.15   $ 40k, gain near 8
-xrl1b vdd o1p vss sky130_fd_pr__res_high_po w=0.35 l=39.15   $ matches xrl1a
+* Large coupling capacitors keep the frozen kT/C and the release charge of the
+* auto-zero switches small against the follower step
+xcc1 sfn g1a sky130_fd_pr__cap_mim_m3_1 w=38 l=38   $ about 3 pF
+xcc2 sfp g1b sky130_fd_pr__cap_mim_m3_1 w=38 l=38   $ matches xcc1
+xmz1n g1a az vaz vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmz1p g1a oosb vaz vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmz2n g1b az vaz vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmz2p g1b oosb vaz vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1a d1a g1a tail1 vss sky130_fd_pr__nfet_01v8 l=0.3 w=24 nf=4 ad=3.48 as=4.64 pd=25.74 ps=37.16   $ weak inversion, low noise at 40 uA
+xm1b d1b g1b tail1 vss sky130_fd_pr__nfet_01v8 l=0.3 w=24 nf=4 ad=3.48 as=4.64 pd=25.74 ps=37.16   $ matches xm1a
+xmt1 tail1 idet vss vss sky130_fd_pr__nfet_01v8 l=1 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74   $ 80 uA
+xrl1a vdd d1a vss sky130_fd_pr__res_high_po w=0.35 l=9.06   $ 10k, 0.4 V drop, gain near 10
+xrl1b vdd d1b vss sky130_fd_pr__res_high_po w=0.35 l=9.06   $ matches xrl1a
 
-* SECOND STAGE
-xcc3 o1p g3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ about 200 fF
-xcc4 o1m g4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ matches xcc3
-xmz3n g3 az vb vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmz3p g3 oosb vb vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmz4n g4 az vb vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmz4p g4 oosb vb vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm2a o2m g3 tail2 vss sky130_fd_pr__nfet_01v8 l=0.3 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ as xm1a
-xm2b o2p g4 tail2 vss sky130_fd_pr__nfet_01v8 l=0.3 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ matches xm2a
-xmt2 tail2 idet vss vss sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 20 uA
-xrl2a vdd o2m vss sky130_fd_pr__res_high_po w=0.35 l=39.15   $ 40k, gain near 8
-xrl2b vdd o2p vss sky130_fd_pr__res_high_po w=0.35 l=39.15   $ matches xrl2a
+* SECOND STAGE AND ENVELOPE FILTER
+* DC-coupled, so no switch is released after the first stage. The capacitor on
+* det sets the envelope pole near 60 ns, common to both hold capacitors.
+xm2a det d1a tail2 vss sky130_fd_pr__nfet_01v8 l=0.3 w=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16   $ 20 uA a side
+xm2b o2b d1b tail2 vss sky130_fd_pr__nfet_01v8 l=0.3 w=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16   $ matches xm2a
+xmt2 tail2 idet vss vss sky130_fd_pr__nfet_01v8 l=1 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ 40 uA
+xrl2a vdd det vss sky130_fd_pr__res_high_po w=0.35 l=9.06   $ 10k, 0.2 V drop
+xrl2b vdd o2b vss sky130_fd_pr__res_high_po w=0.35 l=9.06   $ matches xrl2a
+xcf det vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55   $ about 6 pF
+xcfb o2b vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55   $ matches xcf
 
-* OUTPUT STAGE
-xcc5 o2p g5 sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ about 200 fF
-xcc6 o2m g6 sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ matches xcc5
-xmz5n g5 az vb vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmz5p g5 oosb vb vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmz6n g6 az vb vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmz6p g6 oosb vb vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm3a o3m g5 tail3 vss sky130_fd_pr__nfet_01v8 l=0.3 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ wider for 20 uA a side
-xm3b det g6 tail3 vss sky130_fd_pr__nfet_01v8 l=0.3 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ matches xm3a
-xmt3 tail3 idet vss vss sky130_fd_pr__nfet_01v8 l=1 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ 40 uA for the hold capacitor load
-xrl3a vdd o3m vss sky130_fd_pr__res_high_po w=0.35 l=29.1   $ 30k, det sits 0.6 V below vdd
-xrl3b vdd det vss sky130_fd_pr__res_high_po w=0.35 l=29.1   $ matches xrl3a
+cwg sfg vss 3f   $ wire estimate
+cw1a d1a vss 3f   $ wire estimate
+cw1b d1b vss 3f   $ wire estimate
 
 .ends detector

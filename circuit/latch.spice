@@ -1,14 +1,21 @@
 .subckt latch in_p in_n clk cmp vdd vss
 
 * CLOCK BUFFER
-* Three inversions, so the latch evaluates while clk is low. The RC delays both
-* edges by about 2 ns, so the reset kick arrives after the track-and-hold has
-* opened at the same rising edge.
+* The latch evaluates for about 10 ns from 2 ns after the falling edge and is
+* back in reset long before the next rising edge, where the track-and-hold
+* lets go and the preamp ends offset storage. Its reset kick then never lands
+* on a floating preamp output.
 xic0 clk vss vss vdd vdd clkn0 sky130_fd_sc_hd__inv_1
 xrcd clkn0 clkd vss sky130_fd_pr__res_high_po w=0.35 l=29.1   $ 30k
-xccd clkd vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ about 100 fF
+xccd clkd vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ about 100 fF, 2 ns
 xic1 clkd vss vss vdd vdd clkn1 sky130_fd_sc_hd__inv_1
-xic2 clkn1 vss vss vdd vdd eval sky130_fd_sc_hd__inv_4   $ drives the tail and four resets
+xrce clkd clke vss sky130_fd_pr__res_high_po w=0.35 l=99.3   $ 100k
+xcce clke vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ about 100 fF, 10 ns
+xic3 clke vss vss vdd vdd clken sky130_fd_sc_hd__inv_1
+xic4 clken vss vss vdd vdd clkee sky130_fd_sc_hd__inv_1
+xnev clkn1 clkee vss vss vdd vdd pulse sky130_fd_sc_hd__nor2_1
+xic5 pulse vss vss vdd vdd pulsen sky130_fd_sc_hd__inv_1
+xic2 pulsen vss vss vdd vdd eval sky130_fd_sc_hd__inv_4   $ drives the tail and four resets
 
 * STRONGARM
 xmtail tail eval vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ fast discharge of the larger pair

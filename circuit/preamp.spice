@@ -7,39 +7,29 @@ xmt2 tail2 ipre vss vss sky130_fd_pr__nfet_01v8 l=1 w=8 nf=2 ad=1.16 as=2.32 pd=
 xmrs vref ipre vss vss sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 5 uA
 xmrd vref vref vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt diode, vref near vdd - 0.55 V
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ about 200 fF
-xmcs vcas ipre vss vss sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 5 uA
-xrcas vdd vcas vss sky130_fd_pr__res_high_po w=0.35 l=59.25   $ 60k, vcas 0.3 V below vdd
-xccas vcas vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ about 200 fF, follows vdd
 
 * OFFSET STORAGE DRIVE
-* The interstage reset opens about 7 ns after oos falls, once the latch reset
-* kick has died away. The output reset and the input short open about 10 ns
-* later, so the output also stores what the first release injected. The
-* inputs must stay shorted until then, because the detector is still slewing
-* from its own release and a held B side lagging it is stored as offset.
+* Both capacitors track det through reset, so the inputs are equal without a
+* short. The interstage opens first and the output a few gate delays later,
+* so the output also stores the first release. Both open within about a
+* nanosecond of oos, before the track-and-hold lets A go and long after the
+* latch has gone back to reset.
 xioos oos vss vss vdd vdd oosn sky130_fd_sc_hd__inv_1
-xrosd oosn oosd vss sky130_fd_pr__res_high_po w=0.35 l=99.3   $ 100k
-xcosd oosd vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ about 100 fF
-xiaz oosd vss vss vdd vdd az sky130_fd_sc_hd__inv_1
+xiaz oosn vss vss vdd vdd az sky130_fd_sc_hd__inv_1
 xioosb az vss vss vdd vdd oosb sky130_fd_sc_hd__inv_1
-xrosd2 oosb oosd2 vss sky130_fd_pr__res_high_po w=0.35 l=149.5   $ 150k, still clear of the evaluation at ss
-xcosd2 oosd2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ about 100 fF
-xiaz2 oosd2 vss vss vdd vdd az2 sky130_fd_sc_hd__inv_1
+xid1 az vss vss vdd vdd azd1 sky130_fd_sc_hd__inv_1
+xid2 azd1 vss vss vdd vdd azd2 sky130_fd_sc_hd__inv_1
+xid3 azd2 vss vss vdd vdd azd3 sky130_fd_sc_hd__inv_1
+xiaz2 azd3 vss vss vdd vdd az2 sky130_fd_sc_hd__inv_1
 xioosb2 az2 vss vss vdd vdd oosb2 sky130_fd_sc_hd__inv_1
 
-* INPUT SHORT
-xmsin hold_a az2 hold_b vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ lvt, minimum
-xmsip hold_a oosb2 hold_b vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ low resistance against detector slew
-
 * FIRST STAGE
-* The cascode holds the pair drains still, so the output swing does not reach
-* the hold capacitors through Cgd
-xma ca hold_a tail1 vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt for tail room at 1.62 V, small Cgd
-xmb cb hold_b tail1 vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches xma
-xmca d1a vcas ca vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt, pair keeps 0.2 V of Vds
-xmcb d1b vcas cb vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches xmca
-xrl1a vdd d1a vss sky130_fd_pr__res_high_po w=0.35 l=24.07   $ 25k, 0.5 V drop leaves cascode room
-xrl1b vdd d1b vss sky130_fd_pr__res_high_po w=0.35 l=24.07   $ matches xrl1a
+* det sits about 0.2 V below vdd, so the pair has no cascode and its loads
+* drop little
+xma d1a hold_a tail1 vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt, small Cgd onto the hold capacitor
+xmb d1b hold_b tail1 vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches xma
+xrl1a vdd d1a vss sky130_fd_pr__res_high_po w=0.35 l=14.1   $ 15k, 0.3 V drop
+xrl1b vdd d1b vss sky130_fd_pr__res_high_po w=0.35 l=14.1   $ matches xrl1a
 
 * INTERSTAGE OFFSET STORAGE
 xcia d1a g2a sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ about 200 fF, ten times the pair gate
