@@ -34,6 +34,8 @@ ihold 0 xdut.hold_a dc 0 ac 0
 * which is where it stays while tracking. Their corners lie below 10 kHz.
 rpin1 xdut.xdet.g1a pin1 100meg noisy=0
 rpin2 xdut.xdet.g1b pin2 100meg noisy=0
+rpin9 xdut.xdet.g3a pin9 100meg noisy=0
+rpin10 xdut.xdet.g3b pin10 100meg noisy=0
 rpin3 xdut.xpre.g2a pin3 100meg noisy=0
 rpin4 xdut.xpre.g2b pin4 100meg noisy=0
 rpin5 xdut.out_p pin5 100meg noisy=0
@@ -48,6 +50,8 @@ vpin5 pin5 0 0
 vpin6 pin6 0 0
 vpin7 pin7 0 0
 vpin8 pin8 0 0
+vpin9 pin9 0 0
+vpin10 pin10 0 0
 
 xdut rf_in rf_out clk code0 code1 code2 code3 track_a track_b oos cmp vdd 0 whetra
 
@@ -65,11 +69,16 @@ op
 set op_plot = $curplot
 let ref_g1a = v(xdut.xdet.g1a)
 let ref_g1b = v(xdut.xdet.g1b)
+let ref_g3a = v(xdut.xdet.g3a)
 let ref_det = v(xdut.det)
 let ref_g2a = v(xdut.xpre.g2a)
 let ref_outp = v(xdut.out_p)
 alter vpin1 dc = $&ref_g1a
 alter vpin2 dc = $&ref_g1b
+let level = v(xdut.xdet.g3a)
+alter vpin9 dc = $&level
+let level = v(xdut.xdet.g3b)
+alter vpin10 dc = $&level
 alter vpin3 dc = $&ref_g2a
 let level = v(xdut.xpre.g2b)
 alter vpin4 dc = $&level
@@ -84,7 +93,7 @@ alter vpin8 dc = $&ref_det
 * and mirror outputs of the detector and the preamp
 let worst = 10
 set worst_name = none
-foreach device xdet.xmsn.msky130_fd_pr__nfet_01v8_lvt xdet.xmsp.msky130_fd_pr__pfet_01v8_lvt xdet.xm1a.msky130_fd_pr__nfet_01v8 xdet.xm1b.msky130_fd_pr__nfet_01v8 xdet.xmt1.msky130_fd_pr__nfet_01v8 xdet.xm2a.msky130_fd_pr__nfet_01v8 xdet.xm2b.msky130_fd_pr__nfet_01v8 xdet.xmt2.msky130_fd_pr__nfet_01v8 xpre.xma.msky130_fd_pr__nfet_01v8_lvt xpre.xmb.msky130_fd_pr__nfet_01v8_lvt xpre.xmt1.msky130_fd_pr__nfet_01v8 xpre.xm2a.msky130_fd_pr__nfet_01v8_lvt xpre.xm2b.msky130_fd_pr__nfet_01v8_lvt xpre.xmt2.msky130_fd_pr__nfet_01v8
+foreach device xdet.xmsn.msky130_fd_pr__nfet_01v8_lvt xdet.xmsp.msky130_fd_pr__pfet_01v8_lvt xdet.xm1a.msky130_fd_pr__nfet_01v8 xdet.xm1b.msky130_fd_pr__nfet_01v8 xdet.xmt1.msky130_fd_pr__nfet_01v8 xdet.xm2a.msky130_fd_pr__nfet_01v8 xdet.xm2b.msky130_fd_pr__nfet_01v8 xdet.xmt2.msky130_fd_pr__nfet_01v8 xdet.xm3a.msky130_fd_pr__nfet_01v8 xdet.xm3b.msky130_fd_pr__nfet_01v8 xdet.xmt3.msky130_fd_pr__nfet_01v8 xpre.xma.msky130_fd_pr__nfet_01v8_lvt xpre.xmb.msky130_fd_pr__nfet_01v8_lvt xpre.xmt1.msky130_fd_pr__nfet_01v8 xpre.xm2a.msky130_fd_pr__nfet_01v8_lvt xpre.xm2b.msky130_fd_pr__nfet_01v8_lvt xpre.xmt2.msky130_fd_pr__nfet_01v8
   let margin = abs(@m.xdut.{$device}[vds]) - abs(@m.xdut.{$device}[vdsat])
   echo "margin $device $&margin"
   if margin < worst
@@ -100,7 +109,7 @@ echo "smallest margin at $worst_name"
 * The same point with oos low, checked against the one above
 alter voos dc = 0
 op
-let moved_now = abs(v(xdut.xdet.g1a) - {$op_plot}.ref_g1a) + abs(v(xdut.xdet.g1b) - {$op_plot}.ref_g1b) + abs(v(xdut.det) - {$op_plot}.ref_det) + abs(v(xdut.xpre.g2a) - {$op_plot}.ref_g2a) + abs(v(xdut.out_p) - {$op_plot}.ref_outp)
+let moved_now = abs(v(xdut.xdet.g1a) - {$op_plot}.ref_g1a) + abs(v(xdut.xdet.g1b) - {$op_plot}.ref_g1b) + abs(v(xdut.xdet.g3a) - {$op_plot}.ref_g3a) + abs(v(xdut.det) - {$op_plot}.ref_det) + abs(v(xdut.xpre.g2a) - {$op_plot}.ref_g2a) + abs(v(xdut.out_p) - {$op_plot}.ref_outp)
 set moved_plot = $curplot
 setplot const
 let moved = {$moved_plot}.moved_now

@@ -39,28 +39,44 @@ xcaz vaz vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ about 1.8 pF
 * FIRST STAGE
 * Large coupling capacitors keep the frozen kT/C and the release charge of the
 * auto-zero switches small against the follower step
-xcc1 sfn g1a sky130_fd_pr__cap_mim_m3_1 w=38 l=38   $ about 3 pF
-xcc2 sfp g1b sky130_fd_pr__cap_mim_m3_1 w=38 l=38   $ matches xcc1
+xcc1 sfn g1a sky130_fd_pr__cap_mim_m3_1 w=50 l=50   $ about 5 pF, ten times the pair gate
+xcc2 sfp g1b sky130_fd_pr__cap_mim_m3_1 w=50 l=50   $ matches xcc1
 xmz1n g1a az vaz vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmz1p g1a oosb vaz vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmz2n g1b az vaz vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmz2p g1b oosb vaz vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm1a d1a g1a tail1 vss sky130_fd_pr__nfet_01v8 l=0.3 w=24 nf=4 ad=3.48 as=4.64 pd=25.74 ps=37.16   $ weak inversion, low noise at 40 uA
-xm1b d1b g1b tail1 vss sky130_fd_pr__nfet_01v8 l=0.3 w=24 nf=4 ad=3.48 as=4.64 pd=25.74 ps=37.16   $ matches xm1a
+xm1a d1a g1a tail1 vss sky130_fd_pr__nfet_01v8 l=1 w=48 nf=8 ad=6.96 as=8.12 pd=51.74 ps=60.32   $ weak inversion at 40 uA, area against flicker noise
+xm1b d1b g1b tail1 vss sky130_fd_pr__nfet_01v8 l=1 w=48 nf=8 ad=6.96 as=8.12 pd=51.74 ps=60.32   $ matches xm1a
 xmt1 tail1 idet vss vss sky130_fd_pr__nfet_01v8 l=1 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74   $ 80 uA
 xrl1a vdd d1a vss sky130_fd_pr__res_high_po w=0.35 l=9.06   $ 10k, 0.4 V drop, gain near 10
 xrl1b vdd d1b vss sky130_fd_pr__res_high_po w=0.35 l=9.06   $ matches xrl1a
 
-* SECOND STAGE AND ENVELOPE FILTER
-* DC-coupled, so no switch is released after the first stage. The capacitor on
-* det sets the envelope pole near 60 ns, common to both hold capacitors.
-xm2a det d1a tail2 vss sky130_fd_pr__nfet_01v8 l=0.3 w=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16   $ 20 uA a side
+* SECOND STAGE
+* DC-coupled, so nothing is released between the first two stages
+xm2a o2a d1a tail2 vss sky130_fd_pr__nfet_01v8 l=0.3 w=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16   $ 20 uA a side
 xm2b o2b d1b tail2 vss sky130_fd_pr__nfet_01v8 l=0.3 w=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16   $ matches xm2a
 xmt2 tail2 idet vss vss sky130_fd_pr__nfet_01v8 l=1 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ 40 uA
-xrl2a vdd det vss sky130_fd_pr__res_high_po w=0.35 l=9.06   $ 10k, 0.2 V drop
-xrl2b vdd o2b vss sky130_fd_pr__res_high_po w=0.35 l=9.06   $ matches xrl2a
-xcf det vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55   $ about 6 pF
-xcfb o2b vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55   $ matches xcf
+xrl2a vdd o2a vss sky130_fd_pr__res_high_po w=0.35 l=11.1   $ 12k, 0.24 V drop
+xrl2b vdd o2b vss sky130_fd_pr__res_high_po w=0.35 l=11.1   $ matches xrl2a
+
+* THIRD STAGE AND ENVELOPE FILTER
+* Auto-zeroed again, so the offset of the first two stages never reaches
+* det. Behind a gain of about 30 its release and kT/C are small. The
+* capacitor on det sets the envelope pole near 60 ns, common to both hold
+* capacitors.
+xcc3 o2a g3a sky130_fd_pr__cap_mim_m3_1 w=32 l=32   $ about 2 pF
+xcc4 o2b g3b sky130_fd_pr__cap_mim_m3_1 w=32 l=32   $ matches xcc3
+xmz3n g3a az vaz vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmz3p g3a oosb vaz vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmz4n g3b az vaz vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmz4p g3b oosb vaz vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm3a o3a g3a tail3 vss sky130_fd_pr__nfet_01v8 l=0.3 w=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16   $ 20 uA a side
+xm3b det g3b tail3 vss sky130_fd_pr__nfet_01v8 l=0.3 w=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16   $ matches xm3a, det rises with the RF amplitude
+xmt3 tail3 idet vss vss sky130_fd_pr__nfet_01v8 l=1 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ 40 uA
+xrl3a vdd o3a vss sky130_fd_pr__res_high_po w=0.35 l=14.1   $ 15k, 0.3 V drop, gain near 6
+xrl3b vdd det vss sky130_fd_pr__res_high_po w=0.35 l=14.1   $ matches xrl3a
+xcf det vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45   $ about 4 pF
+xcfb o3a vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45   $ matches xcf
 
 cwg sfg vss 3f   $ wire estimate
 cw1a d1a vss 3f   $ wire estimate
