@@ -77,7 +77,7 @@ let fnoise = inoise_spectrum^2/(4*1.380649e-23*290*50)
 * Coil and poly resistors must show up as noise sources.
 let total = onoise_spectrum^2
 let source_error = abs(fnoise*onoise_rsrc^2/total - 1)
-let coils = onoise_r.xdut.xlpi.r1^2 + onoise_r.xdut.xls.r1^2 + onoise_r.xdut.xld.r1^2
+let coils = onoise_r.xdut.xpi.xlpi.r1^2 + onoise_r.xdut.xls.r1^2 + onoise_r.xdut.xld.r1^2
 let poly = onoise_r.xdut.xcore.xrg.rbody^2 + onoise_r.xdut.xcore.xrg.rhead^2
 let coil_share = 100*coils/total
 let poly_share = 100*poly/total

@@ -57,5 +57,15 @@ let s11_best = s11_code[best]
 echo "best_code = $&best"
 echo "s21_db = $&s21_best"
 echo "s11_db = $&s11_best"
+
+* FIRST TWO MOVES FROM BEST - 3
+if best >= 3
+  let step1_db = s21_code[best - 2] - s21_code[best - 3]
+  let step2_db = s21_code[best - 1] - s21_code[best - 2]
+  echo "step1_db = $&step1_db"
+  echo "step2_db = $&step2_db"
+else
+  echo "best code below 3 leaves no start at best - 3, no step figures"
+end
 .endc
 .end

@@ -4,37 +4,48 @@
 xi0 b0 vss vss vdd vdd n0 sky130_fd_sc_hd__inv_1
 xd0 n0 vss vss vdd vdd g0 sky130_fd_sc_hd__inv_1
 xi1 b1 vss vss vdd vdd n1 sky130_fd_sc_hd__inv_1
-xd1 n1 vss vss vdd vdd g1 sky130_fd_sc_hd__inv_2
+xd1 n1 vss vss vdd vdd g1 sky130_fd_sc_hd__inv_1
 xi2 b2 vss vss vdd vdd n2 sky130_fd_sc_hd__inv_1
-xd2 n2 vss vss vdd vdd g2 sky130_fd_sc_hd__inv_2
+xd2 n2 vss vss vdd vdd g2 sky130_fd_sc_hd__inv_1
 xi3 b3 vss vss vdd vdd n3 sky130_fd_sc_hd__inv_1
-xd3 n3 vss vss vdd vdd g3 sky130_fd_sc_hd__inv_4
+xd3 n3 vss vss vdd vdd g3 sky130_fd_sc_hd__inv_1
 
 * UNIT CELLS, 1 + 2 + 4 + 8
-xu0 node g0 vss bank_unit
-xu1a node g1 vss bank_unit
-xu1b node g1 vss bank_unit
-xu2a node g2 vss bank_unit
-xu2b node g2 vss bank_unit
-xu2c node g2 vss bank_unit
-xu2d node g2 vss bank_unit
-xu3a node g3 vss bank_unit
-xu3b node g3 vss bank_unit
-xu3c node g3 vss bank_unit
-xu3d node g3 vss bank_unit
-xu3e node g3 vss bank_unit
-xu3f node g3 vss bank_unit
-xu3g node g3 vss bank_unit
-xu3h node g3 vss bank_unit
+xu0 node g0 vdd vss bank_unit
+xu1a node g1 vdd vss bank_unit
+xu1b node g1 vdd vss bank_unit
+xu2a node g2 vdd vss bank_unit
+xu2b node g2 vdd vss bank_unit
+xu2c node g2 vdd vss bank_unit
+xu2d node g2 vdd vss bank_unit
+xu3a node g3 vdd vss bank_unit
+xu3b node g3 vdd vss bank_unit
+xu3c node g3 vdd vss bank_unit
+xu3d node g3 vdd vss bank_unit
+xu3e node g3 vdd vss bank_unit
+xu3f node g3 vdd vss bank_unit
+xu3g node g3 vdd vss bank_unit
+xu3h node g3 vdd vss bank_unit
 
 * wire load estimate, bank bus to pi_a
 cwire node vss 15f
 .ends bank
 
-.subckt bank_unit node gate vss
-xc node plate sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
+.subckt bank_unit node drive vdd vss
+xc node plate sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57  ; 152 fF
 * switch Q above 40 at ss_hot
-xm plate gate vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=12 ad=6.96 as=8.12 pd=51.5 ps=60.1
+xm plate gate vss body sky130_fd_pr__nfet_01v8 l=0.15 w=93.5 nf=22 ad=13.56 as=14.79 pd=99.88 ps=108.96
+
+* The gate and the body are fed through resistors far above their reactance at
+* 1.8 GHz. Both then float at RF, so the off switch's drain capacitance is seen
+* in series with its source side, and the unit's off-state residue is 30% lower.
+xrg drive gate vss sky130_fd_pr__res_high_po w=0.35 l=50   ; 50 kohm, also slows the gate edge
+xrb body vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+
+* Isolated p-well of the switch to deep n-well, estimated for 112 um^2 and
+* 44 um of edge at 1.8 V reverse bias, as a linear capacitor
+cwell body vdd 38f
+
 * off-state plate held at vss, so a code step moves no DC charge to the gate
-xr plate vss vss sky130_fd_pr__res_high_po w=0.35 l=110
+xr plate vss vss sky130_fd_pr__res_high_po w=0.35 l=60
 .ends bank_unit

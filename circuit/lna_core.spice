@@ -3,7 +3,7 @@
 xcdc rf_in pi_a sky130_fd_pr__cap_mim_m3_1 w=122.3 l=122.3  ; dc block 30 pF, a smaller one eats into C_L
 
 * BIAS MIRROR
-xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16.5 nf=1 ad=4.785 as=4.785 pd=33.58 ps=33.58  ; W ratio 1:61
+xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=28.29 nf=1 ad=8.204 as=8.204 pd=57.16 ps=57.16  ; W ratio 1:61
 xcref ibias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * The gate's DC node carries the 30 pF DC block through L_pi, so the gate
 * resistor sets a 150 ns bias settling. 5 kohm keeps that inside start-up and
@@ -13,7 +13,7 @@ xrg ibias gate vss sky130_fd_pr__res_high_po w=0.35 l=4.4
 * INPUT PAIR
 * M1 sits in an isolated p-well tied to its source. With the body on vss, gmb
 * caps 1/Re(Y11) near 65 ohm of series resistance and R2 cannot reach the Pi.
-xm1 m1d gate src src sky130_fd_pr__nfet_01v8 l=0.15 w=1008 nf=84 ad=146.16 as=149.64 pd=1032.36 ps=1056.94
+xm1 m1d gate src src sky130_fd_pr__nfet_01v8 l=0.15 w=1728 nf=144 ad=250.56 as=254.04 pd=1769.76 ps=1794.34
 * LVT cascode leaves M1 more drain voltage at ss_cold, so the mirror holds its ratio
 xm2 drain vdd m1d vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=336 nf=28 ad=48.72 as=52.2 pd=344.12 ps=368.7
 
@@ -23,14 +23,14 @@ xct2 rf_out vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 xcbyp vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* Isolated p-well to deep n-well junction of M1, estimated for 1500 um^2 at 1.6 V
+* Isolated p-well to deep n-well junction of M1, estimated for 2600 um^2 at 1.6 V
 * reverse bias. A linear capacitor stands in for the kit's pw2dn diode, whose
 * model stalled the 100 us start-up ramp at ss_hot.
-cdpw src vdd 0.4p
+cdpw src vdd 0.69p
 
 * wire load estimates
-cwg gate vss 20f
-cws src vss 10f
-cwm m1d vss 10f
+cwg gate vss 34f
+cws src vss 17f
+cwm m1d vss 17f
 cwd drain vss 20f
 .ends lna_core

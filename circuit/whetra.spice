@@ -6,8 +6,7 @@ xpi pi_a gate vss pi_match
 xbank pi_a code0 code1 code2 code3 vdd vss bank
 
 * COILS, OFF-CORE
-* l_pi is the synthesised coil of the Pi (see the comment line of the pi_match netlist)
-xlpi pi_a gate coil l=6.238n q=5 f0=1.8g
+* The Pi's own coil is placed inside the generated pi_match netlist.
 xls src vss coil l=1.6n q=5 f0=1.8g
 xld drain vdd coil l=12n q=5 f0=1.8g
 

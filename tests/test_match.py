@@ -160,10 +160,46 @@ def test_shipped_peak_inside_codes_3_to_12(shipped, factor):
     assert 3 <= design.best_code(factor) <= 12
 
 
-def test_top_level_coil_is_the_synthesised_one(shipped):
+@pytest.mark.parametrize("factor", [0.85, 1.0, 1.17])
+def test_shipped_first_two_steps_from_best_minus_3(shipped, factor):
     design, _ = shipped
-    top = (ROOT / "circuit" / "whetra.spice").read_text().split()
-    index = top.index("xlpi")
-    value = next(word for word in top[index:] if word.startswith("l=")).removeprefix("l=")
+    first, second, _ = design.steps_from_best_minus_3(factor)
+    assert first >= 0.010
+    assert second >= 0.006
+
+
+def test_steps_follow_the_sweep():
+    # A bank whose unit barely moves C_L must fail the step bounds.
+    design = match.Design(80, 1e-12, match.pi_match(50, 80, 31), match.Bank(20e-15, 40e-15, 75, 25),
+                          7, 30e-12)
+    s21 = [result.s21_db for result in design.sweep()]
+    best = design.best_code()
+    assert design.steps_from_best_minus_3() == pytest.approx(
+        [s21[best - 2] - s21[best - 3], s21[best - 1] - s21[best - 2], s21[best] - s21[best - 1]])
+    assert design.steps_from_best_minus_3()[0] < 0.010
+
+
+def test_steps_need_a_start_at_best_minus_3():
+    design = match.Design(80, 1e-12, match.pi_match(50, 80, 31), match.Bank(140e-15, 43e-15, 75, 25),
+                          1, 30e-12)
+    assert design.best_code() == 1
+    with pytest.raises(match.MatchError):
+        design.steps_from_best_minus_3()
+
+
+def test_pi_netlist_holds_the_synthesised_coil(shipped):
+    design, _ = shipped
+    words = PI_NETLIST.read_text().split()
+    index = words.index("xlpi")
+    assert words[index + 1:index + 4] == ["pi_a", "gate", "coil"]
+    value = next(word for word in words[index:] if word.startswith("l=")).removeprefix("l=")
     assert value.endswith("n")
     assert float(value[:-1]) * 1e-9 == pytest.approx(design.pi.l, rel=0.001)
+
+
+def test_top_level_has_no_second_pi_coil():
+    top = (ROOT / "circuit" / "whetra.spice").read_text().splitlines()
+    instances = [line.split() for line in top if line.strip() and not line.startswith("*")]
+    coils = [words for words in instances if "coil" in words]
+    assert coils, "the top level lost its other coils"
+    assert not [words for words in coils if {"pi_a", "gate"} <= set(words)]
