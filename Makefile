@@ -15,8 +15,8 @@ build/rtl/cal_fsm.vvp: rtl/cal_fsm.sv
 # PI SYNTHESIS
 # The core figures come from its Y11 at tt (R2 = 1/Re, C_dev = Im/omega);
 # the bank unit figures from the bank's own AC sweep.
-PI_ARGS := pi --r2 79.0 --cdev 1.080e-12 --rv 29.5 \
-	--unit-mim 153.0e-15 --unit-cj 43.27e-15 --unit-q-on 72.0 --unit-q-off 25.2 --centre 5 --c-dc 30e-12 \
+PI_ARGS := pi --r2 79.0 --cdev 1.080e-12 --rv 30.5 \
+	--unit-mim 145.8e-15 --unit-cj 41.25e-15 --unit-q-on 72.9 --unit-q-off 9.14 --centre 5 --c-dc 30e-12 \
 	--out circuit/pi_match.spice
 
 pi:

@@ -32,20 +32,20 @@ cwire node vss 15f
 .ends bank
 
 .subckt bank_unit node drive vdd vss
-xc node plate sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57  ; 152 fF
+xc node plate sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36  ; 145 fF
 * switch Q above 40 at ss_hot
-xm plate gate vss body sky130_fd_pr__nfet_01v8 l=0.15 w=93.5 nf=22 ad=13.56 as=14.79 pd=99.88 ps=108.96
+xm plate gate vss body sky130_fd_pr__nfet_01v8 l=0.15 w=90.2 nf=22 ad=13.08 as=14.27 pd=96.58 ps=105.36
 
 * The gate and the body are fed through resistors far above their reactance at
 * 1.8 GHz. Both then float at RF, so the off switch's drain capacitance is seen
 * in series with its source side, and the unit's off-state residue is 30% lower.
-xrg drive gate vss sky130_fd_pr__res_high_po w=0.35 l=50   ; 50 kohm, also slows the gate edge
-xrb body vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrg drive gate vss sky130_fd_pr__res_high_po w=0.35 l=20   ; 20 kohm
+xrb body vss vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * Isolated p-well of the switch to deep n-well, estimated for 112 um^2 and
 * 44 um of edge at 1.8 V reverse bias, as a linear capacitor
 cwell body vdd 38f
 
 * off-state plate held at vss, so a code step moves no DC charge to the gate
-xr plate vss vss sky130_fd_pr__res_high_po w=0.35 l=60
+xr plate vss vss sky130_fd_pr__res_high_po w=0.35 l=20
 .ends bank_unit
