@@ -15,8 +15,8 @@ build/rtl/cal_fsm.vvp: rtl/cal_fsm.sv
 # PI SYNTHESIS
 # The core figures come from its Y11 at tt (R2 = 1/Re, C_dev = Im/omega);
 # the bank unit figures from the bank's own AC sweep.
-PI_ARGS := pi --r2 79.0 --cdev 1.080e-12 --rv 30.5 \
-	--unit-mim 145.8e-15 --unit-cj 41.25e-15 --unit-q-on 72.9 --unit-q-off 9.14 --centre 5 --c-dc 30e-12 \
+PI_ARGS := pi --r2 79.0 --cdev 1.080e-12 --rv 30.375 \
+	--unit-mim 146.47e-15 --unit-cj 42.29e-15 --unit-q-on 73.2 --unit-q-off 9.33 --centre 5 --c-dc 30e-12 \
 	--out circuit/pi_match.spice
 
 pi:

@@ -28,7 +28,7 @@ xu3g node g3 vdd vss bank_unit
 xu3h node g3 vdd vss bank_unit
 
 * wire load estimate, bank bus to pi_a
-cwire node vss 15f
+cwire node vss 25f
 .ends bank
 
 .subckt bank_unit node drive vdd vss
@@ -36,16 +36,19 @@ xc node plate sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36  ; 145 fF
 * switch Q above 40 at ss_hot
 xm plate gate vss body sky130_fd_pr__nfet_01v8 l=0.15 w=90.2 nf=22 ad=13.08 as=14.27 pd=96.58 ps=105.36
 
-* The gate and the body are fed through resistors far above their reactance at
-* 1.8 GHz. Both then float at RF, so the off switch's drain capacitance is seen
-* in series with its source side, and the unit's off-state residue is 30% lower.
+* Gate and body are fed through resistors ten times their reactance at 1.8 GHz.
+* Both then float at RF, so the off switch's drain junction and overlap are seen
+* in series with its source side and the off-state residue is 30% lower. Their
+* time constants stay near 5 ns, so a code step settles well inside a cycle.
 xrg drive gate vss sky130_fd_pr__res_high_po w=0.35 l=20   ; 20 kohm
 xrb body vss vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-* Isolated p-well of the switch to deep n-well, estimated for 112 um^2 and
-* 44 um of edge at 1.8 V reverse bias, as a linear capacitor
+* Isolated p-well of the switch to deep n-well, estimated for 112 um^2 and 44 um
+* of edge at 1.8 V reverse bias. A linear capacitor stands in for the kit's pw2dn
+* diode, as in the LNA core.
 cwell body vdd 38f
 
-* off-state plate held at vss, so a code step moves no DC charge to the gate
+* Off-state plate held at vss, so a code step moves no DC charge to the gate.
+* 20 kohm settles the plate in about 5 ns at ss_hot for an off-state Q near 9.
 xr plate vss vss sky130_fd_pr__res_high_po w=0.35 l=20
 .ends bank_unit

@@ -13,6 +13,8 @@ xrg ibias gate vss sky130_fd_pr__res_high_po w=0.35 l=4.4
 * INPUT PAIR
 * M1 sits in an isolated p-well tied to its source. With the body on vss, gmb
 * caps 1/Re(Y11) near 65 ohm of series resistance and R2 cannot reach the Pi.
+* The width sets R2 near 79 ohm, low enough for a Pi that gives the bank a
+* measurable step. A gate-source MIM does the same at 0.8 dB more noise figure at ss_hot.
 xm1 m1d gate src src sky130_fd_pr__nfet_01v8 l=0.15 w=1728 nf=144 ad=250.56 as=254.04 pd=1769.76 ps=1794.34
 * LVT cascode leaves M1 more drain voltage at ss_cold, so the mirror holds its ratio
 xm2 drain vdd m1d vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=336 nf=28 ad=48.72 as=52.2 pd=344.12 ps=368.7
