@@ -350,7 +350,7 @@ def _parser():
     section.add_argument("--q-l", default=str(Q_COIL))
     section.add_argument("--q-c", default=str(Q_MIM))
 
-    pi = sub.add_parser("pi", help="synthesise the Pi, sweep the bank, write the on-core MIMs")
+    pi = sub.add_parser("pi", help="synthesise the Pi, sweep the bank, write its netlist")
     pi.add_argument("--r2", required=True, help="core input resistance, 1/Re(Y11) (ohm)")
     pi.add_argument("--cdev", required=True, help="core input capacitance, Im(Y11)/omega (F)")
     pi.add_argument("--rv", required=True, help="virtual resistance between the sections (ohm)")
