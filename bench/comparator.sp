@@ -9,9 +9,10 @@ iidet vdd idet {ibias}
 iipre vdd ipre {ibias}
 
 * TANK STAND-IN
-* About the tank amplitude at tt. The tone steps by delta at the code change
-* of the first edge after reset.
-vk k 0 pwl(0 1 150.3n 1 151.3n {1+delta})
+* About the tank amplitude at tt. The tone ramps in over 50 ns, as a tank
+* would during the product's much longer reset, and steps by delta at the code
+* change of the first edge after reset.
+vk k 0 pwl(0 0 50n 1 150.3n 1 151.3n {1+delta})
 btank tank 0 v = {vdd} + {amp}*v(k)*sin(6.283185307*{ftone}*time)
 rtank tank drain {rtank}
 ctank drain 0 20f
@@ -46,7 +47,7 @@ set num_threads=1
 save v(det) v(hold_a) v(hold_b) v(out_p) v(out_n) v(cmp)
 
 * NO STEP
-tran 20p 300n 0 20p
+tran 40p 300n 0 40p
 meas tran det_a avg v(det) from=149n to=150n
 meas tran det_b avg v(det) from=249n to=250n
 meas tran hold_a avg v(hold_a) from=272n to=274n
@@ -64,7 +65,7 @@ set level = "$&det_a"
 * STEP OF 0.01 DB
 alterparam delta = 0.00115
 reset
-tran 20p 300n 0 20p
+tran 40p 300n 0 40p
 meas tran det_a avg v(det) from=149n to=150n
 meas tran det_b avg v(det) from=249n to=250n
 meas tran hold_a avg v(hold_a) from=272n to=274n
@@ -87,12 +88,12 @@ let value = ($center)-8e-4
 set low = "$&value"
 let value = ($center)+8e-4
 set high = "$&value"
-repeat 8
+repeat 7
   let value = (($low)+($high))/2
   set middle = "$&value"
   alterparam delta = $middle
   reset
-  tran 20p 300n 0 20p
+  tran 40p 300n 0 40p
   let cmp_wave = v(cmp)
   let cmp_last = cmp_wave[length(cmp_wave)-1]
   if cmp_last gt 0.9

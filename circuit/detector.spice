@@ -28,8 +28,15 @@ xrsp vdd sfp vss sky130_fd_pr__res_high_po w=0.35 l=7.1   $ 8k, about 50 uA
 xcsp sfp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ about 1 pF
 
 * AUTO-ZERO DRIVE
+* The third stage lets go about 2 ns after the first, so its auto-zero takes
+* up the fast part of the first stage's release. A longer delay would also
+* store the start of the first probe, whose code changes on the same edge.
 xioos oos vss vss vdd vdd oosb sky130_fd_sc_hd__inv_1
 xiaz oosb vss vss vdd vdd az sky130_fd_sc_hd__inv_1
+xrd3 az azr vss sky130_fd_pr__res_high_po w=0.35 l=29.1   $ 30k
+xcd3 azr vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ about 100 fF
+xid3 azr vss vss vdd vdd oosb3 sky130_fd_sc_hd__inv_1
+xia3 oosb3 vss vss vdd vdd az3 sky130_fd_sc_hd__inv_1
 
 * AUTO-ZERO REFERENCE
 xrz1 vdd vaz vss sky130_fd_pr__res_high_po w=0.35 l=53.3   $ 54k
@@ -39,12 +46,18 @@ xcaz vaz vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ about 1.8 pF
 * FIRST STAGE
 * Large coupling capacitors keep the frozen kT/C and the release charge of the
 * auto-zero switches small against the follower step
-xcc1 sfn g1a sky130_fd_pr__cap_mim_m3_1 w=50 l=50   $ about 5 pF, ten times the pair gate
-xcc2 sfp g1b sky130_fd_pr__cap_mim_m3_1 w=50 l=50   $ matches xcc1
-xmz1n g1a az vaz vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmz1p g1a oosb vaz vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmz2n g1b az vaz vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmz2p g1b oosb vaz vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcc1 sfn g1a sky130_fd_pr__cap_mim_m3_1 w=32 l=32   $ about 2 pF, six times the pair gate
+xcc2 sfp g1b sky130_fd_pr__cap_mim_m3_1 w=32 l=32   $ matches xcc1
+xmz1n g1a az vaz vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmz1p g1a oosb vaz vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmz2n g1b az vaz vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmz2p g1b oosb vaz vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Half-size dummies take back the release charge, which would otherwise split
+* unevenly between the two followers' source impedances
+xmd1p g1a az g1a vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd1n g1a oosb g1a vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xmd2p g1b az g1b vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd2n g1b oosb g1b vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 xm1a d1a g1a tail1 vss sky130_fd_pr__nfet_01v8 l=1 w=48 nf=8 ad=6.96 as=8.12 pd=51.74 ps=60.32   $ weak inversion at 40 uA, area against flicker noise
 xm1b d1b g1b tail1 vss sky130_fd_pr__nfet_01v8 l=1 w=48 nf=8 ad=6.96 as=8.12 pd=51.74 ps=60.32   $ matches xm1a
 xmt1 tail1 idet vss vss sky130_fd_pr__nfet_01v8 l=1 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74   $ 80 uA
@@ -64,12 +77,16 @@ xrl2b vdd o2b vss sky130_fd_pr__res_high_po w=0.35 l=11.1   $ matches xrl2a
 * det. Behind a gain of about 30 its release and kT/C are small. The
 * capacitor on det sets the envelope pole near 60 ns, common to both hold
 * capacitors.
-xcc3 o2a g3a sky130_fd_pr__cap_mim_m3_1 w=32 l=32   $ about 2 pF
-xcc4 o2b g3b sky130_fd_pr__cap_mim_m3_1 w=32 l=32   $ matches xcc3
-xmz3n g3a az vaz vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmz3p g3a oosb vaz vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmz4n g3b az vaz vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmz4p g3b oosb vaz vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcc3 o2a g3a sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ about 0.5 pF, so the auto-zero settles through the 12k load in 10 ns
+xcc4 o2b g3b sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ matches xcc3
+xmz3n g3a az3 vaz vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmz3p g3a oosb3 vaz vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmz4n g3b az3 vaz vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmz4p g3b oosb3 vaz vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmd3p g3a az3 g3a vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   $ dummy
+xmd3n g3a oosb3 g3a vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ dummy
+xmd4p g3b az3 g3b vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   $ dummy
+xmd4n g3b oosb3 g3b vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ dummy
 xm3a o3a g3a tail3 vss sky130_fd_pr__nfet_01v8 l=0.3 w=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16   $ 20 uA a side
 xm3b det g3b tail3 vss sky130_fd_pr__nfet_01v8 l=0.3 w=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16   $ matches xm3a, det rises with the RF amplitude
 xmt3 tail3 idet vss vss sky130_fd_pr__nfet_01v8 l=1 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ 40 uA
