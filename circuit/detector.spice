@@ -22,10 +22,14 @@ xmsn vdd sfg sfn sfn sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 nf=2 ad=1.16 as=2.32
 * Resistor tails, because mirrored tails carry the bias noise into the two
 * sources with opposite signs
 xrsn sfn vss vss sky130_fd_pr__res_high_po w=0.35 l=13.1   $ 14k, about 25 uA
-xcsn sfn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ about 1 pF, RF short at the source
+* The source capacitors set the ripple that each rectifying follower peaks
+* on. They are large against the first-stage coupling capacitors, whose RF
+* load changes when the auto-zero opens and would otherwise shift the two
+* sources' DC levels by different amounts.
+xcsn sfn vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38   $ about 3 pF
 xmsp vss sfg sfp sfp sky130_fd_pr__pfet_01v8_lvt l=0.35 w=10 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32   $ lvt, 50 uA
 xrsp vdd sfp vss sky130_fd_pr__res_high_po w=0.35 l=7.1   $ 8k, about 50 uA
-xcsp sfp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ about 1 pF
+xcsp sfp vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38   $ about 3 pF
 
 * AUTO-ZERO DRIVE
 * The third stage lets go about 2 ns after the first, so its auto-zero takes
