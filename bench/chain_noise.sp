@@ -30,12 +30,14 @@ ihold 0 xdut.hold_a dc 0 ac 0
 * PINS
 * With oos low the auto-zero and storage nodes have only opened switches to
 * DC, and the operating point would leave them where junction leakage puts
-* them. Noiseless 100 Mohm resistors hold each at the value it had with oos high,
-* which is where it stays while tracking. Their corners lie below 10 kHz.
-rpin1 xdut.xdet.g1a pin1 100meg noisy=0
-rpin2 xdut.xdet.g1b pin2 100meg noisy=0
-rpin9 xdut.xdet.g3a pin9 100meg noisy=0
-rpin10 xdut.xdet.g3b pin10 100meg noisy=0
+* them. Noiseless resistors hold each at the value it had with oos high,
+* which is where it stays while tracking. The detector's wide auto-zero
+* switches leak tens of picoamps at 125 C, so its pins are 20 Mohm. Every
+* corner lies below 15 kHz, under the first point above 20 kHz.
+rpin1 xdut.xdet.g1a pin1 20meg noisy=0
+rpin2 xdut.xdet.g1b pin2 20meg noisy=0
+rpin9 xdut.xdet.g3a pin9 20meg noisy=0
+rpin10 xdut.xdet.g3b pin10 20meg noisy=0
 rpin3 xdut.xpre.g2a pin3 100meg noisy=0
 rpin4 xdut.xpre.g2b pin4 100meg noisy=0
 rpin5 xdut.out_p pin5 100meg noisy=0
@@ -128,20 +130,21 @@ setplot const
 let relative_density = 2*({$lna_plot}.onoise_spectrum)^2/tank_amplitude^2
 
 * ENVELOPE RESPONSE
-* Normalised at its lowest frequency, where the coupling capacitors pass
+* Normalised at its second frequency (70 kHz), where the coupling capacitors
+* and the pins pass
 alter vsrc ac = 0
 alter ienv ac = 1
 ac lin 2000 20k 100meg
 set env_plot = $curplot
 let gain_env = abs(v(xdut.det))
-let response = (gain_env/gain_env[0])^2
+let response = (gain_env/gain_env[1])^2
 let weight = 4*sin(pi*frequency*spacing)^2
 let band = mean(response)*length(response)*(frequency[1] - frequency[0])
 let weighted = mean(response*weight)*length(weight)*(frequency[1] - frequency[0])
 setplot const
 let chain_bw_mhz = 1e-6*{$env_plot}.band
 let env_noise_rel = sqrt(relative_density*{$env_plot}.weighted)
-let conversion = {$env_plot}.gain_env[0]
+let conversion = {$env_plot}.gain_env[1]
 alter ienv ac = 0
 alter vsrc ac = 1
 

@@ -81,14 +81,15 @@ set out1 = "$&value"
 
 * TRIM SEARCH
 * Bisection on the tone step around the preamp's own zero crossing. The window
-* spans about 8 mV at det either side, several latch offsets over the preamp gain.
+* spans about 2 mV at det either side, about ten latch offsets over the preamp
+* gain, so five steps resolve 0.1 mV.
 let value = -($out0)*0.00115/(($out1)-($out0))
 set center = "$&value"
-let value = ($center)-8e-4
+let value = ($center)-3e-4
 set low = "$&value"
-let value = ($center)+8e-4
+let value = ($center)+3e-4
 set high = "$&value"
-repeat 7
+repeat 5
   let value = (($low)+($high))/2
   set middle = "$&value"
   alterparam delta = $middle
@@ -106,7 +107,7 @@ end
 * RESULTS
 * A trip point at the window edge means the window missed it
 let trip = (($low)+($high))/2
-let reach = abs(trip-($center))/8e-4
+let reach = abs(trip-($center))/3e-4
 let offset_mv = 1000*(($diff0)+(($diff1)-($diff0))*trip/0.00115)
 let step_mv = 1000*(($diff1)-($diff0))
 let held_step_mv = 1000*(($held1)-($held0))
