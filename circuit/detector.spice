@@ -48,16 +48,16 @@ xrz2 vaz vss vss sky130_fd_pr__res_high_po w=0.35 l=99.3   $ 100k, vaz near 0.65
 xcaz vaz vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ about 1.8 pF
 
 * FIRST STAGE
-* Large coupling capacitors keep the frozen kT/C and the release charge of the
-* auto-zero switches small against the follower step
+* Wide auto-zero switches settle the coupling capacitors in about 10 ns after
+* the tone starts. Their frozen kT/C is common to every hold.
 xcc1 sfn g1a sky130_fd_pr__cap_mim_m3_1 w=32 l=32   $ about 2 pF, six times the pair gate
 xcc2 sfp g1b sky130_fd_pr__cap_mim_m3_1 w=32 l=32   $ matches xcc1
 xmz1n g1a az vaz vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmz1p g1a oosb vaz vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmz2n g1b az vaz vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmz2p g1b oosb vaz vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Half-size dummies take back the release charge, which would otherwise split
-* unevenly between the two followers' source impedances
+* Half-size dummies take back most of the release charge, so the opening
+* kicks the followers' sources less
 xmd1p g1a az g1a vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmd1n g1a oosb g1a vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 xmd2p g1b az g1b vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -11,3 +11,43 @@ Attempts
 4. Follower source capacitors went from 1 pF to 3 pF, so the coupling capacitors' share of the RF load is small. The null run gave -0.51 and 0.35 mV against held differences of 9.2 and 7.3 mV (shares 0.06 and 0.05) at tt.
 
 The larger source capacitors slow the sources' fall when the envelope drops (about 14 kohm and 8 kohm into 3 pF), which shrinks the held difference of a losing probe but not its sign.
+
+Corners
+-------
+With the fourth attempt the calibration bench (reset released at 300 ns) gives the second move at cycle 7 at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - held_move1_mv
+     - held_move2_mv
+     - null_move1_mv
+     - null_move2_mv
+     - settle_drift_mv
+   * - tt
+     - 9.15
+     - 7.28
+     - -0.51
+     - 0.35
+     - 0.16
+   * - ss_hot
+     - 7.92
+     - 9.46
+     - 0.11
+     - -0.19
+     - 0.38
+   * - ss_cold
+     - 8.86
+     - 6.40
+     - -0.65
+     - -0.48
+     - 0.43
+   * - ff_cold
+     - 11.64
+     - 7.56
+     - 2.26
+     - 0.93
+     - 0.04
+
+The first move keeps less of its step than the second (3.5 against 4.7 V per unit of relative amplitude at tt, 2.5 against 4.7 at ss_hot). Part of the probe's code step still reaches the third stage while its auto-zero is closed. At ss_hot the first probe also switches a unit off and two on, so the bank's dip lands in it. The null-run share at ff_cold (0.19 for the first move) is the closest to the budget.
