@@ -47,7 +47,7 @@ set num_threads=1
 save v(det) v(hold_a) v(hold_b) v(out_p) v(out_n) v(cmp)
 
 * NO STEP
-tran 40p 300n 0 40p
+tran 30p 300n 0 30p
 meas tran det_a avg v(det) from=149n to=150n
 meas tran det_b avg v(det) from=249n to=250n
 meas tran hold_a avg v(hold_a) from=272n to=274n
@@ -65,7 +65,7 @@ set level = "$&det_a"
 * STEP OF 0.01 DB
 alterparam delta = 0.00115
 reset
-tran 40p 300n 0 40p
+tran 30p 300n 0 30p
 meas tran det_a avg v(det) from=149n to=150n
 meas tran det_b avg v(det) from=249n to=250n
 meas tran hold_a avg v(hold_a) from=272n to=274n
@@ -94,7 +94,7 @@ repeat 5
   set middle = "$&value"
   alterparam delta = $middle
   reset
-  tran 40p 300n 0 40p
+  tran 30p 300n 0 30p
   let cmp_wave = v(cmp)
   let cmp_last = cmp_wave[length(cmp_wave)-1]
   if cmp_last gt 0.9
