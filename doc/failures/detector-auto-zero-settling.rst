@@ -9,4 +9,4 @@ The bench releases reset 150 ns after the tone starts. The first stage's 5 pF co
 
 Fix
 ---
-The first stage now has 2 pF coupling capacitors with wide switches and half-size dummies, and the third stage 0.5 pF capacitors, whose auto-zero settles through the second stage's load in about 10 ns. The third stage lets go about 2 ns after the first. The comparator bench ramps its tone in over 50 ns. The attempts on the way are in the note on detector release transients. The comparator bench gives its figure again (0.58 mV at tt without mismatch), and det drifts by 0.04 to 0.43 mV over the last cycle of the calibration bench's 300 ns reset at the four corners.
+The first stage now has 2 pF coupling capacitors with wide switches and half-size dummies, and the third stage 0.5 pF capacitors, whose auto-zero settles through the second stage's load in about 10 ns. The third stage lets go about 2 ns after the first. The comparator bench ramps its tone in over 50 ns. The attempts on the way are in the note on detector release transients. The comparator bench gives its figure again (-1.15 to +1.19 mV at 3 sigma of 30 samples at tt), and det drifts by 0.04 to 0.43 mV over the last cycle of the calibration bench's 300 ns reset at the four corners.
