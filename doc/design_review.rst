@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and with short network arithmetic, and reported only faults that they could show. A second review of the plan and the specification added two cases later. The tables below keep each failing case, its severity, what we did about it and the test or run that covers it. A run is named by its bench and corner, and its figures are in the README's results table.
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and with short network arithmetic, and reported only faults that they could show. A second review of the plan and the specification added two cases later, and a review of the first landed circuit added seven more. The tables below keep each failing case, its severity, what we did about it and the test or run that covers it. A run is named by its bench and corner, and its figures are in the README's results table.
 
 First review
 ------------
@@ -18,23 +18,23 @@ First review
    * - 1
      - A Pi held to an input Q of 2.5 loses 3 to 4.5 dB with coils at Q = 5, so S21 at ss_hot falls below 9 dB and the noise figure at 125 C passes 7 dB.
      - high
-     - The Pi is bounded by its two-port loss (at most 2 dB). The core is sized for R2 of 131 ohm, and a virtual resistance of 39 ohm gives 1.95 dB.
+     - The Pi is bounded by its two-port loss (at most 2 dB). The core is sized for R2 of 79 ohm, and a virtual resistance of 30.4 ohm gives 1.98 dB.
      - ``tests/test_match.py::test_shipped_pi_loss``; sparam and noise at every corner
    * - 2
      - With the bank on C_R the S21 peak sits near 0.55 of the matched C_R, where S11 is only -8 to -11 dB, and the best code runs off the end of the bank.
      - high
-     - The bank is on C_L, where the S21 maximum and the S11 minimum coincide. The transistor sweep has S11 of -26 dB or better at the best code at every corner, and the best code lies between 6 and 8.
+     - The bank is on C_L, where the S21 maximum and the S11 minimum coincide. The transistor sweep has S11 of -27 dB or better at the best code at every corner and crossing, and the best code lies between 4 and 7.
      - ``tests/test_match.py::test_shipped_peak_inside_codes_3_to_12``; sparam best_code at every corner
    * - 3
      - The S21 step near the best code is too small for a bare source-follower detector, so the search stops early or wanders.
      - high
-     - The detector has an auto-zeroed gain stage ahead of the track-and-hold (second review, case 2). The steps turned out smaller than planned (0.002 to 0.004 dB for the first two moves at tt), so the held difference is printed at every corner. It meets its budget at tt and ff_cold and not yet at ss_hot and ss_cold.
+     - The detector has auto-zeroed gain stages ahead of the track-and-hold (second review, case 2). The steps turned out smaller than planned on the first bank, so the bank was widened (third review, case 2), and the held difference is printed at every corner with its budget below.
      - function at every corner (held_move1_mv, held_move2_mv); comparator
    * - 4
      - Off-state bank plates pulled to vdd move charge onto the DC-coupled gate at each code step, and the gate has not settled at the hold edge.
      - high
-     - Off-state plates are held at vss by a 100 kohm res_high_po, so both switch states sit at 0 V. The gate's error at the hold edges of the first two moves is printed.
-     - function at every corner (gate_settle_uv, budget 30 uV)
+     - Off-state plates are held at vss by a 20 kohm res_high_po, so both switch states sit at 0 V. The gate's error at the hold edges is still printed, but the null run has replaced its 30 uV budget (third review, case 7).
+     - function at every corner (gate_settle_uv, null_move1_mv, null_move2_mv)
    * - 5
      - MIM capacitance moves by +17% and -15% at the cap corners, and switch loss tilts S21 against the higher codes, so the best code leaves 3 to 12.
      - medium
@@ -73,6 +73,56 @@ Second review
      - high
      - The gain stage is auto-zeroed during the offset-storage cycle on the detected level at the start code, so the standing level is removed and the gain can be set from the per-code step. The mismatch run includes the detector and gain stage.
      - comparator (30 seeded samples at tt, detector to latch); function at every corner
+
+Review of the first landed circuit
+----------------------------------
+
+The landed netlists, logic and calibration bench were reviewed against the slow corners, the mode changes and the budgets. The architecture then gained a section on the calibration signal, and the bank, detector, logic and bench were changed as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Noise decides between neighbouring codes. A -30 dBm tone through the LNA carries about 4.6e-4 rms of relative envelope noise in the 21 MHz bandwidth of a hold, more than a 0.003 dB step, and the detector's 50 kohm follower gate resistors add several times that. Transient runs show none of it.
+     - high
+     - Larger steps (case 2), two cycles of tracking a probe, an envelope pole near 60 ns on det common to both capacitors, and a detector whose followers share one gate resistor, so its noise cancels in the first stage. The held difference over its rms noise is estimated from .noise at every corner. The first move at ss_hot is still short of the goal (see the budgets below).
+     - function at every corner (noise_ratio_move1 at least 3, noise_ratio_move2 at least 2, project rows)
+   * - 2
+     - The per-code step is 0.002 to 0.005 dB, because an off unit keeps 23 fF of its 70 fF through the switch.
+     - high
+     - 145 fF units on a 90 um switch whose gate and body float at RF through 20 kohm, and M1 widened so that R2 is 79 ohm. The first two steps from best-3 are 0.013 and 0.007 dB at MIM factor 0.85 in the synthesis, and at least 0.018 and 0.011 dB in the transistor sweep at every corner.
+     - ``tests/test_match.py`` (steps at MIM 0.85, 1.0 and 1.17); sparam step1_db and step2_db at every corner and crossing (project rows)
+   * - 3
+     - Releasing the preamp's input short puts charge on the hold capacitors while one tracks and the other floats.
+     - medium
+     - The input short is gone. Both capacitors track det through reset, so the preamp inputs are equal while it stores its offset, and storage ends a few gate delays after oos, before the track-and-hold lets A go.
+     - null run at every corner (null_share_move1, null_share_move2, at most 0.25)
+   * - 4
+     - At ss_hot the resistor drops of the detector and preamp grow with the bias, leaving the preamp pair and tail -40 to +60 mV of margin.
+     - medium
+     - det sits about 0.2 V below vdd, and the preamp's first stage lost its cascode and has light loads to suit it.
+     - chain_margin_mv at every corner (at least 100 mV, project row)
+   * - 5
+     - From code 8 the first step down switches eight units off and seven on, and the dip of the tank can make the search end at 8 without moving.
+     - medium
+     - The bank stays binary. Its plate, gate and body resistors are 20 kohm, so the plate settles with a time constant of about 5 ns, and each probe is tracked for two cycles.
+     - ``make calibrate-mid`` at every corner, recorded in the calibration records
+   * - 6
+     - The calibration bench starts unsettled, because the logic's outputs stay low through the operating point and until the first clock edge.
+     - medium
+     - The logic gates its outputs with ``rst_n``, so the reset state shows without a clock edge. The bench ORs the reset values in for the operating point, which d_cosim computes before Icarus runs, and prints the drift of det over the last cycle of reset.
+     - function at every corner (settle_drift_mv)
+   * - 7
+     - With a settled start the first move is still lost at ss_hot and ss_cold, because a code step that turns units off dips det by up to 45 mV and B is held 48 ns after the step.
+     - high
+     - Cases 2 and 5 together, and a null run, in which the bank's inputs are held at the start code while two winning decisions are replayed to the logic, to hold every artefact to a quarter of the held difference.
+     - function at every corner (move2_cycle, null_move1_mv, null_move2_mv)
 
 Budgets checked at tt
 ---------------------

@@ -2,7 +2,7 @@
 
 Whetra is a 1.8 GHz cascode LNA macro for a cellular-band receiver on SKY130. It gives at least 9 dB of gain from -40 to 125 C on a 1.62 to 1.98 V supply, and it re-centres its own input Pi-match at power-up. A 4-bit MIM bank on the antenna-side shunt of the Pi is stepped by hill-climbing logic, which compares the envelope of the LNA's resonant load at neighbouring codes through a detector, a two-capacitor track-and-hold and a comparator with offset storage.
 
-The input Pi is sized by loss-aware synthesis. Each L-section is solved with the coil at Q = 5 and the MIM at Q = 30, in the direction in which it is driven, and the two series inductors are summed into one coil (`whetra/match.py`, after Kumar, Singh and Dutta, "Analytical design technique for real-to-real single- and dual-frequency impedance matching networks in lossy passive environment", IET Microwaves, Antennas & Propagation, 2018, Sections 3 and 4). The synthesis writes the on-core Pi capacitors into `circuit/pi_match.spice` from the core's simulated Y11.
+The input Pi is sized by loss-aware synthesis. Each L-section is solved with the coil at Q = 5 and the MIM at Q = 30, in the direction in which it is driven, and the two series inductors are summed into one coil (`whetra/match.py`, after Kumar, Singh and Dutta, "Analytical design technique for real-to-real single- and dual-frequency impedance matching networks in lossy passive environment", IET Microwaves, Antennas & Propagation, 2018, Sections 3 and 4). The synthesis writes the Pi (its coil and the on-core capacitors) into `circuit/pi_match.spice` from the core's simulated Y11, so the generated file is the one source of the coil's value.
 
 ## Block diagram
 
@@ -19,7 +19,7 @@ The input Pi is sized by loss-aware synthesis. Each L-section is solved with the
 | Block | File | Ports |
 |---|---|---|
 | LNA core | `circuit/lna_core.spice` | rf_in pi_a gate src drain rf_out ibias vdd vss |
-| Pi capacitors (generated) | `circuit/pi_match.spice` | pi_a gate vss |
+| Pi coil and capacitors (generated) | `circuit/pi_match.spice` | pi_a gate vss |
 | Bank on C_L | `circuit/bank.spice` | node b0 b1 b2 b3 vdd vss |
 | Constant-gm bias | `circuit/bias.spice` | ilna idet ipre vdd vss |
 | Envelope detector | `circuit/detector.spice` | drain det oos idet vdd vss |
@@ -103,7 +103,16 @@ One bench at one corner, while designing:
 
     make bench BENCH=sparam CORNER=ss_hot
 
-`make pi` regenerates the Pi capacitors from the core and bank figures in the Makefile.
+`make pi` regenerates the Pi from the core and bank figures in the Makefile.
+
+Records too long for CI each run every corner side by side, with their logs in `build/signoff/`:
+
+| Target | What it runs | Time |
+|---|---|---|
+| `make twotone` | two-tone intercept at tt | 3 minutes |
+| `make calibrate-mid` | the whole calibration from code 8, the product's start, until `done` | about 10 minutes |
+| `make powerup` | calibration from a 1 us supply ramp with reset released 5 us after it | about 25 minutes |
+| `make crossings` | sparam, startup and comparator at the four crossings of the specification's ranges | about 10 minutes |
 
 ## Required tools
 
