@@ -59,11 +59,11 @@ twotone:
 CORNERS := tt ss_hot ss_cold ff_cold
 
 define corner_runs
-	@failed=""; for corner in $(2); do \
+	@pids=""; for corner in $(2); do \
 	    signoff sim $(1) --corner $$corner --out build/signoff/$(3)_$$corner \
-	        > build/signoff/$(3)_$$corner.log 2>&1 & \
+	        > build/signoff/$(3)_$$corner.log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	for corner in $(2); do wait -n || failed="$$failed x"; done; \
+	failed=""; for pid in $$pids; do wait $$pid || failed="yes"; done; \
 	for corner in $(2); do tail -n 4 build/signoff/$(3)_$$corner.log; done; \
 	test -z "$$failed"
 endef
