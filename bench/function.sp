@@ -129,7 +129,9 @@ while n <= cycles
   if (cal eq start + 2) & (move2_cycle eq 0)
     let move2_cycle = n
   end
-  if (v(done_n)[i] lt half) & (done_cycle eq 0)
+  * ngspice reads an indexed vector in an if condition wrongly, so compare in a let
+  let done_low = v(done_n)[i] lt half
+  if (done_low eq 1) & (done_cycle eq 0)
     let done_cycle = n
   end
   let n = n + 1
