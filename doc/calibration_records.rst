@@ -52,7 +52,7 @@ The row (second move within 8 cycles) is met at every corner. After 5 us of rese
 Calibration from code 8
 -----------------------
 
-``make calibrate-mid`` runs the whole calibration from code 8, the product's start code, for 34 cycles after reset release, with the logic co-simulated. It prints the end code against the best code of the corner's sweep, the S21 that the end code gives up, and the cycle at which ``done`` rises. Run "calibrate-mid", commit 0b0dfe5 (circuits of 94aebd9).
+``make calibrate-mid`` runs the whole calibration from code 8, the product's start code, for 34 cycles after reset release, with the logic co-simulated. It prints the end code against the best code of the corner's sweep, the S21 that the end code gives up, and the cycle at which ``done`` rises. Run "calibrate-mid", commit 06c06bd (circuits of 94aebd9).
 
 .. list-table::
    :header-rows: 1
