@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and with short network arithmetic, and reported only faults that they could show. A second review of the plan and the specification added two cases later, and a review of the first landed circuit added seven more. The tables below keep each failing case, its severity, what we did about it and the test or run that covers it. A run is named by its bench and corner, and its figures are in the README's results table.
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and with short network arithmetic, and reported only faults that they could show. A second review of the plan and the specification added two cases later, and a review of the first landed circuit added seven more. The tables below keep each failing case, its severity, what we did about it and the test or run that covers it. A run is named by its bench and corner, and its figures are in the README's results table and in the calibration records note.
 
 First review
 ------------
@@ -66,12 +66,12 @@ Second review
    * - 1
      - With the clock running, calibration can end before the bias has started when reset is released as soon as the supply is valid, and the wrong code is kept.
      - high
-     - Reset must stay asserted for 5 us after the supply reaches its final value (README, Operation). Bias start-up takes at most 0.49 us. From a 1 us supply ramp with that delay the calibration makes its second move at cycle 7 at tt. At ss_cold it loses the first move, as the calibration bench without the ramp does there, so this case is still open.
-     - ``make powerup`` (tt and ss_cold), a row of its own configuration, listed on the pending list for ss_cold
+     - Reset must stay asserted for 5 us after the supply reaches its final value (README, Operation). Bias start-up takes at most 0.53 us. From a 1 us supply ramp with that delay the calibration makes its second move at cycle 7 at every corner.
+     - ``make powerup`` at every corner (calibration records, run "powerup")
    * - 2
      - A detector gain stage referenced to a no-RF replica cannot give the budgeted held difference within the supply, because its standing output is far from balance at the needed gain.
      - high
-     - The gain stage is auto-zeroed during the offset-storage cycle on the detected level at the start code, so the standing level is removed and the gain can be set from the per-code step. The mismatch run includes the detector and gain stage.
+     - The gain stages are auto-zeroed during reset on the detected level at the start code, so the standing level is removed and the gain can be set from the per-code step. The mismatch run includes the detector and gain stages.
      - comparator (30 seeded samples at tt, detector to latch); function at every corner
 
 Review of the first landed circuit
@@ -124,10 +124,10 @@ The landed netlists, logic and calibration bench were reviewed against the slow 
      - Cases 2 and 5 together, and a null run, in which the bank's inputs are held at the start code while two winning decisions are replayed to the logic, to hold every artefact to a quarter of the held difference.
      - function at every corner (move2_cycle, null_move1_mv, null_move2_mv)
 
-Budgets checked at tt
----------------------
+Calibration budgets at every corner
+-----------------------------------
 
-The calibration bench prints the held difference of the first two moves and the gate's settling error at the hold edges.
+The plan's budgets for the calibration signal against the figures of the calibration bench (run CI 2b841bb, function; steps also from sparam and the synthesis). The noise ratio is an estimate from .noise.
 
 .. list-table::
    :header-rows: 1
@@ -135,18 +135,54 @@ The calibration bench prints the held difference of the first two moves and the 
    * - Figure
      - Budget
      - tt
-     - Worst corner
-   * - Held difference, first move (probe less best)
-     - at least 4 mV typical, 2 mV worst
-     - 7.50 mV
-     - -32.3 mV (ss_hot), unmet
-   * - Held difference, second move
-     - at least 4 mV typical, 2 mV worst
-     - 8.38 mV
-     - 6.09 mV (ff_cold) where the first move was won
-   * - v(gate) error at the hold edges of the first two moves
-     - within 30 uV
-     - 18.0 uV
-     - 16.0 uV (ss_cold)
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - First two S21 steps from best-3 (dB)
+     - at least 0.010 and 0.006
+     - 0.0227, 0.0134
+     - 0.0279, 0.0175
+     - 0.0330, 0.0210
+     - 0.0152, 0.0081
+   * - Held difference, first and second move (mV)
+     - at least 8 typical, 4 worst
+     - 9.15, 7.28
+     - 7.92, 9.46
+     - 8.86, 6.40
+     - 11.64, 7.56
+   * - Null-run difference, first and second move (mV)
+     - at most a quarter of the held difference
+     - -0.51, 0.35
+     - 0.11, -0.19
+     - -0.65, -0.48
+     - 2.26, 0.93
+   * - Held difference over its rms noise
+     - at least 3 and 2
+     - 3.10, 2.38
+     - 2.71, 3.05
+     - 4.99, 3.57
+     - 3.50, 2.14
+   * - Decision-chain Vds less Vdsat (mV)
+     - at least 100
+     - 238
+     - 113
+     - 116
+     - 348
+   * - det drift over the last cycle of reset (mV)
+     - small against the held difference
+     - 0.16
+     - 0.38
+     - 0.43
+     - 0.04
+   * - Second move after reset release (cycles)
+     - 7
+     - 7
+     - 7
+     - 7
+     - 7
 
-The figures are from the function bench in run CI 598b367 (the README names it). At tt both budgets are met. At ss_hot and ss_cold the first move is lost, as described in the failure note on the slow corners. The gate's settling is within its budget at every corner, which shows that holding the off-state bank plates at vss keeps the code steps off the gate's DC level.
+In the synthesis the steps are 0.0130 and 0.0070 dB at MIM factor 0.85, the worst of the three factors.
+
+- Every budget is met at every corner except the noise ratio of the first move at ss_hot (2.71) and the typical held difference of the second move (7.28 mV against 8 mV at tt, which still meets the 4 mV worst-corner budget). The first move keeps only about half of its step at ss_hot, and the detector's own noise (about 2.8 mV in a held difference) is still above the LNA's envelope noise. The attempts are in the failure note on detector noise, and the row is on the pending list.
+- The null run is largest at ff_cold (a share of 0.19 for the first move), which is the corner to watch when the chain changes.
+- The gate's settling error at the hold edges is 14 to 29 uV. Its former 30 uV budget is replaced by the null run, which counts the gate with every other artefact.

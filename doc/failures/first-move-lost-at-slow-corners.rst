@@ -1,7 +1,7 @@
 First move lost at the slow corners
 ===================================
 
-At ss_hot the calibration bench loses its first probe and reverses, so the second move toward the best code never comes. The held difference of the first move was -13 mV, and later -32 mV, against a true step of a few millivolts. With the final decision chain (two-stage preamplifier, 300 fF hold capacitors) ss_cold fails the same way, with -2.1 mV, where the first chain had given +2.4 mV. tt and ff_cold pass. This failure is still open and the row stays on the pending list.
+At ss_hot the calibration bench loses its first probe and reverses, so the second move toward the best code never comes. The held difference of the first move was -13 mV, and later -32 mV, against a true step of a few millivolts. With the final decision chain (two-stage preamplifier, 300 fF hold capacitors) ss_cold fails the same way, with -2.1 mV, where the first chain had given +2.4 mV. tt and ff_cold passed.
 
 Cause
 -----
@@ -15,4 +15,13 @@ Attempts
 1. First cut of the chain: held_move1_mv -13 at ss_hot.
 2. A detector with a stiffer auto-zero reference and a separate reference for the first stage removed the drift after release (held_move1_mv -10 at ss_hot, tt, ss_cold and ff_cold still at cycle 7). It raised the decision chain's offset to 2.33 mV at 3 sigma, so it was not adopted.
 
-The next attempt is to shorten the bank plate's settling without losing the off-state Q, and then take the stiffer auto-zero reference with the offset brought back inside 2 mV.
+Fix
+---
+The row is now met at every corner, from several changes together:
+
+- The calibration bench starts from the settled reset state (the note on the unsettled start).
+- The bank's relative step is five to ten times larger, and its plate, gate and body settle through 20 kohm with a time constant of about 5 ns (the note on the bank step).
+- Each probe is tracked for two cycles, and offset storage ends at the edge where A holds the start code.
+- The detector was rebuilt with complementary followers, fast auto-zero and a 60 ns envelope pole (the notes on the detector's release and noise).
+
+In run CI 2b841bb the second move comes at cycle 7 at every corner, with held differences of 6.4 to 11.6 mV and null-run differences of at most a fifth of them.

@@ -57,37 +57,45 @@ A probe costs three cycles, so from three codes below the best code the first mo
 
 ## Results
 
-All figures are from transistor schematics with estimated wire loads (no layout is extracted yet). The sign-off figures come from `signoff run signoff/whetra.toml` in the CI script on a clean clone of commit 598b367 (run "CI 598b367"), whose verdict was SIGNOFF OPEN: every failure is on `signoff/pending`. The power-up figures come from `make powerup` on the same circuit (run "powerup").
+All figures are from transistor schematics with estimated wire loads (no layout is extracted yet). The sign-off figures come from `signoff run signoff/whetra.toml` in the CI script on a clean clone of commit 2b841bb with an empty HOME (run "CI 2b841bb", 21 minutes on 8 cores). Its verdict was SIGNOFF OPEN: every failure is on `signoff/pending`, and the start-up fault was caught at all four corners. The records outside CI are in the calibration records note (runs "powerup", "calibrate-mid" and "crossings").
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| S11 at the best code | at most -8 dB | -26.3 dB | ss_hot | CI 598b367, sparam | met |
-| S21 at the best code | at least 9 dB | 12.87 dB | ss_cold | CI 598b367, sparam | met |
-| Noise figure, coils included | at most 7 dB | 4.30 dB | ss_hot | CI 598b367, noise | met |
-| Input P1dB | at least -22 dBm | -18.7 dBm | ff_cold | CI 598b367, compression | met |
-| Supply power, calibration running | at most 16 mW | 10.73 mW | tt | CI 598b367, function | met |
-| Second move from best - 3, typical | at most 8 cycles | 7 | tt | CI 598b367, function | met |
-| Second move from best - 3, every corner | at most 8 cycles | none at ss_hot and ss_cold (7 at tt and ff_cold) | ss_hot, ss_cold | CI 598b367, function | unmet, pending |
-| Bias start-up, 1 us and 100 us ramps | at most 5 us | 0.494 us | ss_cold | CI 598b367, startup | met |
-| Decision-chain offset, 3 sigma of 30 samples | within 2 mV | -1.20 to +1.32 mV | tt | CI 598b367, comparator | met |
+| S11 at the best code | at most -8 dB | -26.4 dB | ff_cold | CI 2b841bb, sparam | met |
+| S21 at the best code | at least 9 dB | 10.77 dB | ss_cold | CI 2b841bb, sparam | met |
+| Noise figure, coils included | at most 7 dB | 5.24 dB | ss_hot | CI 2b841bb, noise | met |
+| Input P1dB | at least -22 dBm | -16.8 dBm | ff_cold | CI 2b841bb, compression | met |
+| Supply power, calibration running | at most 16 mW | 11.06 mW | tt | CI 2b841bb, function | met |
+| Second move from best - 3, typical | at most 8 cycles | 7 | tt | CI 2b841bb, function | met |
+| Second move from best - 3, every corner | at most 8 cycles | 7 | every corner | CI 2b841bb, function | met |
+| Bias start-up, 1 us and 100 us ramps | at most 5 us | 0.528 us | ss_cold | CI 2b841bb, startup | met |
+| Decision-chain offset, 3 sigma of 30 samples | within 2 mV | -1.15 to +1.19 mV | tt | CI 2b841bb, comparator | met |
+| First S21 step from best - 3 (project row) | at least 0.010 dB | 0.0152 dB | ff_cold | CI 2b841bb, sparam | met |
+| Second S21 step from best - 3 (project row) | at least 0.006 dB | 0.0081 dB | ff_cold | CI 2b841bb, sparam | met |
+| First move, held difference over its noise (project row, estimate from .noise) | at least 3 | 2.71 | ss_hot | CI 2b841bb, function | unmet, pending |
+| Second move, held difference over its noise (project row, estimate from .noise) | at least 2 | 2.14 | ff_cold | CI 2b841bb, function | met |
+| Null-run difference over the held difference, first move (project row) | at most 0.25 | 0.194 | ff_cold | CI 2b841bb, function | met |
+| Null-run difference over the held difference, second move (project row) | at most 0.25 | 0.123 | ff_cold | CI 2b841bb, function | met |
+| Decision-chain Vds less Vdsat (project row) | at least 100 mV | 113 mV | ss_hot | CI 2b841bb, function | met |
 | Calibration error and cycles, model S21 | | not built | | | pending |
 | Logic bench and flow | | not built | | | pending |
-| S11 (stretch) | at most -12 dB | -26.3 dB | ss_hot | CI 598b367, sparam | met |
-| Rollett factor, 0.1 to 6 GHz (stretch) | above 1 | 1.90 | ff_cold | CI 598b367, stability | met |
-| Start-up at -40 and 125 C (stretch) | at most 5 us | 0.494 us | -40 C | CI 598b367, startup | met |
-| IIP3 (stretch) | at least -10 dBm | no bench | | | pending |
-| Calibration from a supply ramp, reset 5 us after it | at most 8 cycles | 7 at tt, none at ss_cold | ss_cold | powerup | unmet at ss_cold, pending |
+| S11 (stretch) | at most -12 dB | -26.4 dB | ff_cold | CI 2b841bb, sparam | met |
+| IIP3 (stretch) | at least -10 dBm | -4.9 dBm at ff_cold, no figure at ss_hot | ff_cold, ss_hot | CI 2b841bb, twotone | met where measured, pending at ss_hot |
+| Rollett factor, 0.1 to 6 GHz (stretch) | above 1 | 1.75 | ff_cold | CI 2b841bb, stability | met |
+| Start-up at -40 and 125 C (stretch) | at most 5 us | 0.528 us | ss_hot at -40 C | CI 2b841bb, startup | met |
+| Calibration from a supply ramp, reset 5 us after it | at most 8 cycles | 7 | every corner | powerup | met |
+| Calibration from code 8, S21 given up and cycles | 0.5 dB, 32 cycles | 0.082 dB, 13 cycles | ss_hot, ff_cold | calibrate-mid | met, but the search ends at code 8 at three corners (pending) |
 
-The calibration bench also prints the held difference of the first two moves (at the track-and-hold, probe less best) and the gate's settling error at the hold edges (run CI 598b367, function):
+The calibration bench prints, at every corner, the first two S21 steps of its own sweep, the held differences of the first two moves (probe less best, at the track-and-hold), the same differences from the null run (bank inputs held at the start code, two winning decisions replayed to the logic), the held difference over its rms noise, the drift of det over the last cycle of reset and the gate's settling error at the hold edges. The noise ratio is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Run CI 2b841bb, function:
 
-| Corner | best code | held_move1_mv | held_move2_mv | gate_settle_uv | power_mw |
-|---|---|---|---|---|---|
-| tt | 7 | 7.50 | 8.38 | 18.0 | 10.73 |
-| ss_hot | 6 | -32.3 | 37.0 | 10.3 | 9.25 |
-| ss_cold | 8 | -2.14 | 15.8 | 16.0 | 5.93 |
-| ff_cold | 8 | 6.64 | 6.09 | 14.1 | 13.27 |
+| Corner | best code | step1, step2 (dB) | held_move1, held_move2 (mV) | null_move1, null_move2 (mV) | noise ratio 1, 2 | settle_drift_mv | chain margin (mV) | gate_settle_uv | power_mw |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 5 | 0.0227, 0.0134 | 9.15, 7.28 | -0.51, 0.35 | 3.10, 2.38 | 0.16 | 238 | 14.2 | 11.06 |
+| ss_hot | 4 | 0.0279, 0.0175 | 7.92, 9.46 | 0.11, -0.19 | 2.71, 3.05 | 0.38 | 113 | 28.5 | 9.43 |
+| ss_cold | 5 | 0.0330, 0.0210 | 8.86, 6.40 | -0.65, -0.48 | 4.99, 3.57 | 0.43 | 116 | 19.3 | 6.04 |
+| ff_cold | 7 | 0.0152, 0.0081 | 11.64, 7.56 | 2.26, 0.93 | 3.50, 2.14 | 0.04 | 348 | 20.9 | 13.79 |
 
-The synthesised Pi has a computed loss of 1.95 dB (`make pi`), and its S21 peak lies at codes 4, 6 and 8 with the MIMs at 0.85, 1.0 and 1.17 of nominal (pytest).
+The synthesised Pi has a computed loss of 1.98 dB (`make pi`), its first two steps from best - 3 are at least 0.013 and 0.007 dB with the MIMs at 0.85, 1.0 and 1.17 of nominal, and its S21 peak lies at codes 6, 5 and 5 there (pytest).
 
 ## Use
 
