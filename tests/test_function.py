@@ -98,10 +98,10 @@ def test_null_share_is_negative_when_the_held_difference_is_wrong():
 
 
 def test_null_run_holds_the_bank_and_replays_the_decisions(tmp_path):
-    lines = function.calibration_lines(5, null=True)
+    lines = function.calibration_lines(null=True)
     text = function.prepare(function.CALIBRATION_DECK, "/h.spice", "/n.spice", 1.8,
                             {"start_code": 5}, lines)
     assert "held0 held1 held2 held3 track_a" in text
     assert "code0 code1 code2 code3 track_a" not in text
     assert "ain [clk rst_n replay s3" in text
-    assert function.calibration_lines(5, null=False) == {}
+    assert function.calibration_lines(null=False) == {}

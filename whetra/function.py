@@ -1,9 +1,10 @@
 """Whole-circuit calibration bench.
 
 The logic runs in d_cosim, whose Icarus process serves one analysis only, so
-the S21 sweep that finds the best code and the calibration transient are two
-ngspice runs. signoff starts this once per corner with the corner's header and
-netlist in SIGNOFF_HEADER and SIGNOFF_NETLIST.
+the S21 sweep that finds the best code comes first, and the calibration
+transient, its null run and the decision chain's noise deck then run side by
+side, each in an ngspice run of its own. signoff starts this once per corner
+with the corner's header and netlist in SIGNOFF_HEADER and SIGNOFF_NETLIST.
 """
 
 import argparse
@@ -155,7 +156,7 @@ def null_share(null_mv, held_mv):
     return abs(null_mv) / held_mv
 
 
-def calibration_lines(start, null=False):
+def calibration_lines(null=False):
     """Line replacements of the calibration deck for a null run: the bank's
     inputs held at the start code and two winning decisions replayed."""
     if not null:
@@ -215,7 +216,7 @@ def main(argv=None):
         jobs = [(prepare(CALIBRATION_DECK, header, netlist, vdd, params, lines), "calibrate")]
         if full:
             jobs.append((prepare(CALIBRATION_DECK, header, netlist, vdd, params,
-                                 calibration_lines(start, null=True)), "null"))
+                                 calibration_lines(null=True)), "null"))
             jobs.append((prepare(NOISE_DECK, header, netlist, vdd, {"code": best}),
                          "chain_noise"))
         logs = run_all(jobs, folder)
