@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/whetra.toml
 
-.PHONY: all rtl pi test pytest rtl-test signoff calibrate bench twotone powerup calibrate-mid crossings clean
+.PHONY: all rtl layout pi test pytest rtl-test signoff calibrate bench twotone powerup calibrate-mid crossings clean
 
 all: rtl
 
@@ -11,6 +11,23 @@ rtl: build/rtl/cal_fsm.vvp
 build/rtl/cal_fsm.vvp: rtl/cal_fsm.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# LAYOUT
+# Each script runs in its own folder under build/layout, where Magic leaves the
+# generated device cells, and writes the block's GDS into build/gds.
+LAYOUTS := lna_core bank bias
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	rm -rf build/layout/$*
+	mkdir -p build/layout/$* build/gds
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl < /dev/null > magic.log 2>&1 \
+	    || { tail -n 20 build/layout/$*/magic.log; exit 1; }
+	! grep -n "^Error" build/layout/$*/magic.log || { echo "error: layout/$*.tcl stopped on an error" >&2; exit 1; }
+	test -s build/layout/$*/$*.gds || { echo "error: layout/$*.tcl wrote no $*.gds" >&2; exit 1; }
+	cp build/layout/$*/$*.gds $@
 
 # PI SYNTHESIS
 # The core figures come from its Y11 at tt (R2 = 1/Re, C_dev = Im/omega);
