@@ -24,7 +24,7 @@ build/gds/%.gds: layout/%.tcl
 	rm -rf build/layout/$*
 	mkdir -p build/layout/$* build/gds
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl < /dev/null > magic.log 2>&1 \
-	    || { tail -n 20 build/layout/$*/magic.log; exit 1; }
+	    || { tail -n 20 magic.log; exit 1; }
 	! grep -n "^Error" build/layout/$*/magic.log || { echo "error: layout/$*.tcl stopped on an error" >&2; exit 1; }
 	test -s build/layout/$*/$*.gds || { echo "error: layout/$*.tcl wrote no $*.gds" >&2; exit 1; }
 	cp build/layout/$*/$*.gds $@
