@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/whetra.toml
 
-.PHONY: all rtl layout pi test pytest rtl-test signoff calibrate bench twotone powerup calibrate-mid crossings clean
+.PHONY: all rtl layout layout-plots pi test pytest rtl-test signoff calibrate bench twotone powerup calibrate-mid crossings clean
 
 all: rtl
 
@@ -28,6 +28,11 @@ build/gds/%.gds: layout/%.tcl
 	! grep -n "^Error" build/layout/$*/magic.log || { echo "error: layout/$*.tcl stopped on an error" >&2; exit 1; }
 	test -s build/layout/$*/$*.gds || { echo "error: layout/$*.tcl wrote no $*.gds" >&2; exit 1; }
 	cp build/layout/$*/$*.gds $@
+
+# Pictures for the README and the datasheet, committed with this rule as their generator
+layout-plots: layout
+	mkdir -p doc/plots
+	for block in $(LAYOUTS); do $(PYTHON) -m whetra.layout_plot build/gds/$$block.gds doc/plots/$${block}_layout.png || exit 1; done
 
 # PI SYNTHESIS
 # The core figures come from its Y11 at tt (R2 = 1/Re, C_dev = Im/omega);
