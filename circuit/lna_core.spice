@@ -1,9 +1,27 @@
 .subckt lna_core rf_in pi_a gate src drain rf_out ibias vdd vss
 
-xcdc rf_in pi_a sky130_fd_pr__cap_mim_m3_1 w=122.3 l=122.3  ; dc block 30 pF, a smaller one eats into C_L
+* DC BLOCK
+* 30 pF as sixteen 30 um units, top plates on pi_a, so that the bottom plates'
+* substrate capacitance sits on the 50 ohm side and not on the Pi's C_L.
+xcdc1 pi_a rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdc2 pi_a rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdc3 pi_a rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdc4 pi_a rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdc5 pi_a rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdc6 pi_a rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdc7 pi_a rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdc8 pi_a rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdc9 pi_a rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdc10 pi_a rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdc11 pi_a rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdc12 pi_a rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdc13 pi_a rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdc14 pi_a rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdc15 pi_a rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdc16 pi_a rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * BIAS MIRROR
-xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=28.29 nf=1 ad=8.204 as=8.204 pd=57.16 ps=57.16  ; W ratio 1:61
+xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=28.29 nf=1 ad=8.770 as=8.770 pd=57.20 ps=57.20  ; W ratio 1:61
 xcref ibias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * The gate's DC node carries the 30 pF DC block through L_pi, so the gate
 * resistor sets a 150 ns bias settling. 5 kohm keeps that inside start-up and
@@ -15,24 +33,23 @@ xrg ibias gate vss sky130_fd_pr__res_high_po w=0.35 l=4.4
 * caps 1/Re(Y11) near 65 ohm of series resistance and R2 cannot reach the Pi.
 * The width sets R2 near 79 ohm, low enough for a Pi that gives the bank a
 * measurable step. A gate-source MIM does the same at 0.8 dB more noise figure at ss_hot.
-xm1 m1d gate src src sky130_fd_pr__nfet_01v8 l=0.15 w=1728 nf=144 ad=250.56 as=254.04 pd=1769.76 ps=1794.34
+* 72 fingers of 24 um halve the extracted device count against 12 um fingers.
+xm1 m1d gate src src sky130_fd_pr__nfet_01v8 l=0.15 w=1728 nf=72 ad=292.08 as=285.12 pd=1800.34 ps=1751.76
 * LVT cascode leaves M1 more drain voltage at ss_cold, so the mirror holds its ratio
-xm2 drain vdd m1d vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=336 nf=28 ad=48.72 as=52.2 pd=344.12 ps=368.7
+xm2 drain vdd m1d vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=336 nf=14 ad=62.40 as=55.44 pd=389.20 ps=340.62
 
 * OUTPUT TAP
 xct1 drain rf_out sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5  ; 50 ohm tapped to the coil's own loss
 xct2 rf_out vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-xcbyp vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* SUPPLY BYPASS
+xcbyp1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbyp2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbyp3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbyp4 vdd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * Isolated p-well to deep n-well junction of M1, estimated for 2600 um^2 at 1.6 V
 * reverse bias. A linear capacitor stands in for the kit's pw2dn diode, whose
 * model stalled the 100 us start-up ramp at ss_hot.
 cdpw src vdd 0.69p
-
-* wire load estimates
-cwg gate vss 34f
-cws src vss 17f
-cwm m1d vss 17f
-cwd drain vss 20f
 .ends lna_core

@@ -128,6 +128,9 @@ foreach {s1 s2} [list [expr {$lx - 2.7}] [expr {$lx - 0.8}] [expr {$rx + 0.8}] [
     stack 2 3 [expr {$s1 + 0.2}] [expr {$dy1 + 0.6}] [expr {$s2 - 0.2}] [expr {$dy2 - 0.6}]
 }
 
+# Gate route to its pad
+rect m3 [expr {$lx - 2.7}] 0 [expr {$lx - 0.8}] [expr {$dy1 - 0.7}]
+
 # Source and drain straps: odd stripes are the source, even ones m1d
 for {set stripe 0} {$stripe <= $m1_fingers} {incr stripe} {
     set cx [expr {$dx1 + 0.145 + $pitch * $stripe}]
@@ -212,8 +215,8 @@ set cx0 [expr {$s2x + 2.0}]
 set vy 36.0    ;# vdd run below the bypass, whose top plates meet in a bar there
 set vx1 [expr {$n2x + 0.35}]
 set vx2 [expr {$n2x + 1.75}]
-rect m1 [expr {$vx1 + 0.1}] [expr {$n1y + 2.0}] [expr {$vx2 - 0.1}] [expr {$n2y - 2.0}]
-stack 1 3 [expr {$vx1 + 0.2}] [expr {$n1y + 2.1}] [expr {$vx2 - 0.2}] [expr {$n2y - 2.1}]
+rect m1 [expr {$vx1 + 0.1}] [expr {$n1y + 3.9}] [expr {$vx2 - 0.1}] [expr {$n2y - 2.0}]
+stack 1 3 [expr {$vx1 + 0.2}] [expr {$n1y + 4.0}] [expr {$vx2 - 0.2}] [expr {$n2y - 2.1}]
 rect m3 $vx1 0 $vx2 [expr {$vy + 1.0}]
 stack 1 3 [expr {$rx2 + 0.9}] [expr {$vy - 0.9}] [expr {$rx2 + 1.7}] [expr {$vy + 0.9}]
 rect m3 [expr {$rx2 + 0.8}] [expr {$vy - 1.0}] [expr {$cx0 + 1.5}] [expr {$vy + 1.0}]
@@ -267,18 +270,18 @@ rect m3 [expr {$cx0 - 0.1 + 54.92}] $s1y $right [expr {$bypass_y + 52.0}]
 rect m3 [expr {$right - 3.0}] $s1y $right [expr {$bypass_y + 52.0}]
 
 # Output tap above the cascode
+# xct1 is centred on M2's drain strap, xct2 sits above it, away from xct1's bottom-plate strap.
+set ct1_x [expr {($dx3 + $dx4) / 2.0 - 8.145}]
 set ct1_y [expr {$b2y2 + 4.0}]
-set tap1 [mim xct1 [expr {$dx4 - 18.0}] $ct1_y 15.5 1 1]
-set ct1_right [expr {$dx4 - 18.0 + 17.36}]
+set tap1 [mim xct1 $ct1_x $ct1_y 15.5 1 1]
 stack 2 4 [expr {$dx3 + 0.3}] [expr {$b2y2 + 0.6}] [expr {$dx4 - 0.3}] [expr {$b2y2 + 2.3}]
 rect m4 [expr {$dx3 + 0.2}] [expr {$b2y2 + 0.5}] [expr {$dx4 - 0.2}] [lindex $tap1 1]
-set ct2_x [expr {$ct1_right + 4.0}]
-set tap2 [mim xct2 $ct2_x $ct1_y 15 1 1]
-set ym [expr {$ct1_y + 8.0}]
-rect m3 [expr {$ct1_right - 0.5}] [expr {$ym - 1.0}] [expr {$ct1_right + 1.9}] [expr {$ym + 1.0}]
-stack 3 4 [expr {$ct1_right + 0.3}] [expr {$ym - 0.9}] [expr {$ct1_right + 1.8}] [expr {$ym + 0.9}]
-rect m4 [expr {$ct1_right - 0.3}] [expr {$ym - 1.0}] [lindex $tap2 0] [expr {$ym + 1.0}]
-rect m3 [expr {$ct2_x + 16.86}] [expr {$ym - 4.0}] [expr {$cx0 - 0.1}] [expr {$ym + 4.0}]
+set ct2_y [expr {$ct1_y + 15.9 + 3.6}]
+set tap2 [mim xct2 $ct1_x $ct2_y 15 1 1]
+rect m3 [expr {$ct1_x + 2.0}] [expr {$ct1_y + 15.5}] [expr {$ct1_x + 3.8}] [expr {$ct1_y + 17.8}]
+stack 3 4 [expr {$ct1_x + 2.1}] [expr {$ct1_y + 16.2}] [expr {$ct1_x + 3.7}] [expr {$ct1_y + 17.7}]
+rect m4 [expr {$ct1_x + 2.0}] [expr {$ct1_y + 16.1}] [expr {$ct1_x + 3.8}] [lindex $tap2 1]
+rect m3 [expr {$ct1_x + 16.86}] [expr {$ct2_y + 1.0}] [expr {$cx0 - 0.1}] [expr {$ct2_y + 9.0}]
 
 # DC block: bottom plates on rf_in keep their substrate capacitance off pi_a
 set block [mim xcdc 0 3.0 30 4 4]
@@ -288,8 +291,8 @@ port_label rf_in metal3 0.1 60.0 1.0 66.0
 port_label pi_a metal4 60.0 0.6 66.0 2.4
 port_label gate metal3 [expr {$lx - 2.6}] 0.1 [expr {$lx - 0.9}] 0.4
 port_label src metal2 [expr {$dx1 + 1.0}] 0.1 [expr {$dx2 - 1.0}] 0.4
-port_label drain metal4 [expr {[lindex $tap1 0] + 2.0}] [expr {[lindex $tap1 1] + 2.0}] [expr {[lindex $tap1 2] - 2.0}] [expr {[lindex $tap1 3] - 2.0}]
-port_label rf_out metal4 [expr {[lindex $tap2 0] + 2.0}] [expr {[lindex $tap2 1] + 2.0}] [expr {[lindex $tap2 2] - 2.0}] [expr {[lindex $tap2 3] - 2.0}]
+port_label drain metal4 [expr {$dx3 + 0.5}] [expr {$b2y2 + 2.5}] [expr {$dx4 - 0.5}] [expr {$b2y2 + 3.0}]
+port_label rf_out metal4 [expr {$ct1_x + 2.2}] [expr {$ct1_y + 18.0}] [expr {$ct1_x + 3.6}] [expr {$ct1_y + 18.5}]
 port_label ibias metal2 [expr {$mx0 + 0.5}] 0.1 [expr {$mx0 + 1.0}] 0.4
 port_label vdd metal3 [expr {$vx1 + 0.1}] 0.1 [expr {$vx2 - 0.1}] 0.4
 port_label vss metal3 [expr {$right - 2.9}] [expr {$s1y + 0.1}] [expr {$right - 0.1}] [expr {$s1y + 0.4}]

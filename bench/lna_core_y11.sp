@@ -1,0 +1,29 @@
+* LNA core input admittance at the gate, 1.8 GHz
+
+* SUPPLY AND BIAS
+* 90 uA is the typical mirror current, 5.5 mA in M1 at the 1:61 ratio.
+vdd vdd 0 {vdd}
+ibias vdd ibias dc 90u
+
+* PORTS
+vgate probe 0 dc 0 ac 1
+cprobe probe gate 1
+rin rf_in 0 50
+rpi pi_a 0 1meg
+rout rf_out 0 50
+
+xls src 0 coil l=1.6n q=5 f0=1.8g
+xld drain vdd coil l=12n q=5 f0=1.8g
+xdut rf_in pi_a gate src drain rf_out ibias vdd 0 lna_core
+
+.control
+set num_threads=1
+op
+print v(gate) v(src) v(xdut.m1d) v(drain)
+ac lin 1 1.8g 1.8g
+let y11 = -i(vgate)/v(gate)
+let r2_ohm = 1/real(y11)
+let cdev_pf = 1e12*imag(y11)/(2*pi*1.8e9)
+print r2_ohm cdev_pf
+.endc
+.end
