@@ -48,8 +48,4 @@ xcbyp2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcbyp3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcbyp4 vdd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* Isolated p-well to deep n-well junction of M1, estimated for 2600 um^2 at 1.6 V
-* reverse bias. A linear capacitor stands in for the kit's pw2dn diode, whose
-* model stalled the 100 us start-up ramp at ss_hot.
-cdpw src vdd 0.69p
 .ends lna_core
