@@ -11,30 +11,33 @@ xi3 b3 vss vss vdd vdd n3 sky130_fd_sc_hd__inv_1
 xd3 n3 vss vss vdd vdd g3 sky130_fd_sc_hd__inv_1
 
 * UNIT CELLS, 1 + 2 + 4 + 8
-xu0 node g0 vdd vss bank_unit
-xu1a node g1 vdd vss bank_unit
-xu1b node g1 vdd vss bank_unit
-xu2a node g2 vdd vss bank_unit
-xu2b node g2 vdd vss bank_unit
-xu2c node g2 vdd vss bank_unit
-xu2d node g2 vdd vss bank_unit
-xu3a node g3 vdd vss bank_unit
-xu3b node g3 vdd vss bank_unit
-xu3c node g3 vdd vss bank_unit
-xu3d node g3 vdd vss bank_unit
-xu3e node g3 vdd vss bank_unit
-xu3f node g3 vdd vss bank_unit
-xu3g node g3 vdd vss bank_unit
-xu3h node g3 vdd vss bank_unit
+xu0 node g0 vss bank_unit
+xu1a node g1 vss bank_unit
+xu1b node g1 vss bank_unit
+xu2a node g2 vss bank_unit
+xu2b node g2 vss bank_unit
+xu2c node g2 vss bank_unit
+xu2d node g2 vss bank_unit
+xu3a node g3 vss bank_unit
+xu3b node g3 vss bank_unit
+xu3c node g3 vss bank_unit
+xu3d node g3 vss bank_unit
+xu3e node g3 vss bank_unit
+xu3f node g3 vss bank_unit
+xu3g node g3 vss bank_unit
+xu3h node g3 vss bank_unit
 
-* wire load estimate, bank bus to pi_a
-cwire node vss 25f
+* DUMMY UNITS
+* Drawn at both ends of the row and in its centre, top plate and drive on vss.
+xdl vss vss vss bank_unit
+xdc vss vss vss bank_unit
+xdr vss vss vss bank_unit
 .ends bank
 
-.subckt bank_unit node drive vdd vss
+.subckt bank_unit node drive vss
 xc node plate sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36  ; 145 fF
-* switch Q above 40 at ss_hot
-xm plate gate vss body sky130_fd_pr__nfet_01v8 l=0.15 w=90.2 nf=22 ad=13.08 as=14.27 pd=96.58 ps=105.36
+* switch Q above 40 at ss_hot, ten 9.02 um fingers with drains on the inner strips
+xm plate gate vss body sky130_fd_pr__nfet_01v8 l=0.15 w=90.2 nf=10 ad=14.88 as=17.50 pd=93.50 ps=112.12
 
 * Gate and body are fed through resistors ten times their reactance at 1.8 GHz.
 * Both then float at RF, so the off switch's drain junction and overlap are seen
@@ -42,11 +45,6 @@ xm plate gate vss body sky130_fd_pr__nfet_01v8 l=0.15 w=90.2 nf=22 ad=13.08 as=1
 * time constants stay near 5 ns, so a code step settles well inside a cycle.
 xrg drive gate vss sky130_fd_pr__res_high_po w=0.35 l=20   ; 20 kohm
 xrb body vss vss sky130_fd_pr__res_high_po w=0.35 l=20
-
-* Isolated p-well of the switch to deep n-well, estimated for 112 um^2 and 44 um
-* of edge at 1.8 V reverse bias. A linear capacitor stands in for the kit's pw2dn
-* diode, as in the LNA core.
-cwell body vdd 38f
 
 * Off-state plate held at vss, so a code step moves no DC charge to the gate.
 * 20 kohm settles the plate in about 5 ns at ss_hot for an off-state Q near 9.
