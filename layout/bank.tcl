@@ -1,7 +1,6 @@
 drc off
 cellname rename (UNNAMED) bank
 addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
-snap internal
 
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
