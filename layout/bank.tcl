@@ -20,9 +20,9 @@ proc pin {name layer x1 y1 x2 y2 {port 1}} {
 }
 
 # FLOORPLAN
-# One row of 18 slots: an end dummy at each side and a
-# centre dummy in slot 9. Slot order 3 2 3 1 3 2 3 0 D 3 2 3 1 3 2 3 keeps
-# every bit's centroid at the array centre.
+# One row of 18 identical slots with a dummy unit at each end and one in the
+# centre. The order of bits 3 2 3 1 3 2 3 0 D 3 2 3 1 3 2 3 puts the centroids
+# of bits 1 to 3 at the array centre and bit 0 half a slot from it.
 set pitch 11.4   ;# keeps every capm 1.34 um from its neighbour's bottom plate (capm.11)
 set x0 9.0
 set slots {D 3 2 3 1 3 2 3 0 D 3 2 3 1 3 2 3 D}
