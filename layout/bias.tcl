@@ -255,7 +255,7 @@ lappend ndeg_xs $res_x
 hwire metal2 $ndeg_y [tcl::mathfunc::min {*}$ndeg_xs] [tcl::mathfunc::max {*}$ndeg_xs] 0.4
 
 # START-UP BRANCH
-# Kept 16 um left of the NMOS pair in its own guard rings, so that the kick
+# Kept 15 um left of the NMOS pair in its own guard rings, so that the kick
 # device and its weak pull-up share no well or tap with the mirror.
 set kick_x -34.2
 set mnk_x -32.0
