@@ -3,7 +3,7 @@ CONFIG := signoff/whetra.toml
 
 .PHONY: all rtl layout layout-plots pi test pytest rtl-test signoff calibrate bench twotone powerup calibrate-mid crossings clean
 
-all: rtl
+all: rtl layout
 
 # LOGIC FOR CO-SIMULATION
 rtl: build/rtl/cal_fsm.vvp
@@ -35,10 +35,13 @@ layout-plots: layout
 	for block in $(LAYOUTS); do $(PYTHON) -m whetra.layout_plot build/gds/$$block.gds doc/plots/$${block}_layout.png || exit 1; done
 
 # PI SYNTHESIS
-# The core figures come from its Y11 at tt (R2 = 1/Re, C_dev = Im/omega);
-# the bank unit figures from the bank's own AC sweep.
-PI_ARGS := pi --r2 79.0 --cdev 1.080e-12 --rv 30.375 \
-	--unit-mim 146.47e-15 --unit-cj 42.29e-15 --unit-q-on 73.2 --unit-q-off 9.33 --centre 5 --c-dc 30e-12 \
+# The core figures come from its extracted Y11 at tt with the coils (R2 =
+# 1/Re, C_dev = Im/omega, bench/lna_core_y11.sp in signoff/lna_core.toml); the
+# bank unit figures from the extracted bank's own AC sweep (bench/bank_step.sp).
+# The drawn bank's off-state residue takes 0.47 pF of C_L at code 5, so C_L is
+# met at code 4 and the virtual resistance of 27.5 ohm keeps the loss under 2 dB.
+PI_ARGS := pi --r2 61.42 --cdev 0.8218e-12 --rv 27.5 \
+	--unit-mim 154.81e-15 --unit-cj 66.68e-15 --unit-q-on 70.2 --unit-q-off 16.2 --centre 4 --c-dc 30e-12 \
 	--out circuit/pi_match.spice
 
 pi:
@@ -55,8 +58,14 @@ rtl-test:
 	iverilog -g2012 -o build/rtl/tb_cal_fsm.vvp rtl/tb_cal_fsm.sv rtl/cal_fsm.sv
 	vvp -n build/rtl/tb_cal_fsm.vvp
 
+# The drawn blocks first, each on its own, then the whole circuit. Every
+# configuration runs even when one before it fails; the target fails after.
+BLOCK_CONFIGS := $(LAYOUTS:%=signoff/%.toml)
 signoff: all
-	signoff run $(CONFIG)
+	@failed=""; for config in $(BLOCK_CONFIGS) $(CONFIG); do \
+	    signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	test -z "$$failed" || { echo "error: signoff failed for$$failed" >&2; exit 1; }
 
 # MAIN JOB: whole-circuit calibration at tt
 calibrate: all

@@ -19,6 +19,10 @@ ld drain drain_loss 12n
 rld drain_loss vdd 27.14
 xdut rf_in pi_a gate src drain rf_out ibias vdd 0 lna_core
 
+* M1's p-well junction to the deep n-well, the part that extraction leaves out,
+* as in circuit/whetra.spice
+cjunc src vdd 188f
+
 .control
 set num_threads=1
 op
