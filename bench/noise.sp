@@ -74,14 +74,16 @@ alter rswl r = 1m
 noise v(rf_out) vsrc lin 1 1.8g 1.8g 1
 let fnoise = inoise_spectrum^2/(4*1.380649e-23*290*50)
 
-* Coil and poly resistors must show up as noise sources.
+* Coil and poly resistors must show up as noise sources. The extracted core
+* names its gate resistor by layout order, so the poly check is made on the
+* detector's gate resistor, the same kit model in the schematic.
 let total = onoise_spectrum^2
 let source_error = abs(fnoise*onoise_rsrc^2/total - 1)
 let coils = onoise_r.xdut.xpi.xlpi.r1^2 + onoise_r.xdut.xls.r1^2 + onoise_r.xdut.xld.r1^2
-let poly = onoise_r.xdut.xcore.xrg.rbody^2 + onoise_r.xdut.xcore.xrg.rhead^2
+let poly = onoise_r.xdut.xdet.xrsfg.rbody^2 + onoise_r.xdut.xdet.xrsfg.rhead^2
 let coil_share = 100*coils/total
 let poly_share = 100*poly/total
-echo "coil noise share $&coil_share %, gate resistor share $&poly_share %"
+echo "coil noise share $&coil_share %, detector gate resistor share $&poly_share %"
 if coil_share > 1 & poly_share > 1e-4 & source_error < 0.01
   let nf_db = 10*log10(fnoise)
   print nf_db

@@ -15,6 +15,13 @@ def test_empty_gds_is_refused(tmp_path):
         layout_plot.render(gds, tmp_path / "empty.png")
 
 
+def test_missing_folder_is_refused(tmp_path):
+    gds = tmp_path / "one.gds"
+    gds.write_bytes(b"x")
+    with pytest.raises(layout_plot.LayoutPlotError):
+        layout_plot.render(gds, tmp_path / "absent" / "one.png")
+
+
 def test_missing_kit_is_refused(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(layout_plot.LayoutPlotError):

@@ -24,6 +24,8 @@ def render(gds, png, width=800, height=600):
     gds = Path(gds)
     if not gds.is_file() or gds.stat().st_size == 0:
         raise LayoutPlotError(f"{gds} is missing or empty; run make layout first")
+    if not Path(png).parent.is_dir():
+        raise LayoutPlotError(f"the folder of {png} does not exist")
     if width < 64 or height < 64:
         raise LayoutPlotError("the picture must be at least 64 pixels a side")
 
