@@ -70,7 +70,7 @@ def main():
         patched.write_text(text)
         body = STEP_DECK.read_text().split("\n", 1)[1]
         deck = "\n".join(["* Whetra bank steps with the well junctions", f".include {header}",
-                          f".include {patched}", f".param vdd={vdd}", ".options reltol=1e-4"])
+                          f".include {patched}", f".param vdd={vdd}", ".options reltol=1e-4 klu"])
         log = run(deck + "\n" + body, "bank_junction", folder)
     except BenchError as error:
         sys.stderr.write(f"error: {error}\n")

@@ -58,7 +58,7 @@ def prepare(deck, header, netlist, vdd, params=None, lines=None):
         if count != 1:
             raise BenchError(f"{deck.name} has no single .param {name}")
     head = [title, f".include {header}", f".include {netlist}", f".param vdd={vdd}",
-            ".options reltol=1e-4"]
+            ".options reltol=1e-4 klu"]
     return "\n".join(head) + "\n" + body
 
 
