@@ -19,9 +19,10 @@ ld drain drain_loss 12n
 rld drain_loss vdd 27.14
 xdut rf_in pi_a gate src drain rf_out ibias vdd 0 lna_core
 
-* M1's p-well junction to the deep n-well, the part that extraction leaves out,
-* as in circuit/whetra.spice
-cjunc src vdd 188f
+* M1's p-well junction to the deep n-well, the part that extraction leaves out.
+* The well is 1406 um^2 with 160 um of edge, 395 fF of pw2dn junction at 1.5 V
+* against the 169 fF that extraction gives as overlap on the deep n-well.
+cjunc src vdd 226f
 
 .control
 set num_threads=1

@@ -33,10 +33,12 @@ xrg ibias gate vss sky130_fd_pr__res_high_po w=0.35 l=4.4
 * caps 1/Re(Y11) near 65 ohm of series resistance and R2 cannot reach the Pi.
 * The width sets R2 near 79 ohm, low enough for a Pi that gives the bank a
 * measurable step. A gate-source MIM does the same at 0.8 dB more noise figure at ss_hot.
-* 72 fingers of 24 um halve the extracted device count against 12 um fingers.
-xm1 m1d gate src src sky130_fd_pr__nfet_01v8 l=0.15 w=1728 nf=72 ad=292.08 as=285.12 pd=1800.34 ps=1751.76
-* LVT cascode leaves M1 more drain voltage at ss_cold, so the mirror holds its ratio
-xm2 drain vdd m1d vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=336 nf=14 ad=62.40 as=55.44 pd=389.20 ps=340.62
+* Fingers of 6 um, three rows of 96, keep the gate's series resistance near
+* 2 ohm. Longer fingers cost S21 and noise figure through the poly.
+xm1 m1d gate src src sky130_fd_pr__nfet_01v8 l=0.15 w=1728 nf=288 ad=290.34 as=285.12 pd=1860.78 ps=1823.04
+* LVT cascode leaves M1 more drain voltage at ss_cold, so the mirror holds its ratio.
+* Its gate is AC ground through vdd, and 5.6 um fingers keep it under 10 ohm.
+xm2 drain vdd m1d vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=336 nf=60 ad=57.06 as=55.44 pd=367.58 ps=355.80
 
 * OUTPUT TAP
 xct1 drain rf_out sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5  ; 50 ohm tapped to the coil's own loss

@@ -87,76 +87,150 @@ proc port_label {name layer x1 y1 x2 y2} {
     port make
 }
 
+# Poly links join each finger's open end to its neighbour's contact, so every
+# finger is fed from both ends although the generator contacts alternate ends
+# at l 0.15. Pairs rather than one bar along the row keep Magic's gate network
+# a ladder, which the whole-circuit runs factor far faster than a mesh.
+proc gate_links {x0 fingers y1 y2} {
+    for {set index 0} {$index < $fingers - 1} {incr index} {
+        set left [expr {$x0 + 0.385 + 0.48 * $index - 0.075}]
+        set right [expr {$left + 0.72}]
+        if {$index % 2} {
+            rect poly $left [expr {$y1 - 0.44}] $right [expr {$y1 - 0.13}]
+        } else {
+            rect poly $left [expr {$y2 + 0.13}] $right [expr {$y2 + 0.44}]
+        }
+    }
+    if {$fingers % 2 == 0} {
+        set left [expr {$x0 + 0.385 + 0.48 * ($fingers - 2) - 0.165}]
+        rect poly $left [expr {$y1 - 0.44}] [expr {$left + 0.72}] [expr {$y1 - 0.13}]
+    }
+}
+
 # FLOORPLAN
 # Column of the input pair sits between the DC block and the bias column, with
 # gate and source ports straight below M1 toward the coil pads.
+# Magic lumps each finger's gate at its centre, so with both ends fed a quarter
+# of the finger's poly and half a poly contact stand in series with it. That is
+# about 600 ohm for a 6 um finger, 2.1 ohm across M1's 288 fingers, and 565 ohm
+# for M2's 5.6 um fingers, 9.4 ohm across 60.
 set pitch 0.48          ;# finger pitch of the generator at l 0.15
-set finger 24.0         ;# 72 fingers of 24 um halve the extracted device count against 12 um
-set m1_fingers 72
-set m2_fingers 14
+set finger 6.0
+set m1_rows 3
+set m1_fingers 96       ;# in each row
+set m2_finger 5.6
+set m2_fingers 60
+set row_gap 1.4         ;# between the diffusions of neighbouring rows
 
 # INPUT DEVICE M1
-set b1 [device sky130_fd_pr__nfet_01v8 xm1 146.42 4.22 w $finger l 0.15 nf $m1_fingers guard 1 viagb 100]
-lassign $b1 b1x b1y b1x2 b1y2
-set lx [expr {$b1x + 0.18}]
-set rx [expr {$b1x2 - 0.18}]
-set by [expr {$b1y + 0.18}]
-set ty [expr {$b1y2 - 0.18}]
-set dx1 [expr {$b1x + 0.69}]
-set dy1 [expr {$b1y + 1.05}]
+# Rows alternate the half that carries the source. Neighbouring rows then share
+# their metal 2 bands, and the top band is m1d, which runs straight up to M2.
+# One tap ring encloses all rows and their spines. Rings of their own per row
+# made Magic's source network dense enough to slow the whole-circuit runs tenfold.
+set dx1 147.11
+set first_dy1 6.1
+set rows {}
+for {set row 0} {$row < $m1_rows} {incr row} {
+    set dy1 [expr {$first_dy1 + $row * ($finger + $row_gap)}]
+    device sky130_fd_pr__nfet_01v8 xm1_$row $dx1 [expr {$dy1 - 0.44}] w $finger l 0.15 nf $m1_fingers guard 0
+    lappend rows [list $dy1 [expr {$row % 2 == 0}]]
+}
 set dx2 [expr {$dx1 + 0.29 + $pitch * $m1_fingers}]
-set dy2 [expr {$dy1 + $finger}]
-set mid1 [expr {($dy1 + $dy2) / 2.0}]
+set last_dy2 [expr {$dy1 + $finger}]
+set spines [list [expr {$dx1 - 3.2}] [expr {$dx1 - 1.3}] [expr {$dx2 + 1.3}] [expr {$dx2 + 3.2}]]
+set source_vias {}
+set m1d_vias {}
 
-# Gate bars join every finger at both ends, so each finger is fed from both
-# ends although the generator contacts alternate ends at l 0.15.
-set p0 [expr {$dx1 + 0.31}]
-set p1 [expr {$p0 + $pitch * ($m1_fingers - 1) + 0.15}]
-rect poly [expr {$p0 - 0.09}] [expr {$dy1 - 0.44}] [expr {$p1 + 0.09}] [expr {$dy1 - 0.13}]
-rect poly [expr {$p0 - 0.09}] [expr {$dy2 + 0.13}] [expr {$p1 + 0.09}] [expr {$dy2 + 0.44}]
-rect m1 [expr {$lx - 2.7}] [expr {$dy1 - 0.39}] [expr {$rx + 2.7}] [expr {$dy1 - 0.16}]
-rect m1 [expr {$lx - 2.7}] [expr {$dy2 + 0.16}] [expr {$rx + 2.7}] [expr {$dy2 + 0.39}]
+foreach entry $rows {
+    lassign $entry dy1 source_low
+    set dy2 [expr {$dy1 + $finger}]
+    set mid [expr {($dy1 + $dy2) / 2.0}]
+
+    # Gate bars
+    gate_links $dx1 $m1_fingers $dy1 $dy2
+    rect m1 [lindex $spines 0] [expr {$dy1 - 0.39}] [lindex $spines 3] [expr {$dy1 - 0.16}]
+    rect m1 [lindex $spines 0] [expr {$dy2 + 0.16}] [lindex $spines 3] [expr {$dy2 + 0.39}]
+
+    # Bar ends onto the spines
+    foreach {s1 s2} $spines {
+        rect m1 $s1 [expr {$dy1 - 0.7}] $s2 [expr {$dy1 + 0.2}]
+        rect m1 $s1 [expr {$dy2 - 0.2}] $s2 [expr {$dy2 + 0.7}]
+        stack 1 3 [expr {$s1 + 0.1}] [expr {$dy1 - 0.6}] [expr {$s2 - 0.1}] [expr {$dy1 + 0.1}]
+        stack 1 3 [expr {$s1 + 0.1}] [expr {$dy2 - 0.1}] [expr {$s2 - 0.1}] [expr {$dy2 + 0.6}]
+        stack 2 3 [expr {$s1 + 0.2}] [expr {$dy1 + 0.6}] [expr {$s2 - 0.2}] [expr {$dy2 - 0.6}]
+    }
+
+    # Source and drain stripes: odd stripes are the source, even ones m1d
+    for {set stripe 0} {$stripe <= $m1_fingers} {incr stripe} {
+        set cx [expr {$dx1 + 0.145 + $pitch * $stripe}]
+        if {($stripe % 2) == $source_low} {
+            set v1 [expr {$dy1 + 0.3}]
+            set v2 [expr {$mid - 0.6}]
+        } else {
+            set v1 [expr {$mid + 0.6}]
+            set v2 [expr {$dy2 - 0.3}]
+        }
+        rect m1 [expr {$cx - 0.13}] [expr {$v1 - 0.1}] [expr {$cx + 0.13}] [expr {$v2 + 0.1}]
+        rect via1 [expr {$cx - 0.13}] $v1 [expr {$cx + 0.13}] $v2
+    }
+
+    # Bands on metal 2, the top one running on to M2
+    set band_low [expr {$dy1 == $first_dy1 ? 0 : $dy1 - $row_gap / 2.0}]
+    set band_high [expr {$dy2 == $last_dy2 ? $dy2 + 2.7 : $dy2 + $row_gap / 2.0}]
+    rect m2 $dx1 $band_low $dx2 [expr {$mid - 0.3}]
+    rect m2 $dx1 [expr {$mid + 0.3}] $dx2 $band_high
+    set lower [list [expr {$dy1 + 0.3}] [expr {$mid - 0.6}]]
+    set upper [list [expr {$mid + 0.6}] [expr {$dy2 - 0.3}]]
+    if {$source_low} {
+        lappend source_vias $lower
+        lappend m1d_vias $upper
+    } else {
+        lappend source_vias $upper
+        lappend m1d_vias $lower
+    }
+}
 
 # Gate spines on both sides
-foreach {s1 s2} [list [expr {$lx - 2.7}] [expr {$lx - 0.8}] [expr {$rx + 0.8}] [expr {$rx + 2.7}]] {
-    rect m1 $s1 [expr {$dy1 - 0.7}] $s2 [expr {$dy1 + 0.2}]
-    rect m1 $s1 [expr {$dy2 - 0.2}] $s2 [expr {$dy2 + 0.7}]
-    stack 1 3 [expr {$s1 + 0.1}] [expr {$dy1 - 0.6}] [expr {$s2 - 0.1}] [expr {$dy1 + 0.1}]
-    stack 1 3 [expr {$s1 + 0.1}] [expr {$dy2 - 0.1}] [expr {$s2 - 0.1}] [expr {$dy2 + 0.6}]
-    rect m2 $s1 [expr {$dy1 - 0.7}] $s2 [expr {$dy2 + 0.7}]
-    rect m3 $s1 [expr {$dy1 - 0.7}] $s2 [expr {$dy2 + 0.7}]
-    stack 2 3 [expr {$s1 + 0.2}] [expr {$dy1 + 0.6}] [expr {$s2 - 0.2}] [expr {$dy2 - 0.6}]
+foreach {s1 s2} $spines {
+    rect m2 $s1 [expr {$first_dy1 - 0.7}] $s2 [expr {$last_dy2 + 0.7}]
+    rect m3 $s1 [expr {$first_dy1 - 0.7}] $s2 [expr {$last_dy2 + 0.7}]
 }
 
 # Gate route to its pad
-rect m3 [expr {$lx - 2.7}] 0 [expr {$lx - 0.8}] [expr {$dy1 - 0.7}]
+rect m3 [lindex $spines 0] 0 [lindex $spines 1] [expr {$first_dy1 - 0.7}]
 
-# Source and drain straps: odd stripes are the source, even ones m1d
-for {set stripe 0} {$stripe <= $m1_fingers} {incr stripe} {
-    set cx [expr {$dx1 + 0.145 + $pitch * $stripe}]
-    if {$stripe % 2} {
-        set v1 [expr {$dy1 + 0.3}]
-        set v2 [expr {$mid1 - 0.6}]
-    } else {
-        set v1 [expr {$mid1 + 0.6}]
-        set v2 [expr {$dy2 - 0.3}]
+# Source and m1d combs on metal 3 tie the bands of alternate rows together
+set comb_width 1.8
+set comb_pitch 2.4
+set teeth [expr {int(($dx2 - $dx1 + $comb_pitch - $comb_width) / $comb_pitch)}]
+set comb_x [expr {($dx1 + $dx2 - $teeth * $comb_pitch + $comb_pitch - $comb_width) / 2.0}]
+for {set tooth 0} {$tooth < $teeth} {incr tooth} {
+    set t1 [expr {$comb_x + $tooth * $comb_pitch}]
+    set t2 [expr {$t1 + $comb_width}]
+    set vias [expr {$tooth % 2 ? $m1d_vias : $source_vias}]
+    rect m3 $t1 [expr {[lindex $vias 0 0] - 0.1}] $t2 [expr {[lindex $vias end 1] + 0.1}]
+    foreach span $vias {
+        stack 2 3 [expr {$t1 + 0.2}] [lindex $span 0] [expr {$t2 - 0.2}] [lindex $span 1]
     }
-    rect m1 [expr {$cx - 0.13}] [expr {$v1 - 0.1}] [expr {$cx + 0.13}] [expr {$v2 + 0.1}]
-    rect via1 [expr {$cx - 0.13}] $v1 [expr {$cx + 0.13}] $v2
 }
-rect m2 $dx1 0 $dx2 [expr {$mid1 - 0.3}]
-rect m2 $dx1 [expr {$mid1 + 0.3}] $dx2 [expr {$ty + 1.0}]
 
-# Body tie: the guard ring's lower side joins the source strap
-rect m1 [expr {$lx + 0.2}] [expr {$by - 0.045}] [expr {$rx - 0.2}] [expr {$by + 0.215}]
-rect via1 [expr {$dx1 + 0.2}] [expr {$by - 0.045}] [expr {$dx2 - 0.2}] [expr {$by + 0.215}]
-
+# BODY RING
+# Its lower side joins the source band at three points.
+set t1x [expr {$dx1 - 4.5}]
+set t1y [expr {$first_dy1 - 1.6}]
+set t2x [expr {$dx2 + 4.5}]
+set t2y [expr {$last_dy2 + 1.6}]
+ring ptap psc $t1x $t1y $t2x $t2y 0.8
+set tie_y [expr {$t1y + 0.4}]
+foreach tie_x [list [expr {$dx1 + 0.2}] [expr {($dx1 + $dx2) / 2.0 - 0.5}] [expr {$dx2 - 1.2}]] {
+    rect via1 $tie_x [expr {$tie_y - 0.13}] [expr {$tie_x + 1.0}] [expr {$tie_y + 0.13}]
+}
 # ISOLATED P-WELL
 # The nwell ring sits half over the deep nwell edge (1.6 um inside, 0.5 um out).
-set n1x [expr {$lx - 3.2}]
-set n1y [expr {$by - 0.5}]
-set n2x [expr {$rx + 3.2}]
-set n2y [expr {$ty + 0.5}]
+set n1x [expr {$t1x - 0.6}]
+set n1y [expr {$t1y - 0.6}]
+set n2x [expr {$t2x + 0.6}]
+set n2y [expr {$t2y + 0.6}]
 rect dnwell [expr {$n1x - 1.6}] [expr {$n1y - 1.6}] [expr {$n2x + 1.6}] [expr {$n2y + 1.6}]
 rect nwell [expr {$n1x - 2.1}] [expr {$n1y - 2.1}] [expr {$n2x + 2.1}] $n1y
 rect nwell [expr {$n1x - 2.1}] $n2y [expr {$n2x + 2.1}] [expr {$n2y + 2.1}]
@@ -175,24 +249,21 @@ ring ptap psc $s1x $s1y $s2x $s2y 0.8
 # CASCODE M2
 # Its guard ring shares the top side of the substrate ring, which keeps m1d short.
 set width2 [expr {0.29 + $pitch * $m2_fingers + 1.1}]
-set b2 [device sky130_fd_pr__nfet_01v8_lvt xm2 [expr {($lx + $rx - $width2) / 2.0}] [expr {$s2y + 0.12}] \
-    w $finger l 0.15 nf $m2_fingers guard 1]
+set b2 [device sky130_fd_pr__nfet_01v8_lvt xm2 [expr {($dx1 + $dx2 - $width2) / 2.0}] [expr {$s2y + 0.12}] \
+    w $m2_finger l 0.15 nf $m2_fingers guard 1]
 lassign $b2 b2x b2y b2x2 b2y2
 rect li [expr {$b2x + 0.2}] [expr {$s2y - 0.2}] [expr {$b2x2 - 0.2}] [expr {$b2y + 0.35}]
 set dx3 [expr {$b2x + 0.69}]
 set dy3 [expr {$b2y + 1.05}]
 set dx4 [expr {$dx3 + 0.29 + $pitch * $m2_fingers}]
-set dy4 [expr {$dy3 + $finger}]
+set dy4 [expr {$dy3 + $m2_finger}]
 set mid2 [expr {($dy3 + $dy4) / 2.0}]
+set lx2 [expr {$b2x + 0.18}]
 set rx2 [expr {$b2x2 - 0.18}]
 
-set p0 [expr {$dx3 + 0.31}]
-set p1 [expr {$p0 + $pitch * ($m2_fingers - 1) + 0.15}]
-rect poly [expr {$p0 - 0.09}] [expr {$dy3 - 0.44}] [expr {$p1 + 0.09}] [expr {$dy3 - 0.13}]
-rect poly [expr {$p0 - 0.09}] [expr {$dy4 + 0.13}] [expr {$p1 + 0.09}] [expr {$dy4 + 0.44}]
-rect m1 [expr {$p0 - 0.07}] [expr {$dy3 - 0.39}] [expr {$rx2 + 1.8}] [expr {$dy3 - 0.16}]
-rect m1 [expr {$p0 - 0.07}] [expr {$dy4 + 0.16}] [expr {$rx2 + 1.8}] [expr {$dy4 + 0.39}]
-rect m1 [expr {$rx2 + 0.8}] [expr {$dy3 - 0.39}] [expr {$rx2 + 1.8}] [expr {$dy4 + 0.39}]
+gate_links $dx3 $m2_fingers $dy3 $dy4
+rect m1 [expr {$lx2 - 1.8}] [expr {$dy3 - 0.39}] [expr {$rx2 + 1.8}] [expr {$dy3 - 0.16}]
+rect m1 [expr {$lx2 - 1.8}] [expr {$dy4 + 0.16}] [expr {$rx2 + 1.8}] [expr {$dy4 + 0.39}]
 
 for {set stripe 0} {$stripe <= $m2_fingers} {incr stripe} {
     set cx [expr {$dx3 + 0.145 + $pitch * $stripe}]
@@ -206,20 +277,32 @@ for {set stripe 0} {$stripe <= $m2_fingers} {incr stripe} {
     rect m1 [expr {$cx - 0.13}] [expr {$v1 - 0.1}] [expr {$cx + 0.13}] [expr {$v2 + 0.1}]
     rect via1 [expr {$cx - 0.13}] $v1 [expr {$cx + 0.13}] $v2
 }
-rect m2 $dx3 [expr {$ty + 0.4}] $dx4 [expr {$mid2 - 0.3}]
+rect m2 $dx3 [expr {$n2y - 0.1}] $dx4 [expr {$mid2 - 0.3}]
 rect m2 $dx3 [expr {$mid2 + 0.3}] $dx4 [expr {$b2y2 + 2.4}]
+
+# Gate spines on both sides, joined to vdd below the device
+# The left spine reaches vdd through a metal 3 strap under M2, across m1d, so
+# that both ends of each gate bar are fed.
+set strap_y1 [expr {$n2y + 0.3}]
+set strap_y2 [expr {$b2y - 0.2}]
+foreach {s1 s2} [list [expr {$lx2 - 1.8}] [expr {$lx2 - 0.8}] [expr {$rx2 + 0.8}] [expr {$rx2 + 1.8}]] {
+    rect m1 $s1 [expr {$dy3 - 0.39}] $s2 [expr {$dy4 + 0.39}]
+    stack 1 3 [expr {$s1 + 0.1}] [expr {$dy3 - 0.29}] [expr {$s2 - 0.1}] [expr {$dy4 + 0.29}]
+    rect m3 $s1 $strap_y1 $s2 [expr {$dy4 + 0.39}]
+}
 
 # SUPPLY
 # The vdd trunk runs on metal 3 over the right side of the nwell ring.
 set cx0 [expr {$s2x + 2.0}]
-set vy 36.0    ;# vdd run below the bypass, whose top plates meet in a bar there
+set vy $mid2    ;# vdd run below the bypass, whose top plates meet in a bar there
 set vx1 [expr {$n2x + 0.35}]
 set vx2 [expr {$n2x + 1.75}]
 rect m1 [expr {$vx1 + 0.1}] [expr {$n1y + 3.9}] [expr {$vx2 - 0.1}] [expr {$n2y - 2.0}]
 stack 1 3 [expr {$vx1 + 0.2}] [expr {$n1y + 4.0}] [expr {$vx2 - 0.2}] [expr {$n2y - 2.1}]
-rect m3 $vx1 0 $vx2 [expr {$vy + 1.0}]
-stack 1 3 [expr {$rx2 + 0.9}] [expr {$vy - 0.9}] [expr {$rx2 + 1.7}] [expr {$vy + 0.9}]
-rect m3 [expr {$rx2 + 0.8}] [expr {$vy - 1.0}] [expr {$cx0 + 1.5}] [expr {$vy + 1.0}]
+rect m3 $vx1 0 $vx2 [expr {$dy4 + 0.39}]
+rect m3 [expr {$lx2 - 1.8}] $strap_y1 $vx2 $strap_y2
+rect m3 [expr {$rx2 + 0.8}] $strap_y1 $vx2 [expr {$dy4 + 0.39}]
+rect m3 $vx1 [expr {$vy - 1.0}] [expr {$cx0 + 1.5}] [expr {$vy + 1.0}]
 stack 3 4 [expr {$cx0 + 0.2}] [expr {$vy - 0.9}] [expr {$cx0 + 1.4}] [expr {$vy + 0.9}]
 rect m4 [expr {$cx0 + 0.1}] [expr {$vy - 1.0}] [expr {$cx0 + 1.5}] 39.0
 
@@ -237,7 +320,7 @@ lassign $bm mx0 my0 mx1 my1
 # Gate link from the right spine to the resistor
 rect m1 [expr {$rx0 + 0.875}] [expr {$ry0 + 0.9}] [expr {$rx0 + 1.135}] [expr {$ry0 + 2.9}]
 rect via1 [expr {$rx0 + 0.875}] [expr {$ry0 + 1.1}] [expr {$rx0 + 1.135}] [expr {$ry0 + 1.9}]
-rect m2 [expr {$rx + 0.8}] [expr {$ry0 + 1.0}] [expr {$rx0 + 1.2}] [expr {$ry0 + 2.0}]
+rect m2 [lindex $spines 2] [expr {$ry0 + 1.0}] [expr {$rx0 + 1.2}] [expr {$ry0 + 2.0}]
 
 # Resistor guard to the substrate ring and to the mirror's guard
 rect m1 [expr {$bus + 0.2}] [expr {$ry0 + 4.5}] [expr {$rx0 + 0.4}] [expr {$ry0 + 5.5}]
@@ -275,7 +358,9 @@ set ct1_x [expr {($dx3 + $dx4) / 2.0 - 8.145}]
 set ct1_y [expr {$b2y2 + 4.0}]
 set tap1 [mim xct1 $ct1_x $ct1_y 15.5 1 1]
 stack 2 4 [expr {$dx3 + 0.3}] [expr {$b2y2 + 0.6}] [expr {$dx4 - 0.3}] [expr {$b2y2 + 2.3}]
-rect m4 [expr {$dx3 + 0.2}] [expr {$b2y2 + 0.5}] [expr {$dx4 - 0.2}] [lindex $tap1 1]
+set bridge_x1 [expr {max($dx3 + 0.2, [lindex $tap1 0])}]
+set bridge_x2 [expr {min($dx4 - 0.2, [lindex $tap1 2])}]
+rect m4 $bridge_x1 [expr {$b2y2 + 0.5}] $bridge_x2 [lindex $tap1 1]
 set ct2_y [expr {$ct1_y + 15.9 + 3.6}]
 set tap2 [mim xct2 $ct1_x $ct2_y 15 1 1]
 rect m3 [expr {$ct1_x + 2.0}] [expr {$ct1_y + 15.5}] [expr {$ct1_x + 3.8}] [expr {$ct1_y + 17.8}]
@@ -289,14 +374,14 @@ set block [mim xcdc 0 3.0 30 4 4]
 # PORTS
 port_label rf_in metal3 0.1 60.0 1.0 66.0
 port_label pi_a metal4 60.0 0.6 66.0 2.4
-port_label gate metal3 [expr {$lx - 2.6}] 0.1 [expr {$lx - 0.9}] 0.4
+port_label gate metal3 [expr {[lindex $spines 0] + 0.1}] 0.1 [expr {[lindex $spines 1] - 0.1}] 0.4
 port_label src metal2 [expr {$dx1 + 1.0}] 0.1 [expr {$dx2 - 1.0}] 0.4
-port_label drain metal4 [expr {$dx3 + 0.5}] [expr {$b2y2 + 2.5}] [expr {$dx4 - 0.5}] [expr {$b2y2 + 3.0}]
+port_label drain metal4 [expr {$bridge_x1 + 0.3}] [expr {$b2y2 + 2.5}] [expr {$bridge_x2 - 0.3}] [expr {$b2y2 + 3.0}]
 port_label rf_out metal4 [expr {$ct1_x + 2.2}] [expr {$ct1_y + 18.0}] [expr {$ct1_x + 3.6}] [expr {$ct1_y + 18.5}]
 port_label ibias metal2 [expr {$mx0 + 0.5}] 0.1 [expr {$mx0 + 1.0}] 0.4
 port_label vdd metal3 [expr {$vx1 + 0.1}] 0.1 [expr {$vx2 - 0.1}] 0.4
 port_label vss metal3 [expr {$right - 2.9}] [expr {$s1y + 0.1}] [expr {$right - 0.1}] [expr {$s1y + 0.4}]
-port_label m1d metal2 [expr {$dx3 + 0.5}] [expr {$ty + 1.0}] [expr {$dx4 - 0.5}] [expr {$ty + 1.5}]
+port_label m1d metal2 [expr {$dx3 + 0.5}] [expr {$n2y + 0.5}] [expr {$dx4 - 0.5}] [expr {$n2y + 1.0}]
 
 gds write lna_core.gds
 quit -noprompt
