@@ -39,8 +39,8 @@ layout-plots: layout
 # 1/Re, C_dev = Im/omega, bench/lna_core_y11.sp in signoff/lna_core.toml); the
 # bank unit figures from the extracted bank's own AC sweep (bench/bank_step.sp).
 # The drawn bank's off-state residue takes 0.47 pF of C_L at code 5, so C_L is
-# met at code 4 and the virtual resistance of 27.5 ohm keeps the loss under 2 dB.
-PI_ARGS := pi --r2 61.42 --cdev 0.8218e-12 --rv 27.5 \
+# met at code 4 and the virtual resistance of 28 ohm keeps the loss under 2 dB.
+PI_ARGS := pi --r2 66.16 --cdev 1.4178e-12 --rv 28 \
 	--unit-mim 154.81e-15 --unit-cj 66.68e-15 --unit-q-on 70.2 --unit-q-off 16.2 --centre 4 --c-dc 30e-12 \
 	--out circuit/pi_match.spice
 

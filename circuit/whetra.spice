@@ -7,16 +7,16 @@ xbank pi_a code0 code1 code2 code3 vdd vss bank
 
 * COILS, OFF-CORE
 * The Pi's own coil is placed inside the generated pi_match netlist.
-xls src vss coil l=1.6n q=5 f0=1.8g
+xls src vss coil l=1.2n q=5 f0=1.8g
 xld drain vdd coil l=12n q=5 f0=1.8g
 
 * M1'S WELL JUNCTION, THE PART EXTRACTION LEAVES OUT
-* The core's extraction gives M1's isolated p-well (1130 um^2, 138 um of edge,
-* on src) only as a 0.12 fF/um^2 overlap on the deep n-well (vdd), 136 fF. The
+* The core's extraction gives M1's isolated p-well (1406 um^2, 160 um of edge,
+* on src) only as a 0.12 fF/um^2 overlap on the deep n-well (vdd), 169 fF. The
 * kit's pw2dn junction at 1.5 V of reverse bias is 0.25 fF/um^2 and 0.27 fF/um,
-* 324 fF. The linear remainder stands here, off the drawn core, because the
+* 395 fF. The linear remainder stands here, off the drawn core, because the
 * diode model stalls the supply ramp at ss_hot.
-cjunc src vdd 188f
+cjunc src vdd 226f
 
 * BIAS
 xbias ilna idet ipre vdd vss bias
