@@ -295,6 +295,7 @@ foreach {s1 s2} [list [expr {$lx2 - 1.8}] [expr {$lx2 - 0.8}] [expr {$rx2 + 0.8}
 # The vdd trunk runs on metal 3 over the right side of the nwell ring.
 set cx0 [expr {$s2x + 2.0}]
 set vy $mid2    ;# vdd run below the bypass, whose top plates meet in a bar there
+set bypass_y [expr {max(40.0, $vy + 3.0)}]
 set vx1 [expr {$n2x + 0.35}]
 set vx2 [expr {$n2x + 1.75}]
 rect m1 [expr {$vx1 + 0.1}] [expr {$n1y + 3.9}] [expr {$vx2 - 0.1}] [expr {$n2y - 2.0}]
@@ -304,7 +305,7 @@ rect m3 [expr {$lx2 - 1.8}] $strap_y1 $vx2 $strap_y2
 rect m3 [expr {$rx2 + 0.8}] $strap_y1 $vx2 [expr {$dy4 + 0.39}]
 rect m3 $vx1 [expr {$vy - 1.0}] [expr {$cx0 + 1.5}] [expr {$vy + 1.0}]
 stack 3 4 [expr {$cx0 + 0.2}] [expr {$vy - 0.9}] [expr {$cx0 + 1.4}] [expr {$vy + 0.9}]
-rect m4 [expr {$cx0 + 0.1}] [expr {$vy - 1.0}] [expr {$cx0 + 1.5}] 39.0
+rect m4 [expr {$cx0 + 0.1}] [expr {$vy - 1.0}] [expr {$cx0 + 1.5}] [expr {$bypass_y - 1.0}]
 
 # Substrate ring to the vss bus
 set bus [expr {$s2x - 0.8}]
@@ -347,7 +348,6 @@ rect m4 [expr {$mx1 + 0.5}] [expr {$my0 + 17.9}] [expr {[lindex $plate 0] + 0.5}
 set right [expr {$xcref_x + 31.86 + 17.0}]
 rect m3 $bus [expr {$s1y}] $right [expr {$s1y + 2.5}]
 
-set bypass_y 40.0
 set bypass [mim xcbyp [expr {$cx0 - 0.1}] $bypass_y 25 2 2]
 rect m3 [expr {$cx0 - 0.1 + 54.92}] $s1y $right [expr {$bypass_y + 52.0}]
 rect m3 [expr {$right - 3.0}] $s1y $right [expr {$bypass_y + 52.0}]
