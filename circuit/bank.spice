@@ -36,8 +36,9 @@ xdr vss vss vss bank_unit
 
 .subckt bank_unit node drive vss
 xc node plate sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36  ; 145 fF
-* switch Q above 40 at ss_hot, ten 9.02 um fingers with drains on the inner strips
-xm plate gate vss body sky130_fd_pr__nfet_01v8 l=0.15 w=90.2 nf=10 ad=14.88 as=17.50 pd=93.50 ps=112.12
+* Six 9.02 um fingers, drains on the three inner strips. The on-state Q is near
+* 42 at tt, and the off-state residue falls with the width, so no wider.
+xm plate gate vss body sky130_fd_pr__nfet_01v8 l=0.15 w=54.12 nf=6 ad=8.93 as=11.55 pd=56.10 ps=74.72
 
 * Gate and body are fed through resistors ten times their reactance at 1.8 GHz.
 * Both then float at RF, so the off switch's drain junction and overlap are seen

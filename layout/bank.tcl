@@ -41,9 +41,20 @@ set mim_x 0.39
 set mim_y 36.5
 set res_x 1.685 ;# puts the gate resistor under the gate wire
 
-# switch strap rows (m2): sources and drains alternate over the fingers
-set source_rows {{37.0 37.8} {40.2 41.0} {43.4 44.2}}
-set drain_rows {{38.6 39.4} {41.8 42.6}}
+# switch geometry
+# Six fingers give an on-state Q near 42 at tt. The off-state residue grows
+# with the total width, so the switch is no wider than that Q needs. The finger
+# stays at 9.02 um, because the well junction bench finds the switches by it.
+set sw_w 9.02
+set sw_nf 6
+set sw_top [expr {$sw_y + $sw_w + 0.785}]   ;# top edge of the diffusion
+
+# The sources leave through m2 stubs under the bottom gate row to a bar below
+# the MIM, so no vss metal lies under the bottom plate. One drain strap joins
+# the drains at mid-finger and runs to the plate's via2 beside the MIM.
+set source_bar [list [expr {$sw_y - 1.0}] [expr {$sw_y - 0.6}]]
+set drain_mid [expr {$sw_y + 0.785 + $sw_w / 2}]
+set drain_row [list [expr {$drain_mid - 0.6}] [expr {$drain_mid + 0.6}]]
 
 # BIT DRIVERS
 # Four rows of tap + inv + inv at the left, alternate rows flipped to share rails.
@@ -133,11 +144,11 @@ for {set slot 0} {$slot < $nslots} {incr slot} {
     set sx [expr {$ux + $sw_x}]
 
     # p-well island
-    rect pwell [expr {$ux + 1.75}] 35.0 [expr {$ux + 9.0}] 46.9
+    rect pwell [expr {$ux + 1.75}] 35.0 [expr {$sx + 0.48 * $sw_nf + 1.8}] [expr {$sw_top + 1.5}]
 
     # devices
     box ${sx}um ${sw_y}um ${sx}um ${sw_y}um
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8 sw$slot w 9.02 l 0.15 nf 10 guard 1
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 sw$slot w $sw_w l 0.15 nf $sw_nf guard 1
     set mx [expr {$ux + $mim_x}]
     box ${mx}um ${mim_y}um ${mx}um ${mim_y}um
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c$slot w 8.36 l 8.36
@@ -146,30 +157,35 @@ for {set slot 0} {$slot < $nslots} {incr slot} {
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 r$slot l 20 nx 3
 
     # gate: both rows of gate contacts joined by a C on the left
-    rect m1 [expr {$sx - 0.1}] [expr {$sw_y + 0.395}] [expr {$sx + 4.795}] [expr {$sw_y + 0.625}]
-    rect m1 [expr {$sx - 0.1}] [expr {$sw_y + 9.965}] [expr {$sx + 5.275}] [expr {$sw_y + 10.195}]
-    rect m1 [expr {$sx - 0.1}] 29.6 [expr {$sx + 0.2}] [expr {$sw_y + 10.195}]
+    set bottom_end [expr {$sx + 0.48 * $sw_nf - 0.045}]
+    set top_end [expr {$sx + 0.48 * $sw_nf + 0.435}]
+    rect m1 [expr {$sx - 0.1}] [expr {$sw_y + 0.395}] $bottom_end [expr {$sw_y + 0.625}]
+    rect m1 [expr {$sx - 0.1}] [expr {$sw_top + 0.16}] $top_end [expr {$sw_top + 0.39}]
+    rect m1 [expr {$sx - 0.1}] 29.6 [expr {$sx + 0.2}] [expr {$sw_top + 0.39}]
 
-    # sources and drains: m2 straps over the fingers
-    for {set k 0} {$k <= 10} {incr k} {
+    # sources: via at the foot of each strip, m2 stub down to the bar
+    lassign $source_bar lo hi
+    for {set k 0} {$k <= $sw_nf} {incr k 2} {
         set cx [expr {$sx + 0.57 + 0.48 * $k}]
-        if {$k % 2} {set rows $drain_rows} else {set rows $source_rows}
-        foreach row $rows {
-            lassign $row lo hi
-            rect m1 [expr {$cx - 0.145}] $lo [expr {$cx + 0.145}] $hi
-            rect via1 [expr {$cx - 0.13}] [expr {($lo + $hi) / 2 - 0.13}] [expr {$cx + 0.13}] [expr {($lo + $hi) / 2 + 0.13}]
-        }
+        rect m1 [expr {$cx - 0.145}] [expr {$sw_y + 0.785}] [expr {$cx + 0.145}] [expr {$sw_y + 1.105}]
+        rect via1 [expr {$cx - 0.13}] [expr {$sw_y + 0.815}] [expr {$cx + 0.13}] [expr {$sw_y + 1.075}]
+        rect m2 [expr {$cx - 0.15}] $lo [expr {$cx + 0.15}] [expr {$sw_y + 1.105}]
     }
-    foreach row $source_rows {
-        lassign $row lo hi
-        rect m2 [expr {$ux + 0.3}] $lo [expr {$sx + 5.6}] $hi
+    rect m2 [expr {$ux + 0.3}] $lo [expr {$cx + 0.15}] $hi
+
+    # drains: one strap to the plate's via2
+    lassign $drain_row lo hi
+    for {set k 1} {$k < $sw_nf} {incr k 2} {
+        set cx [expr {$sx + 0.57 + 0.48 * $k}]
+        rect m1 [expr {$cx - 0.145}] $lo [expr {$cx + 0.145}] $hi
+        rect via1 [expr {$cx - 0.13}] [expr {$drain_mid - 0.13}] [expr {$cx + 0.13}] [expr {$drain_mid + 0.13}]
     }
-    foreach row $drain_rows {
-        lassign $row lo hi
-        rect m2 [expr {$sx + 0.8}] $lo [expr {$ux + 10.0}] $hi
-        rect via2 [expr {$ux + 9.3}] [expr {$lo + 0.1}] [expr {$ux + 9.9}] [expr {$hi - 0.1}]
-    }
-    rect m2 [expr {$ux + 0.3}] [lindex $vss_bus 0] [expr {$ux + 1.1}] 44.2
+    rect m2 [expr {$sx + 0.8}] $lo [expr {$ux + 10.0}] $hi
+    rect via2 [expr {$ux + 9.3}] [expr {$lo + 0.1}] [expr {$ux + 9.9}] [expr {$hi - 0.1}]
+
+    # vss column, up to the dummy's top plate only in a dummy
+    if {$bit eq "D"} {set column_top 44.2} else {set column_top [lindex $source_bar 1]}
+    rect m2 [expr {$ux + 0.3}] [lindex $vss_bus 0] [expr {$ux + 1.1}] $column_top
 
     # body: guard ring of the switch down to its resistor
     set bx [expr {$rx + 1.445}]
