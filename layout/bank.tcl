@@ -56,6 +56,12 @@ set source_bar [list [expr {$sw_y - 1.0}] [expr {$sw_y - 0.6}]]
 set drain_mid [expr {$sw_y + 0.785 + $sw_w / 2}]
 set drain_row [list [expr {$drain_mid - 0.6}] [expr {$drain_mid + 0.6}]]
 
+# The drain strips carry m1 only in short taps 1 um apart, with m2 above them,
+# which takes about 1.3 fF of drain to source coupling off each unit. The li
+# between taps adds about 0.2 ohm in series, which the extraction does not see.
+# The generator calls the odd strips sources, so viasrc 0 clears their m1.
+set tap_pitch 1.0
+
 # BIT DRIVERS
 # Four rows of tap + inv + inv at the left, alternate rows flipped to share rails.
 set inv_x 0.0
@@ -134,8 +140,12 @@ rect via1 -1.03 47.64 -0.77 47.9
 pin vdd m1 -1.3 47.54 -0.8 48.0
 
 # node bus (m5) along the top edge of the MIM row
-rect m5 [expr {$x0 + 0.4}] 45.4 [expr {$xend - 0.4}] 47.8
-pin node m5 [expr {$xend - 2.0}] 45.4 [expr {$xend - 0.4}] 47.8
+# It stops short of the end dummies, whose grounded top plates would only add
+# fixed load on node.
+set bus_x1 [expr {$x0 + $pitch + 0.4}]
+set bus_x2 [expr {$xend - $pitch - 0.4}]
+rect m5 $bus_x1 45.4 $bus_x2 47.8
+pin node m5 [expr {$bus_x2 - 1.6}] 45.4 $bus_x2 47.8
 
 # UNIT CELLS
 for {set slot 0} {$slot < $nslots} {incr slot} {
@@ -148,7 +158,7 @@ for {set slot 0} {$slot < $nslots} {incr slot} {
 
     # devices
     box ${sx}um ${sw_y}um ${sx}um ${sw_y}um
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8 sw$slot w $sw_w l 0.15 nf $sw_nf guard 1
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 sw$slot w $sw_w l 0.15 nf $sw_nf guard 1 viasrc 0
     set mx [expr {$ux + $mim_x}]
     box ${mx}um ${mim_y}um ${mx}um ${mim_y}um
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c$slot w 8.36 l 8.36
@@ -173,12 +183,16 @@ for {set slot 0} {$slot < $nslots} {incr slot} {
     }
     rect m2 [expr {$ux + 0.3}] $lo [expr {$cx + 0.15}] $hi
 
-    # drains: one strap to the plate's via2
+    # drains: m1 taps, m2 over each strip, one strap to the plate's via2
     lassign $drain_row lo hi
     for {set k 1} {$k < $sw_nf} {incr k 2} {
         set cx [expr {$sx + 0.57 + 0.48 * $k}]
-        rect m1 [expr {$cx - 0.145}] $lo [expr {$cx + 0.145}] $hi
-        rect via1 [expr {$cx - 0.13}] [expr {$drain_mid - 0.13}] [expr {$cx + 0.13}] [expr {$drain_mid + 0.13}]
+        for {set y [expr {$sw_y + 0.945}]} {$y < $sw_top - 0.28} {set y [expr {$y + $tap_pitch}]} {
+            rect m1 [expr {$cx - 0.145}] $y [expr {$cx + 0.145}] [expr {$y + 0.32}]
+            rect viali [expr {$cx - 0.085}] [expr {$y + 0.075}] [expr {$cx + 0.085}] [expr {$y + 0.245}]
+            rect via1 [expr {$cx - 0.13}] [expr {$y + 0.03}] [expr {$cx + 0.13}] [expr {$y + 0.29}]
+        }
+        rect m2 [expr {$cx - 0.15}] [expr {$sw_y + 0.785}] [expr {$cx + 0.15}] $sw_top
     }
     rect m2 [expr {$sx + 0.8}] $lo [expr {$ux + 10.0}] $hi
     rect via2 [expr {$ux + 9.3}] [expr {$lo + 0.1}] [expr {$ux + 9.9}] [expr {$hi - 0.1}]
