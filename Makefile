@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/whetra.toml
 
-.PHONY: all rtl layout layout-plots pi test pytest rtl-test signoff calibrate bench twotone powerup calibrate-mid crossings clean
+.PHONY: all rtl layout layout-plots pi test pytest rtl-test signoff rf-rc calibrate bench twotone powerup calibrate-mid crossings clean
 
 all: rtl layout
 
@@ -37,18 +37,19 @@ layout-plots: layout
 # PI SYNTHESIS
 # The core figures come from its extracted Y11 at tt with the coils (R2 =
 # 1/Re, C_dev = Im/omega, bench/lna_core_y11.sp in signoff/lna_core.toml); the
-# bank unit figures from the extracted bank's own AC sweep (bench/bank_step.sp).
-# The drawn bank's off-state residue takes 0.47 pF of C_L at code 5, so C_L is
-# met at code 4 and the virtual resistance of 28 ohm keeps the loss under 2 dB.
-PI_ARGS := pi --r2 66.16 --cdev 1.4178e-12 --rv 28 \
-	--unit-mim 154.81e-15 --unit-cj 66.68e-15 --unit-q-on 70.2 --unit-q-off 16.2 --centre 4 --c-dc 30e-12 \
-	--out circuit/pi_match.spice
+# bank unit figures from the extracted bank's own AC sweep (bench/bank_step.sp);
+# the antenna node's 245 fF from the core's extraction (the DC block's bottom
+# plates and pi_a's wiring). C_L is met at code 4, and the virtual resistance
+# of 27.5 ohm keeps the loss under 2 dB.
+PI_ARGS := pi --r2 64.03 --cdev 1.4920e-12 --rv 27.5 \
+	--unit-mim 154.39e-15 --unit-cj 39.51e-15 --unit-q-on 42.04 --unit-q-off 8.64 --centre 4 --c-dc 30e-12 \
+	--c-port 245e-15 --out circuit/pi_match.spice
 
 pi:
 	$(PYTHON) -m whetra.match $(PI_ARGS)
 
 # TESTS
-test: all pytest rtl-test signoff
+test: all pytest rtl-test signoff rf-rc
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -66,6 +67,13 @@ signoff: all
 	    signoff run $$config || failed="$$failed $$config"; \
 	done; \
 	test -z "$$failed" || { echo "error: signoff failed for$$failed" >&2; exit 1; }
+
+# RF ROWS WITH THE CORE'S WIRE RESISTANCE
+# Every corner side by side, sparam then noise; a missed row fails the target.
+rf-rc: all
+	mkdir -p build/signoff
+	$(call corner_runs,bench/rf_rc.toml sparam,$(CORNERS),rf_rc_sparam)
+	$(call corner_runs,bench/rf_rc.toml noise,$(CORNERS),rf_rc_noise)
 
 # MAIN JOB: whole-circuit calibration at tt
 calibrate: all

@@ -2,6 +2,9 @@
 .include circuit/whetra.spice
 .param code=7
 
+* ngspice runs .noise with SPARSE only
+.options sparse
+
 * SUPPLY AND CONTROLS
 * Both capacitors track and the latch sits in reset (clk high). oos starts
 * high for the operating point and is lowered before the noise runs.

@@ -13,8 +13,8 @@ rpi pi_a 0 1meg
 rout rf_out 0 50
 
 * Coils as in circuit/coil.spice, Q = 5 at 1.8 GHz
-ls src src_loss 1.2n
-rls src_loss 0 2.714
+ls src src_loss 1.1n
+rls src_loss 0 2.488
 ld drain drain_loss 12n
 rld drain_loss vdd 27.14
 xdut rf_in pi_a gate src drain rf_out ibias vdd 0 lna_core

@@ -1,6 +1,9 @@
 * Whetra noise figure at 1.8 GHz, best bank code
 .include circuit/whetra.spice
 
+* ngspice runs .noise with SPARSE only
+.options sparse
+
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
 vclk clk 0 0

@@ -7,7 +7,7 @@ xbank pi_a code0 code1 code2 code3 vdd vss bank
 
 * COILS, OFF-CORE
 * The Pi's own coil is placed inside the generated pi_match netlist.
-xls src vss coil l=1.2n q=5 f0=1.8g
+xls src vss coil l=1.1n q=5 f0=1.8g
 xld drain vdd coil l=12n q=5 f0=1.8g
 
 * M1'S WELL JUNCTION, THE PART EXTRACTION LEAVES OUT

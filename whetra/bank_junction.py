@@ -19,7 +19,7 @@ from whetra.function import BenchError, run
 ROOT = Path(__file__).resolve().parent.parent
 STEP_DECK = ROOT / "bench" / "bank_step.sp"
 GDS = ROOT / "build" / "gds" / "bank.gds"
-SWITCH = re.compile(r"^X\S+ \S+ \S+ \S+ (\S+) sky130_fd_pr__nfet_01v8 .*\bw=9\.02\b", re.MULTILINE)
+SWITCH = re.compile(r"^X\S+ \S+ \S+ \S+ (\S+) sky130_fd_pr__nfet_01v8 ", re.MULTILINE)
 
 
 def islands(gds):
