@@ -2,8 +2,6 @@
 .include circuit/whetra.spice
 .param code=7
 
-* ngspice runs .noise with SPARSE only
-.options sparse
 
 * SUPPLY AND CONTROLS
 * Both capacitors track and the latch sits in reset (clk high). oos starts
@@ -127,6 +125,8 @@ setplot const
 let tank_amplitude = emf*abs({$rf_plot}.v(xdut.drain))
 
 * LNA NOISE AT THE TANK
+* ngspice runs .noise on SPARSE only
+option sparse
 noise v(xdut.drain) vsrc lin 1 1.8g 1.8g
 set lna_plot = $curplot
 setplot const

@@ -1,8 +1,6 @@
 * Whetra noise figure at 1.8 GHz, best bank code
 .include circuit/whetra.spice
 
-* ngspice runs .noise with SPARSE only
-.options sparse
 
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
@@ -74,6 +72,8 @@ alter rswp r = 1g
 alter rswq r = 1g
 alter rswn r = 1m
 alter rswl r = 1m
+* ngspice runs .noise on SPARSE only
+option sparse
 noise v(rf_out) vsrc lin 1 1.8g 1.8g 1
 let fnoise = inoise_spectrum^2/(4*1.380649e-23*290*50)
 

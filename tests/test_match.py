@@ -104,6 +104,9 @@ def test_bad_q_rejected(kwargs):
     ["lsection", "--r-high", "50"],
     ["lsection", "--r-low", "50", "--r-high", "20"],
     ["pi", "--r2", "120", "--rv", "40"],
+    ["pi", "--r2", "64", "--cdev", "1.5e-12", "--rv", "27.5", "--unit-mim", "1.5e-13",
+     "--unit-cj", "4e-14", "--unit-q-on", "40", "--unit-q-off", "9", "--centre", "4",
+     "--c-dc", "30e-12", "--c-port", "-1e-13"],
 ])
 def test_cli_rejects_bad_input(args):
     result = run_cli(*args)
@@ -177,6 +180,17 @@ def test_steps_follow_the_sweep():
     assert design.steps_from_best_minus_3() == pytest.approx(
         [s21[best - 2] - s21[best - 3], s21[best - 1] - s21[best - 2], s21[best] - s21[best - 1]])
     assert design.steps_from_best_minus_3()[0] < 0.010
+
+
+def test_antenna_node_capacitance_comes_off_the_fixed_mim():
+    # At the antenna, behind a 30 pF block, 200 fF reaches pi_a nearly whole.
+    pi = match.pi_match(50, 64, 27.5)
+    bank = match.Bank(154e-15, 39.5e-15, 42, 8.6)
+    bare = match.Design(64, 1.5e-12, pi, bank, 4, 30e-12)
+    loaded = match.Design(64, 1.5e-12, pi, bank, 4, 30e-12, 200e-15)
+    assert bare.c_l_fixed - loaded.c_l_fixed == pytest.approx(200e-15, rel=0.05)
+    assert abs(loaded.evaluate(4).s11_db - bare.evaluate(4).s11_db) < 6
+    assert loaded.evaluate(4).s11_db < -20
 
 
 def test_steps_need_a_start_at_best_minus_3():

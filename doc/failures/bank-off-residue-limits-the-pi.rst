@@ -17,7 +17,7 @@ Fix
 ---
 We sized the switch for an on-state Q of 40 or more at tt and removed what wiring we could.
 
-- The switch is six fingers of 9.02 um (54.12 um), down from ten. The finger is kept at 9.02 um because ``whetra/bank_junction.py`` finds the switches by that width.
+- The switch is six fingers of 9.02 um (54.12 um), down from ten.
 - The sources leave through m2 stubs under the bottom gate row to a bar below the MIM, so no vss metal lies under the bottom plate.
 - The drain strips carry m1 only in taps 1 um apart under an m2 strip, and one m2 strap takes the drains to the plate's via2. The li between taps adds about 0.2 ohm in series, which the extraction does not see.
 - The node bus stops short of the end dummies.
@@ -32,11 +32,10 @@ unit_q_off        8.6    10.7    7.1
 step_ratio        0.991  0.971   0.990
 ================  =====  ======  =======
 
-With the tt figures, ``whetra.match pi`` at a virtual resistance of 27.5 ohm gives 2.000 dB of loss, with steps of 0.0200, 0.0131 and 0.0060 dB at MIM 0.85. At 27 ohm the loss is 2.038 dB, and at 28 ohm C_L falls below the bank's capacitance at code 4.
+With the tt figures and the core's R2 of 66.2 ohm (L_s = 1.2 nH), ``whetra.match pi`` at a virtual resistance of 27.5 ohm gives 2.000 dB of loss, with steps of 0.0200, 0.0131 and 0.0060 dB at MIM 0.85. At 27 ohm the loss is 2.038 dB, and at 28 ohm C_L falls below the bank's capacitance at code 4. L_s was then lowered to 1.1 nH, which brings R2 to 64.0 ohm, and the Pi at 27.5 ohm loses 1.963 dB with steps of 0.0207 and 0.0137 dB at MIM 0.85 (``make pi``).
 
 Open items
 ----------
-- The residue is still about 5 fF above the 30 to 35 fF that the Pi needs to stay clear of 2 dB. The largest remaining part is the drain to source coupling of the six fingers (about 7 fF), followed by the plate's coupling to the deep n-well and the fixed load on ``node``.
+- The largest remaining part of the residue is the drain to source coupling of the six fingers (about 7 fF), followed by the plate's coupling to the deep n-well and the fixed load on ``node``.
 - The on-state Q at ss_hot is now 24, against 40 before.
 - The off-state Q has fallen to 8.6 at tt, because the 20 kohm plate resistor is now across a smaller residue.
-- Shorter fingers would need ``whetra/bank_junction.py`` to find the switches by model name rather than by a 9.02 um width.

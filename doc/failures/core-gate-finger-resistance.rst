@@ -38,9 +38,11 @@ Core layout                                 S21 sweep at tt, 16 codes
 288 x 6 um, one body ring, poly links       2.6 minutes
 ==========================================  ==========================
 
-This is not yet enough for the function bench. Its calibration transient at tt runs about five times slower than with the 24 um core (9 ns against 50 ns of circuit time in the first 90 s), so the bench no longer finishes within its 20 minute limit. Most of the remaining cost is the isolated p-well. Magic gives it 4.4 kohm per square and cuts it into one strip for each finger column, so every finger's body terminal hangs on its own resistor network on the source net. Joining all body terminals in one node in a copy of the netlist cuts the matrix factoring time of the Y11 bench from 0.28 s to 0.08 s. Fingers of 12 um instead of 6 um cut it by only about a quarter, at 7.5 ohm of gate resistance.
+With SPARSE the calibration transient at tt ran about five times slower than with the 24 um core (9 ns against 50 ns of circuit time in the first 90 s), past the bench's 20 minute limit. Most of the remaining cost is the isolated p-well. Magic gives it 4.4 kohm per square and cuts it into one strip for each finger column, so every finger's body terminal hangs on its own resistor network on the source net. Joining all body terminals in one node in a copy of the netlist cut the matrix factoring time of the Y11 bench from 0.28 s to 0.08 s. Fingers of 12 um instead of 6 um cut it by only about a quarter, at 7.5 ohm of gate resistance.
 
-The input figures at 1.8 GHz with the coils (``bench/lna_core_y11.sp``) now are:
+Every simulation now runs on KLU, which takes the S21 sweep to well under a minute, but the calibration transient with the resistance mesh still ran at about 0.5 ns of circuit time a second, against about 1.3 with capacitance only. The whole circuit's configuration therefore extracts the core with capacitance only, and ``make rf-rc`` runs the S11, S21 and noise figure rows again at every corner with the core's wire resistance. The core's own configuration signs it off with resistance.
+
+The input figures at 1.8 GHz with the coils (``bench/lna_core_y11.sp``, L_s = 1.6 nH) were:
 
 =========  ===========  ============
 Corner     R2 (ohm)     C_dev (pF)
@@ -50,8 +52,6 @@ ss_hot     76.7         1.301
 ff_cold    69.9         1.178
 =========  ===========  ============
 
-In the whole circuit at tt, with the Pi and the well junction still at their old values, the S21 sweep now peaks at code 5 with S21 = 10.84 dB and S11 = -23.9 dB.
+The Pi was synthesised again with L_s lowered to 1.1 nH (R2 = 64.0 ohm, C_dev = 1.49 pF at tt) and the drawn bank's own unit figures (see the note on the bank's off-state residue).
 
-The Pi in ``circuit/pi_match.spice`` was synthesised for R2 = 61.4 ohm and C_dev = 0.822 pF at tt. Nearly all of the change is the gate resistance that is gone. The old extraction with its gate and vdd resistors divided by 1000 gives 76.8 ohm and 1.200 pF at tt. The Pi must be synthesised again from the figures above.
-
-The isolated p-well is now 1406 um^2 with 160 um of edge. Its junction to the deep n-well, less what extraction gives as overlap, is 226 fF, against 188 fF before. The Y11 bench carries the new value, and ``circuit/whetra.spice`` must carry it too.
+The isolated p-well is now 1406 um^2 with 160 um of edge. Its junction to the deep n-well, less what extraction gives as overlap, is 226 fF, against 188 fF before. The Y11 bench and ``circuit/whetra.spice`` both carry it.
