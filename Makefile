@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/whetra.toml
 
-.PHONY: all rtl layout layout-plots pi test pytest rtl-test signoff rf-rc calibrate bench twotone powerup calibrate-mid crossings clean
+.PHONY: all rtl layout extract layout-plots pi test pytest rtl-test signoff rf-rc calibrate bench twotone powerup calibrate-mid crossings clean
 
-all: rtl layout
+all: rtl layout extract
 
 # LOGIC FOR CO-SIMULATION
 rtl: build/rtl/cal_fsm.vvp
@@ -28,6 +28,15 @@ build/gds/%.gds: layout/%.tcl
 	! grep -n "^Error" build/layout/$*/magic.log || { echo "error: layout/$*.tcl stopped on an error" >&2; exit 1; }
 	test -s build/layout/$*/$*.gds || { echo "error: layout/$*.tcl wrote no $*.gds" >&2; exit 1; }
 	cp build/layout/$*/$*.gds $@
+
+# The core with capacitance only and its parallel fingers merged, for the
+# whole circuit's transients (signoff/whetra.toml)
+extract: build/extracted/lna_core_merged.spice
+
+build/extracted/lna_core_merged.spice: build/gds/lna_core.gds bench/extract.toml whetra/merge_fingers.py
+	rm -f build/extracted/lna_core.spice
+	signoff extract bench/extract.toml lna_core
+	$(PYTHON) -m whetra.merge_fingers build/extracted/lna_core.spice $@
 
 # Pictures for the README and the datasheet, committed with this rule as their generator
 layout-plots: layout

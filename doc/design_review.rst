@@ -18,7 +18,7 @@ First review
    * - 1
      - A Pi held to an input Q of 2.5 loses 3 to 4.5 dB with coils at Q = 5, so S21 at ss_hot falls below 9 dB and the noise figure at 125 C passes 7 dB.
      - high
-     - The Pi is bounded by its two-port loss (at most 2 dB). The core is sized for R2 of 79 ohm, and a virtual resistance of 30.4 ohm gives 1.98 dB.
+     - The Pi is bounded by its two-port loss (at most 2 dB). The drawn core gives R2 of 64.0 ohm with L_s at 1.1 nH, and a virtual resistance of 27.5 ohm gives 1.963 dB with the drawn bank and the antenna node's extracted 245 fF.
      - ``tests/test_match.py::test_shipped_pi_loss``; sparam and noise at every corner
    * - 2
      - With the bank on C_R the S21 peak sits near 0.55 of the matched C_R, where S11 is only -8 to -11 dB, and the best code runs off the end of the bank.
@@ -96,7 +96,7 @@ The landed netlists, logic and calibration bench were reviewed against the slow 
    * - 2
      - The per-code step is 0.002 to 0.005 dB, because an off unit keeps 23 fF of its 70 fF through the switch.
      - high
-     - 145 fF units on a 90 um switch whose gate and body float at RF through 20 kohm, and M1 widened so that R2 is 79 ohm. The first two steps from best-3 are 0.013 and 0.007 dB at MIM factor 0.85 in the synthesis, and at least 0.018 and 0.011 dB in the transistor sweep at every corner.
+     - 145 fF units on a 90 um switch whose gate and body float at RF through 20 kohm, and M1 widened so that R2 is 79 ohm. Drawn, the unit is 154 fF on a 54 um switch, because the drawn switch's wiring raised the off-state residue (see the note on the bank's off-state residue). The first two steps from best-3 are 0.013 and 0.007 dB at MIM factor 0.85 in the synthesis, and at least 0.018 and 0.011 dB in the transistor sweep at every corner.
      - ``tests/test_match.py`` (steps at MIM 0.85, 1.0 and 1.17); sparam step1_db and step2_db at every corner and crossing (project rows)
    * - 3
      - Releasing the preamp's input short puts charge on the hold capacitors while one tracks and the other floats.
