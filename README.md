@@ -30,6 +30,26 @@ The input Pi is sized by loss-aware synthesis. Each L-section is solved with the
 | Top level | `circuit/whetra.spice` | rf_in rf_out clk code0..3 track_a track_b oos cmp vdd vss |
 | Calibration logic | `rtl/cal_fsm.sv` | clk rst_n cmp start_code[3:0], code[3:0] track_a track_b oos cal_code[3:0] done |
 
+## Layout
+
+The LNA core, the bank and the bias are drawn in Magic with the kit's device generators, one Tcl script a block (`layout/lna_core.tcl`, `layout/bank.tcl`, `layout/bias.tcl`). `make layout` writes their GDS into `build/gds`. The coils stay lumped models outside the core, and the detector, track-and-hold, preamplifier and latch are not drawn yet.
+
+- LNA core. M1 is three rows of 96 fingers of 6 um, every finger contacted at both ends, in an isolated p-well tied to its source inside a deep n-well on vdd. M2 (60 fingers of 5.6 um) sits straight above it, so m1d is short. Substrate taps ring both devices, and the DC block and output tap MIMs sit next to their nodes.
+- Bank. Fifteen unit cells (a 154 fF MIM over a six-finger switch in its own p-well) in one row of 18 slots with a dummy at each end and one in the centre. The bits are spread as 3 2 3 1 3 2 3 0 D 3 2 3 1 3 2 3, and every unit reaches the node bus through the same wiring.
+- Bias. The matched pair and the mirror outputs are interdigitated with dummies, the degeneration resistor is one piece with dummies, and the start-up branch sits 15 um away in its own guard rings.
+
+![LNA core](doc/plots/lna_core_layout.png) ![Bank](doc/plots/bank_layout.png) ![Bias](doc/plots/bias_layout.png)
+
+The pictures are made from the GDS by `make layout-plots` (`whetra/layout_plot.py`).
+
+Each drawn block has its own sign-off configuration with one row on the block alone, at tt, ss_hot and ff_cold:
+
+| Block | Configuration | Row | Parasitics |
+|---|---|---|---|
+| LNA core | `signoff/lna_core.toml` | input resistance 1/Re(Y11) at 1.8 GHz with the coils, 42 to 76 ohm | capacitance and wire resistance |
+| Bank | `signoff/bank.toml` | smallest code step over the mean step, at least 0.9, also with the kit's well junction added | capacitance |
+| Bias | `signoff/bias.toml` | LNA mirror current after a 1 us supply ramp, 97 to 140 uA | capacitance |
+
 ## Operation
 
 The clock runs at 20 MHz. Reset (`rst_n` low) must stay asserted for at least 5 us after the supply has reached its final value, and must span at least one clock edge, so that the bias, the gate and the detector have settled and the code registers hold the start code before the search starts. The logic shows its reset state as soon as `rst_n` is low, without a clock edge. During reset the preamplifier stores its output offset, the detector's gain stages are auto-zeroed and both hold capacitors track the start code.
@@ -103,7 +123,7 @@ The main job is the whole-circuit calibration at the typical corner. It sweeps t
 
     make calibrate
 
-The tests are pytest, the logic's self-checking testbench and the full sign-off run:
+The tests are pytest, the logic's self-checking testbench, the sign-off runs and the RF rows with the core's wire resistance:
 
     make test
 
@@ -111,7 +131,7 @@ One bench at one corner, while designing:
 
     make bench BENCH=sparam CORNER=ss_hot
 
-`make pi` regenerates the Pi from the core and bank figures in the Makefile.
+`make pi` regenerates the Pi from the core and bank figures in the Makefile. `make layout` builds the GDS of the drawn blocks, `make extract` the core's merged capacitance extraction for the whole circuit, and `make rf-rc` runs sparam and noise at every corner with the core's wire resistance (it is part of `make test`).
 
 Records too long for CI each run every corner side by side, with their logs in `build/signoff/`:
 
@@ -124,8 +144,9 @@ Records too long for CI each run every corner side by side, with their logs in `
 
 ## Required tools
 
-- `signoff`, the sign-off command of this machine. `make test` ends with `signoff run signoff/whetra.toml`, whose last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on `signoff/pending`.
-- ngspice 45 with XSPICE and d_cosim (Icarus through `ivlng`), Icarus Verilog 13, GNU make.
+- `signoff`, the sign-off command of this machine. `make test` runs `signoff run` on `signoff/lna_core.toml`, `signoff/bank.toml`, `signoff/bias.toml` and `signoff/whetra.toml`, and the last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on `signoff/pending`.
+- ngspice 45 with XSPICE, KLU and d_cosim (Icarus through `ivlng`), Icarus Verilog 13, GNU make.
+- Magic and Netgen (the sign-off's DRC, extraction and LVS) and KLayout with its Python module (DRC and the layout pictures).
 - Python 3.11 with numpy and pytest (`requirements.txt`).
 - The SKY130 PDK under `$PDK_ROOT` (sky130A).
 
@@ -134,9 +155,10 @@ Records too long for CI each run every corner side by side, with their logs in `
 | Folder | Contents |
 |---|---|
 | `circuit/` | one SPICE subcircuit a block, and the top level |
+| `layout/` | one Magic Tcl script a drawn block |
 | `rtl/` | calibration logic and its testbench |
 | `bench/` | ngspice decks, one a figure group |
-| `whetra/` | synthesis module and the calibration bench script |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `whetra/` | synthesis module, the calibration and well-junction bench scripts, the finger merge and the layout pictures |
+| `signoff/` | sign-off configurations (whole circuit and each drawn block), locked limits and the pending list |
 | `tests/` | pytest cases |
 | `doc/` | design review and notes on design failures |
