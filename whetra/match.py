@@ -32,28 +32,25 @@ class MatchError(ValueError):
     """Input that no network can be built from."""
 
 
-def _check_positive(name, value):
+def _check_number(name, value, zero_allowed=False):
     if value is None:
         raise MatchError(f"{name} is missing")
     try:
         number = float(value)
     except (TypeError, ValueError):
         raise MatchError(f"{name} is not a number: {value!r}") from None
-    if not math.isfinite(number) or number <= 0:
-        raise MatchError(f"{name} must be positive and finite, got {value!r}")
+    if not math.isfinite(number) or number < 0 or (number == 0 and not zero_allowed):
+        bound = "zero or positive" if zero_allowed else "positive"
+        raise MatchError(f"{name} must be {bound} and finite, got {value!r}")
     return number
+
+
+def _check_positive(name, value):
+    return _check_number(name, value)
 
 
 def _check_not_negative(name, value):
-    if value is None:
-        raise MatchError(f"{name} is missing")
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise MatchError(f"{name} is not a number: {value!r}") from None
-    if not math.isfinite(number) or number < 0:
-        raise MatchError(f"{name} must be zero or positive and finite, got {value!r}")
-    return number
+    return _check_number(name, value, zero_allowed=True)
 
 
 def _loss_factor(name, q):
