@@ -23,7 +23,7 @@ First review
    * - 2
      - With the bank on C_R the S21 peak sits near 0.55 of the matched C_R, where S11 is only -8 to -11 dB, and the best code runs off the end of the bank.
      - high
-     - The bank is on C_L, where the S21 maximum and the S11 minimum coincide. The transistor sweep has S11 of -27 dB or better at the best code at every corner and crossing, and the best code lies between 4 and 7.
+     - The bank is on C_L, where the S21 maximum and the S11 minimum coincide. With the drawn blocks the transistor sweep has S11 of -25.5 dB or better at the best code at every corner, and the best code lies between 3 and 5 (run CI 4bf07de, sparam and rf-rc sparam). The crossings were last run on the schematics.
      - ``tests/test_match.py::test_shipped_peak_inside_codes_3_to_12``; sparam best_code at every corner
    * - 3
      - The S21 step near the best code is too small for a bare source-follower detector, so the search stops early or wanders.
@@ -127,7 +127,7 @@ The landed netlists, logic and calibration bench were reviewed against the slow 
 Calibration budgets at every corner
 -----------------------------------
 
-The plan's budgets for the calibration signal against the figures of the calibration bench (run CI 2b841bb, function; steps also from sparam and the synthesis). The noise ratio is an estimate from .noise.
+The plan's budgets for the calibration signal against the figures of the calibration bench, with the drawn core (capacitance only, fingers merged), bank and bias in the whole circuit (run CI 4bf07de, function; steps also from sparam and the synthesis). The noise ratio is an estimate from .noise.
 
 .. list-table::
    :header-rows: 1
@@ -140,40 +140,40 @@ The plan's budgets for the calibration signal against the figures of the calibra
      - ff_cold
    * - First two S21 steps from best-3 (dB)
      - at least 0.010 and 0.006
-     - 0.0227, 0.0134
-     - 0.0279, 0.0175
-     - 0.0330, 0.0210
-     - 0.0152, 0.0081
+     - 0.0248, 0.0137
+     - 0.0282, 0.0151
+     - 0.0270, 0.0135
+     - 0.0273, 0.0177
    * - Held difference, first and second move (mV)
      - at least 8 typical, 4 worst
-     - 9.15, 7.28
-     - 7.92, 9.46
-     - 8.86, 6.40
-     - 11.64, 7.56
+     - 13.04, 13.80
+     - 5.79, 9.28
+     - 7.34, 5.38
+     - 30.84, 21.82
    * - Null-run difference, first and second move (mV)
      - at most a quarter of the held difference
-     - -0.51, 0.35
-     - 0.11, -0.19
-     - -0.65, -0.48
-     - 2.26, 0.93
+     - -0.72, 1.62
+     - -2.14, -0.48
+     - -1.64, -0.39
+     - 2.63, 0.88
    * - Held difference over its rms noise
      - at least 3 and 2
-     - 3.10, 2.38
-     - 2.71, 3.05
-     - 4.99, 3.57
-     - 3.50, 2.14
+     - 4.31, 3.92
+     - 2.02, 2.96
+     - 4.20, 2.96
+     - 8.35, 5.70
    * - Decision-chain Vds less Vdsat (mV)
      - at least 100
      - 238
-     - 113
-     - 116
-     - 348
+     - 114
+     - 117
+     - 347
    * - det drift over the last cycle of reset (mV)
      - small against the held difference
-     - 0.16
-     - 0.38
-     - 0.43
-     - 0.04
+     - 0.20
+     - 0.40
+     - 0.46
+     - 0.05
    * - Second move after reset release (cycles)
      - 7
      - 7
@@ -181,8 +181,8 @@ The plan's budgets for the calibration signal against the figures of the calibra
      - 7
      - 7
 
-In the synthesis the steps are 0.0130 and 0.0070 dB at MIM factor 0.85, the worst of the three factors.
+In the synthesis the steps are 0.0207 and 0.0137 dB at MIM factor 0.85, the worst of the three factors.
 
-- Every budget is met at every corner except the noise ratio of the first move at ss_hot (2.71) and the typical held difference of the second move (7.28 mV against 8 mV at tt, which still meets the 4 mV worst-corner budget). The first move keeps only about half of its step at ss_hot, and the detector's own noise (about 2.8 mV in a held difference) is still above the LNA's envelope noise. The attempts are in the failure note on detector noise, and the row is on the pending list.
-- The null run is largest at ff_cold (a share of 0.19 for the first move), which is the corner to watch when the chain changes.
-- The gate's settling error at the hold edges is 14 to 29 uV. Its former 30 uV budget is replaced by the null run, which counts the gate with every other artefact.
+- Every budget is met at every corner except at ss_hot, where the first move's noise ratio is 2.02 and its null-run share is 0.37, and the held differences under 8 mV at ss_hot and ss_cold, which still meet the 4 mV worst-corner budget. From code 1 to code 2 the first move at ss_hot holds only 5.79 mV with the drawn bank, against 7.92 mV with the schematic bank, and its null run gives -2.14 mV. Both rows are on the pending list.
+- With the schematic blocks (run CI 2b841bb) the first move's noise ratio at ss_hot was 2.71, and the null run was largest at ff_cold (a share of 0.19). The attempts on the detector's noise are in the failure note on detector noise.
+- The gate's settling error at the hold edges is 4.9 to 9.2 uV. Its former 30 uV budget is replaced by the null run, which counts the gate with every other artefact.

@@ -1,7 +1,7 @@
 Drawn core lost its stretch stability margin
 ============================================
 
-With the drawn core in the whole circuit, the least Rollett factor from 0.1 to 6 GHz fell to -0.82 at ss_hot, -0.55 at ss_cold and 0.72 at tt (run CI f1f047a, stability). It was 1.75 at worst with the schematic core. Only ff_cold (1.18) keeps the stretch row.
+With the drawn core in the whole circuit, the least Rollett factor from 0.1 to 6 GHz fell to -0.82 at ss_hot, -0.55 at ss_cold and 0.72 at tt (run CI 4bf07de, stability). It was 1.75 at worst with the schematic core. Only ff_cold (1.18) keeps the stretch row.
 
 Cause
 -----

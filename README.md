@@ -77,45 +77,60 @@ A probe costs three cycles, so from three codes below the best code the first mo
 
 ## Results
 
-All figures are from transistor schematics with estimated wire loads (no layout is extracted yet). The sign-off figures come from `signoff run signoff/whetra.toml` in the CI script on a clean clone of commit 2b841bb with an empty HOME (run "CI 2b841bb", 21 minutes on 8 cores). Its verdict was SIGNOFF OPEN: every failure is on `signoff/pending`, and the start-up fault was caught at all four corners. The records outside CI are in the calibration records note (runs "powerup", "calibrate-mid" and "crossings").
+The whole circuit is simulated with the drawn blocks from their extraction: the LNA core with capacitance only and its parallel fingers merged (`make extract`), and the bank and the bias with capacitance. The Pi coil, the two off-core coils (lumped, Q = 5), the Pi's fixed MIMs and the detection chain are schematics, and the part of M1's well junction that extraction leaves out is added at the top level (226 fF). `make rf-rc` runs the RF rows again with the core's wire resistance (`bench/rf_rc.toml`). Every figure below comes from the CI script on a clean clone of commit 4bf07de with an empty HOME (run "CI 4bf07de", 27 minutes on 8 cores). Its verdicts were SIGNOFF PASS for `lna_core`, SIGNOFF PASS for `bank`, SIGNOFF PASS for `bias` and SIGNOFF OPEN for `whetra`, where every failure is on `signoff/pending`. The start-up fault was caught (by the startup row) and the bank's layout fault was caught by LVS. The records outside CI (runs "powerup", "calibrate-mid" and "crossings" in the calibration records note) were made on the schematics before the layout and have not been run again.
 
-| Row | Limit | Worst figure | Where | Run | Status |
-|---|---|---|---|---|---|
-| S11 at the best code | at most -8 dB | -26.4 dB | ff_cold | CI 2b841bb, sparam | met |
-| S21 at the best code | at least 9 dB | 10.77 dB | ss_cold | CI 2b841bb, sparam | met |
-| Noise figure, coils included | at most 7 dB | 5.24 dB | ss_hot | CI 2b841bb, noise | met |
-| Input P1dB | at least -22 dBm | -16.8 dBm | ff_cold | CI 2b841bb, compression | met |
-| Supply power, calibration running | at most 16 mW | 11.06 mW | tt | CI 2b841bb, function | met |
-| Second move from best - 3, typical | at most 8 cycles | 7 | tt | CI 2b841bb, function | met |
-| Second move from best - 3, every corner | at most 8 cycles | 7 | every corner | CI 2b841bb, function | met |
-| Bias start-up, 1 us and 100 us ramps | at most 5 us | 0.528 us | ss_cold | CI 2b841bb, startup | met |
-| Decision-chain offset, 3 sigma of 30 samples | within 2 mV | -1.15 to +1.19 mV | tt | CI 2b841bb, comparator | met |
-| First S21 step from best - 3 (project row) | at least 0.010 dB | 0.0152 dB | ff_cold | CI 2b841bb, sparam | met |
-| Second S21 step from best - 3 (project row) | at least 0.006 dB | 0.0081 dB | ff_cold | CI 2b841bb, sparam | met |
-| First move, held difference over its noise (project row, estimate from .noise) | at least 3 | 2.71 | ss_hot | CI 2b841bb, function | unmet, pending |
-| Second move, held difference over its noise (project row, estimate from .noise) | at least 2 | 2.14 | ff_cold | CI 2b841bb, function | met |
-| Null-run difference over the held difference, first move (project row) | at most 0.25 | 0.194 | ff_cold | CI 2b841bb, function | met |
-| Null-run difference over the held difference, second move (project row) | at most 0.25 | 0.123 | ff_cold | CI 2b841bb, function | met |
-| Decision-chain Vds less Vdsat (project row) | at least 100 mV | 113 mV | ss_hot | CI 2b841bb, function | met |
-| Calibration error and cycles, model S21 | | not built | | | pending |
-| Logic bench and flow | | not built | | | pending |
-| S11 (stretch) | at most -12 dB | -26.4 dB | ff_cold | CI 2b841bb, sparam | met |
-| IIP3 (stretch) | at least -10 dBm | -4.9 dBm at ff_cold, no figure at ss_hot | ff_cold, ss_hot | CI 2b841bb, twotone | met where measured, pending at ss_hot |
-| Rollett factor, 0.1 to 6 GHz (stretch) | above 1 | 1.75 | ff_cold | CI 2b841bb, stability | met |
-| Start-up at -40 and 125 C (stretch) | at most 5 us | 0.528 us | ss_hot at -40 C | CI 2b841bb, startup | met |
-| Calibration from a supply ramp, reset 5 us after it | at most 8 cycles | 7 | every corner | powerup | met |
-| Calibration from code 8, S21 given up and cycles | 0.5 dB, 32 cycles | 0.082 dB, 13 cycles | ss_hot, ff_cold | calibrate-mid | met, but the search ends at code 8 at three corners (pending) |
+| Row | Limit | Worst figure | Where | Netlist | Run | Status |
+|---|---|---|---|---|---|---|
+| S11 at the best code | at most -8 dB | -25.5 dB | ff_cold | core C | CI 4bf07de, sparam | met |
+| S11 at the best code | at most -8 dB | -25.5 dB | ss_hot | core RC | CI 4bf07de, rf-rc sparam | met |
+| S21 at the best code | at least 9 dB | 11.53 dB | ss_hot | core C | CI 4bf07de, sparam | met |
+| S21 at the best code | at least 9 dB | 11.21 dB | ss_hot | core RC | CI 4bf07de, rf-rc sparam | met |
+| Noise figure, coils included | at most 7 dB | 5.10 dB | ss_hot | core C | CI 4bf07de, noise | met |
+| Noise figure, coils included | at most 7 dB | 5.64 dB | ss_hot | core RC | CI 4bf07de, rf-rc noise | met |
+| Input P1dB | at least -22 dBm | -20.1 dBm | ff_cold | core C | CI 4bf07de, compression | met |
+| Supply power, calibration running | at most 16 mW | 11.62 mW | tt | core C | CI 4bf07de, function | met |
+| Second move from best - 3, typical | at most 8 cycles | 7 | tt | core C | CI 4bf07de, function | met |
+| Second move from best - 3, every corner | at most 8 cycles | 7 | every corner | core C | CI 4bf07de, function | met |
+| Bias start-up, 1 us and 100 us ramps | at most 5 us | 0.589 us | ss_cold | core C | CI 4bf07de, startup | met |
+| Decision-chain offset, 3 sigma of 30 samples | within 2 mV | -1.15 to +1.20 mV | tt | core C | CI 4bf07de, comparator | met |
+| First S21 step from best - 3 (project row) | at least 0.010 dB | 0.0248 dB | tt | core C | CI 4bf07de, sparam | met |
+| Second S21 step from best - 3 (project row) | at least 0.006 dB | 0.0135 dB | ss_cold | core C | CI 4bf07de, sparam | met |
+| First S21 step from best - 3 (project row) | at least 0.010 dB | 0.0259 dB | ff_cold | core RC | CI 4bf07de, rf-rc sparam | met |
+| Second S21 step from best - 3 (project row) | at least 0.006 dB | 0.0166 dB | ff_cold | core RC | CI 4bf07de, rf-rc sparam | met |
+| First move, held difference over its noise (project row, estimate from .noise) | at least 3 | 2.02 | ss_hot | core C | CI 4bf07de, function | unmet, pending |
+| Second move, held difference over its noise (project row, estimate from .noise) | at least 2 | 2.96 | ss_cold | core C | CI 4bf07de, function | met |
+| Null-run difference over the held difference, first move (project row) | at most 0.25 | 0.369 | ss_hot | core C | CI 4bf07de, function | unmet, pending |
+| Null-run difference over the held difference, second move (project row) | at most 0.25 | 0.117 | tt | core C | CI 4bf07de, function | met |
+| Decision-chain Vds less Vdsat (project row) | at least 100 mV | 114 mV | ss_hot | core C | CI 4bf07de, function | met |
+| Calibration error and cycles, model S21 | | not built | | | | pending |
+| Logic bench and flow | | not built | | | | pending |
+| S11 (stretch) | at most -12 dB | -25.5 dB | ff_cold | core C | CI 4bf07de, sparam | met |
+| IIP3 (stretch) | at least -10 dBm | -10.7 dBm at ff_cold, no figure at ss_hot and ss_cold | ff_cold | core C | CI 4bf07de, twotone | unmet, pending |
+| Rollett factor, 0.1 to 6 GHz (stretch) | above 1 | -0.82 | ss_hot | core C | CI 4bf07de, stability | unmet, pending |
+| Start-up at -40 and 125 C (stretch) | at most 5 us | 0.589 us | ss_hot temp=-40 | core C | CI 4bf07de, startup | met |
+| Calibration from a supply ramp, reset 5 us after it | at most 8 cycles | 7 | every corner | schematics | powerup | met on the schematics |
+| Calibration from code 8, S21 given up and cycles | 0.5 dB, 32 cycles | 0.082 dB, 13 cycles | ss_hot, ff_cold | schematics | calibrate-mid | met on the schematics, but the search ends at code 8 at three corners (pending) |
 
-The calibration bench prints, at every corner, the first two S21 steps of its own sweep, the held differences of the first two moves (probe less best, at the track-and-hold), the same differences from the null run (bank inputs held at the start code, two winning decisions replayed to the logic), the held difference over its rms noise, the drift of det over the last cycle of reset and the gate's settling error at the hold edges. The noise ratio is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Run CI 2b841bb, function:
+"Core C" is the core's capacitance extraction (with the drawn bank and bias), "core RC" the same with the core's wire resistance. The best code is 3 to 4 with the core's resistance and 4 to 5 without. The drawn blocks' own rows, each on its extracted netlist alone (run CI 4bf07de):
+
+| Block | Row | Limit | tt | ss_hot | ff_cold | Area |
+|---|---|---|---|---|---|---|
+| LNA core (RC) | input resistance at 1.8 GHz | 42 to 76 ohm | 64.0 | 69.4 | 55.6 | 33,426 um^2 |
+| Bank | smallest code step over the mean | at least 0.9 | 0.991 | 0.971 | 0.990 | 10,578 um^2 |
+| Bank, kit well junction added | smallest code step over the mean | at least 0.9 | 0.991 | 0.992 | 0.990 | |
+| Bias | LNA mirror current | 97 to 140 uA | 99.4 | 104.6 | 103.3 | 3,327 um^2 |
+
+The calibration bench prints, at every corner, the first two S21 steps of its own sweep, the held differences of the first two moves (probe less best, at the track-and-hold), the same differences from the null run (bank inputs held at the start code, two winning decisions replayed to the logic), the held difference over its rms noise, the drift of det over the last cycle of reset and the gate's settling error at the hold edges. The noise ratio is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Run CI 4bf07de, function:
 
 | Corner | best code | step1, step2 (dB) | held_move1, held_move2 (mV) | null_move1, null_move2 (mV) | noise ratio 1, 2 | settle_drift_mv | chain margin (mV) | gate_settle_uv | power_mw |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 5 | 0.0227, 0.0134 | 9.15, 7.28 | -0.51, 0.35 | 3.10, 2.38 | 0.16 | 238 | 14.2 | 11.06 |
-| ss_hot | 4 | 0.0279, 0.0175 | 7.92, 9.46 | 0.11, -0.19 | 2.71, 3.05 | 0.38 | 113 | 28.5 | 9.43 |
-| ss_cold | 5 | 0.0330, 0.0210 | 8.86, 6.40 | -0.65, -0.48 | 4.99, 3.57 | 0.43 | 116 | 19.3 | 6.04 |
-| ff_cold | 7 | 0.0152, 0.0081 | 11.64, 7.56 | 2.26, 0.93 | 3.50, 2.14 | 0.04 | 348 | 20.9 | 13.79 |
+| tt | 4 | 0.0248, 0.0137 | 13.04, 13.80 | -0.72, 1.62 | 4.31, 3.92 | 0.20 | 238 | 9.2 | 11.62 |
+| ss_hot | 4 | 0.0282, 0.0151 | 5.79, 9.28 | -2.14, -0.48 | 2.02, 2.96 | 0.40 | 114 | 6.5 | 8.68 |
+| ss_cold | 5 | 0.0270, 0.0135 | 7.34, 5.38 | -1.64, -0.39 | 4.20, 2.96 | 0.46 | 117 | 8.1 | 5.81 |
+| ff_cold | 4 | 0.0273, 0.0177 | 30.84, 21.82 | 2.63, 0.88 | 8.35, 5.70 | 0.05 | 347 | 4.9 | 20.58 |
 
-The synthesised Pi has a computed loss of 1.98 dB (`make pi`), its first two steps from best - 3 are at least 0.013 and 0.007 dB with the MIMs at 0.85, 1.0 and 1.17 of nominal, and its S21 peak lies at codes 6, 5 and 5 there (pytest).
+The synthesised Pi has a computed loss of 1.963 dB (`make pi`), its first two steps from best - 3 are at least 0.0207 and 0.0137 dB with the MIMs at 0.85, 1.0 and 1.17 of nominal, and its S21 peak lies at code 4 at all three (pytest).
+
 
 ## Use
 
