@@ -2,7 +2,6 @@
 .include circuit/whetra.spice
 .param code=7
 
-
 * SUPPLY AND CONTROLS
 * Both capacitors track and the latch sits in reset (clk high). oos starts
 * high for the operating point and is lowered before the noise runs.

@@ -1,7 +1,6 @@
 * Whetra noise figure at 1.8 GHz, best bank code
 .include circuit/whetra.spice
 
-
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
 vclk clk 0 0
