@@ -1,0 +1,620 @@
+"""Behavioural model bench.
+
+The model's table comes from transistor code sweeps of the whole circuit at
+-40, 27 and 125 C at the corner's process and supply, its detector law from
+transient runs of the detector at the same three temperatures, and its
+decision noise from the decision chain's .noise deck. All of them run here,
+at the corner that signoff gives, before the model is compiled and used.
+"""
+
+import argparse
+import math
+import os
+import random
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from whetra import chain_noise
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL_SOURCE = ROOT / "model" / "whetra.va"
+LOGIC = ROOT / "build" / "rtl" / "cal_fsm.vvp"
+SWEEP_DECK = ROOT / "bench" / "model_sweep.sp"
+DETECTOR_DECK = ROOT / "bench" / "model_detector.sp"
+NOISE_DECK = ROOT / "bench" / "chain_noise.sp"
+CALIBRATION_DECK = ROOT / "bench" / "model_calibrate.sp"
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+CODES = 16
+TABLE_TEMPS = (-40.0, 27.0, 125.0)
+CHECK_TEMPS = (-6.5, 76.0)      # midway between table temperatures
+START_MID = 8                   # the product's start code
+OFFSET = 2e-3                   # residual comparator offset, the locked 3 sigma bound (V)
+EMF = 2 * math.sqrt(2 * 50 * 1e-6)     # -30 dBm available from 50 ohm (V peak)
+NOISE_SEED = 20                 # seed of every decision-noise record
+CYCLES = 34
+PERIOD = 50e-9
+FIRST_EDGE = 25e-9              # clock rises at FIRST_EDGE + k * PERIOD
+T_RELEASE = 300e-9
+WORKERS = 3
+
+SWEEP_LINE = re.compile(r"^sweep code (\d+) s21 (\S+) s11 (\S+) nf (\S+) tank (\S+)$")
+LEVEL_LINE = re.compile(r"^level (\d) (\S+) (\S+)$")
+FIGURE_LINE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
+MODEL_LINE = re.compile(r"^model code (\d+) s21 (\S+) s11 (\S+) nf (\S+) tank (\S+)$")
+LEVELS = 6                      # detector dwells: 1, 1.02, 0.98, 1.05, 0.95, 1 of amp0
+SWING_LIMIT = 10.0              # swing of a law that does not clip (V)
+
+
+class BenchError(RuntimeError):
+    """A run or an input that gives no usable answer."""
+
+
+# PARSING
+
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"garbled {what}: {text!r}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{what} is not finite: {text!r}")
+    return value
+
+
+def parse_sweep(log, pattern=SWEEP_LINE):
+    """Per-code (s21, s11, nf, tank) from a sweep's log."""
+    rows = {}
+    for line in log.splitlines():
+        match = pattern.match(line.strip())
+        if not match:
+            continue
+        code = int(match.group(1))
+        if code in rows or not 0 <= code < CODES:
+            raise BenchError(f"bad sweep line: {line.strip()!r}")
+        rows[code] = tuple(number(match.group(k), f"code {code} figure") for k in range(2, 6))
+    if sorted(rows) != list(range(CODES)):
+        raise BenchError(f"the sweep gave codes {sorted(rows)}, not 0 to {CODES - 1}")
+    for code, row in rows.items():
+        if row[3] <= 0:
+            raise BenchError(f"code {code} has a tank amplitude of {row[3]}")
+    return [rows[code] for code in range(CODES)]
+
+
+def best_code(s21):
+    """Code of highest S21; the lower code wins a tie."""
+    if len(s21) != CODES:
+        raise BenchError(f"expected {CODES} values, got {len(s21)}")
+    return max(range(CODES), key=lambda code: (s21[code], -code))
+
+
+def parse_detector(log):
+    """The six dwell levels (amplitude, det) and the envelope pole."""
+    levels = {}
+    figures = {}
+    for line in log.splitlines():
+        text = line.strip()
+        match = LEVEL_LINE.match(text)
+        if match:
+            index = int(match.group(1))
+            if index in levels:
+                raise BenchError(f"detector level {index} printed twice")
+            levels[index] = (number(match.group(2), "amplitude"), number(match.group(3), "det"))
+            continue
+        match = FIGURE_LINE.match(text)
+        if match and match.group(1) in ("tau_det", "tank_pp"):
+            figures[match.group(1)] = number(match.group(2), match.group(1))
+    if sorted(levels) != list(range(LEVELS)):
+        raise BenchError(f"the detector run gave levels {sorted(levels)}, not 0 to {LEVELS - 1}")
+    for name in ("tau_det", "tank_pp"):
+        if name not in figures:
+            raise BenchError(f"the detector run printed no {name}")
+    if not 0 < figures["tau_det"] < 1e-6:
+        raise BenchError(f"an envelope pole of {figures['tau_det']} s is not a pole")
+    return [levels[k] for k in range(LEVELS)], figures["tau_det"], figures["tank_pp"]
+
+
+def clip_swing(x, y, gain):
+    """Swing s > 0 of the law s tanh(gain x / s) through the point (x, y),
+    or None when y has the other sign. A point at or above the straight
+    line does not clip, and gets SWING_LIMIT."""
+    linear = gain * x
+    if linear == 0 or y / linear <= 0:
+        return None
+    if abs(y) >= abs(linear) or SWING_LIMIT * math.tanh(abs(linear) / SWING_LIMIT) <= abs(y):
+        return SWING_LIMIT
+    low, high = abs(y), SWING_LIMIT
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        if middle * math.tanh(abs(linear) / middle) < abs(y):
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def fit_law(levels):
+    """Detector law about the auto-zero point: det change = s tanh(g x / s)
+    for an amplitude change x, with its own swing s above and below. The
+    slope g comes from the small steps (2%) and each swing from the large
+    step (5%) on its side, solved in turn. The first and last dwells are at
+    the auto-zero amplitude, so their mean is the rest level and their
+    difference the drift."""
+    if len(levels) != LEVELS:
+        raise BenchError(f"expected {LEVELS} levels, got {len(levels)}")
+    amp0 = levels[0][0]
+    if amp0 <= 0 or abs(levels[-1][0] - amp0) > 1e-3 * amp0:
+        raise BenchError("the first and last detector dwells are not at one amplitude")
+    rest = 0.5 * (levels[0][1] + levels[-1][1])
+    drift = levels[-1][1] - levels[0][1]
+    (x_up, y_up), (x_down, y_down), (x_big_up, y_big_up), (x_big_down, y_big_down) = [
+        (amplitude - amp0, det - rest) for amplitude, det in levels[1:-1]]
+    if not (x_big_up > x_up > 0 > x_down > x_big_down):
+        raise BenchError("the detector dwells are not at 1.02, 0.98, 1.05 and 0.95 of amp0")
+    gain = (y_up - y_down) / (x_up - x_down)
+    if gain == 0:
+        raise BenchError("the detector does not respond to the tank amplitude")
+    up = down = SWING_LIMIT
+    for _ in range(50):
+        up = clip_swing(x_big_up, y_big_up, gain)
+        down = clip_swing(x_big_down, y_big_down, gain)
+        if up is None or down is None:
+            raise BenchError("the detector's large steps run against its small ones")
+        gain = 0.5 * (up * math.atanh(min(y_up / up, 0.999999)) / x_up
+                      + down * math.atanh(min(y_down / down, 0.999999)) / x_down)
+    return {"rest": rest, "drift": drift, "gain": gain, "up": up, "down": down, "amp0": amp0}
+
+
+def decision_noise_mv(gain, amplitude, env_noise_rel, chain_noise_mv):
+    """RMS noise of a held difference (mV): the LNA's relative envelope noise
+    through the detector law's slope at the tank amplitude, and the chain's own."""
+    if amplitude <= 0:
+        raise BenchError("the tank amplitude must be positive")
+    conversion_mv = abs(gain) * amplitude * 1e3
+    return math.hypot(conversion_mv * env_noise_rel, chain_noise_mv)
+
+
+def noise_record(seed, sigma, cycles=CYCLES):
+    """Seeded decision noise (V) as PWL points: one Gaussian value per
+    cycle, changed 5 ns after each falling clock edge, so it is steady
+    through the rising edge at which the logic reads the decision."""
+    if sigma < 0 or not math.isfinite(sigma):
+        raise BenchError(f"a decision noise of {sigma} V is not usable")
+    draw = random.Random(seed)
+    points = [(0.0, 0.0)]
+    end = T_RELEASE + (cycles + 1) * PERIOD
+    time = FIRST_EDGE + PERIOD / 2 + 5e-9
+    while time < end:
+        value = draw.gauss(0.0, sigma)
+        points.append((time, points[-1][1]))
+        points.append((time + 100e-12, value))
+        time += PERIOD
+    return points
+
+
+# MODEL NETLISTS
+
+def parabola(t, values, temps=TABLE_TEMPS):
+    """Value at t of the parabola through three (temperature, value) points,
+    as the model computes it."""
+    (t1, t2, t3), (y1, y2, y3) = temps, values
+    return (y1 * (t - t2) * (t - t3) / ((t1 - t2) * (t1 - t3))
+            + y2 * (t - t1) * (t - t3) / ((t2 - t1) * (t2 - t3))
+            + y3 * (t - t1) * (t - t2) / ((t3 - t1) * (t3 - t2)))
+
+
+def table_spice(sweeps):
+    """The model's per-code table and the subcircuit that joins it to the decision chain."""
+    cold, room, hot = (sweeps[t] for t in TABLE_TEMPS)
+    lines = ["* Model table, written by whetra.model from the transistor code sweeps"]
+    for code in range(CODES):
+        fields = [f"code={code}"]
+        for index, name in enumerate(("s21", "s11", "nf", "tank")):
+            fields += [f"{name}_cold={cold[code][index]:.9g}", f"{name}_room={room[code][index]:.9g}",
+                       f"{name}_hot={hot[code][index]:.9g}"]
+        lines.append(f".model row{code} whetra_code " + " ".join(fields))
+    lines.append(".subckt whetra_model b3 b2 b1 b0 oos track_a track_b noise cmp det hold_a hold_b "
+                 "s21 tank vss")
+    for code in range(CODES):
+        lines.append(f"nrow{code} b3 b2 b1 b0 s21 s11 nf tank vss row{code}")
+    for node in ("s21", "s11", "nf", "tank"):
+        lines.append(f"rload_{node} {node} vss 1")
+    lines.append("ndecide tank oos track_a track_b noise cmp det hold_a hold_b vss decision")
+    lines.append(".ends whetra_model")
+    return "\n".join(lines) + "\n"
+
+
+def decision_spice(laws, taus, vdd, offset, noise_points):
+    """The decision chain's model card and the decision-noise source."""
+    fields = [f"vdd={vdd:g}", f"vth={0.5 * vdd:g}", f"emf={EMF:.9g}", f"offset={offset:.6g}"]
+    for suffix, temp in zip(("cold", "room", "hot"), TABLE_TEMPS):
+        law = laws[temp]
+        fields += [f"rest_{suffix}={law['rest']:.9g}", f"gain_{suffix}={law['gain']:.9g}",
+                   f"up_{suffix}={law['up']:.9g}", f"down_{suffix}={law['down']:.9g}",
+                   f"tau_{suffix}={taus[temp]:.6g}"]
+    lines = ["* Decision chain and its noise, written by whetra.model",
+             ".model decision whetra_decision " + " ".join(fields)]
+    pwl = " ".join(f"{time:.6g} {value:.6g}" for time, value in noise_points)
+    lines.append(f"vnoise noise 0 pwl({pwl})")
+    return "\n".join(lines) + "\n"
+
+
+def check_deck(temp, vdd):
+    """Model figures over the 16 codes at one temperature."""
+    return f"""* Whetra model figures over the bank codes
+.include model_table.spice
+.include decision_quiet.spice
+.temp {temp:g}
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+voos oos 0 {vdd:g}
+vta track_a 0 {vdd:g}
+vtb track_b 0 {vdd:g}
+xmodel b3 b2 b1 b0 oos track_a track_b noise cmp det hold_a hold_b s21 tank 0 whetra_model
+.control
+set num_threads=1
+pre_osdi whetra.osdi
+let code = 0
+while code < 16
+  alter vb0 dc = {vdd:g}*(code - 2*floor(code/2))
+  alter vb1 dc = {vdd:g}*(floor(code/2) - 2*floor(code/4))
+  alter vb2 dc = {vdd:g}*(floor(code/4) - 2*floor(code/8))
+  alter vb3 dc = {vdd:g}*floor(code/8)
+  op
+  let s21 = v(s21)
+  let s11 = v(xmodel.s11)
+  let nf = v(xmodel.nf)
+  let tank = v(tank)
+  echo model code $&code s21 $&s21 s11 $&s11 nf $&nf tank $&tank
+  destroy
+  let code = code + 1
+end
+.endc
+.end
+"""
+
+
+# CALIBRATION TRACE
+
+TRACE_SIGNALS = ("v(rst_n)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(track_a)",
+                 "v(track_b)", "v(oos)", "v(k3)", "v(k2)", "v(k1)", "v(k0)", "v(done)", "v(cmp)",
+                 "v(hold_a)", "v(hold_b)", "v(noise)")
+
+
+def read_trace(text):
+    """Columns of a wrdata file with one time scale and vector names."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise BenchError("the calibration trace is empty")
+    names = lines[0]
+    if names[0] != "time" or any(name not in names for name in TRACE_SIGNALS):
+        raise BenchError(f"the calibration trace has columns {names}")
+    columns = {name: [] for name in names}
+    for row in lines[1:]:
+        if len(row) != len(names):
+            raise BenchError(f"a trace row has {len(row)} fields, not {len(names)}")
+        for name, field in zip(names, row):
+            columns[name].append(number(field, "trace value"))
+    if len(columns["time"]) < 10:
+        raise BenchError("the calibration trace is too short")
+    return columns
+
+
+def sample(columns, name, time):
+    """Linear interpolation of one trace column."""
+    times = columns["time"]
+    if not times[0] <= time <= times[-1]:
+        raise BenchError(f"time {time} lies outside the trace")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= time:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    share = 0.0 if span == 0 else (time - times[low]) / span
+    return columns[name][low] + share * (columns[name][high] - columns[name][low])
+
+
+def bits(columns, names, time, vdd):
+    value = 0
+    for name in names:
+        level = sample(columns, name, time)
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise BenchError(f"{name} is between levels ({level:.3f} V) at {time:.4g} s")
+        value = 2 * value + (level > 0.5 * vdd)
+    return value
+
+
+def analyse(columns, vdd, offset, cycles=CYCLES):
+    """Cycle-by-cycle record of one calibration: code, cal_code and done
+    mid-cycle, and each decision's held difference and noise just before
+    the edge at which the logic reads it."""
+    first = FIRST_EDGE + PERIOD * (math.floor((T_RELEASE - FIRST_EDGE) / PERIOD) + 1)
+    record = []
+    done_cycle = None
+    decisions = []
+    previous = None
+    for cycle in range(1, cycles + 1):
+        edge = first + (cycle - 1) * PERIOD
+        middle = edge + 15e-9
+        state = {
+            "code": bits(columns, ("v(code3)", "v(code2)", "v(code1)", "v(code0)"), middle, vdd),
+            "cal": bits(columns, ("v(k3)", "v(k2)", "v(k1)", "v(k0)"), middle, vdd),
+            "done": bits(columns, ("v(done)",), middle, vdd),
+            "track": bits(columns, ("v(track_a)", "v(track_b)"), middle, vdd),
+            "oos": bits(columns, ("v(oos)",), middle, vdd),
+        }
+        if previous is not None and previous["track"] == 0 and previous["oos"] == 0 \
+                and previous["done"] == 0:
+            before = edge - 2e-9
+            difference = sample(columns, "v(hold_a)", before) - sample(columns, "v(hold_b)", before)
+            noise = sample(columns, "v(noise)", before)
+            cmp = bits(columns, ("v(cmp)",), before, vdd)
+            if cmp != (difference + offset + noise > 0):
+                raise BenchError(f"cycle {cycle}: cmp is {cmp} for a decision input of "
+                                 f"{1e3 * (difference + offset + noise):.4f} mV")
+            decisions.append((cycle, difference, noise))
+        record.append(state)
+        if state["done"] and done_cycle is None:
+            done_cycle = cycle
+        previous = state
+    return {"record": record, "done_cycle": done_cycle,
+            "end_code": record[done_cycle - 1]["cal"] if done_cycle else None,
+            "decisions": decisions}
+
+
+def noisy_flips(decisions, offset):
+    """Decisions whose outcome the noise turned round."""
+    return sum(1 for _, difference, noise in decisions
+               if (difference + offset > 0) != (difference + offset + noise > 0))
+
+
+# RUNS
+
+def header_at(header, temp, folder):
+    """A copy of signoff's header with the circuit at another temperature."""
+    text = Path(header).read_text()
+    text, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp:g}", text, flags=re.MULTILINE)
+    if count != 1:
+        raise BenchError(f"the header {header} has no single .temp line")
+    path = folder / f"header_{temp:g}.spice"
+    path.write_text(text)
+    return path
+
+
+def prepare(deck, header, netlist, vdd, params=None):
+    title, body = deck.read_text().split("\n", 1)
+    body = body.replace(".include circuit/whetra.spice",
+                        f".include {ROOT / 'circuit' / 'whetra.spice'}")
+    body = body.replace("$ROOT", str(ROOT))
+    for name, value in (params or {}).items():
+        body, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value}", body,
+                              flags=re.MULTILINE)
+        if count != 1:
+            raise BenchError(f"{deck.name} has no single .param {name}")
+    head = [title, f".include {header}", f".include {netlist}", f".param vdd={vdd}",
+            ".options reltol=1e-4 klu"]
+    return "\n".join(head) + "\n" + body
+
+
+def run(text, name, folder):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                            text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit code {result.returncode}"
+        raise BenchError(f"{name}: ngspice failed ({detail}); see {folder / (name + '.log')}")
+    return log
+
+
+def run_all(jobs, folder):
+    """Run (text, name) decks, WORKERS at a time; every failure is reported."""
+    def one(job):
+        try:
+            return job[1], run(job[0], job[1], folder), None
+        except BenchError as error:
+            return job[1], None, str(error)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(one, jobs))
+    failures = [error for _, _, error in results if error]
+    if failures:
+        raise BenchError("; ".join(failures))
+    return {name: log for name, log, _ in results}
+
+
+def label(temp):
+    return f"{temp:g}".replace("-", "m").replace(".", "p")
+
+
+def calibration_text(vdd, start, offset, temp, name):
+    title, body = CALIBRATION_DECK.read_text().split("\n", 1)
+    body = body.replace("$ROOT", str(ROOT))
+    replacements = {
+        ".include decision_noise.spice": f".include {name}_decision.spice",
+        ".param vdd=1.8": f".param vdd={vdd:g}",
+        ".param start_code=8": f".param start_code={start}",
+        f".param t_release=300n": f".param t_release={T_RELEASE:g}",
+        ".param cycles=34": f".param cycles={CYCLES}",
+        "wrdata calibration.txt": f"wrdata {name}.txt",
+    }
+    for old, new in replacements.items():
+        if body.count(old) != 1:
+            raise BenchError(f"{CALIBRATION_DECK.name} has no single {old!r}")
+        body = body.replace(old, new)
+    return f"{title}\n.temp {temp:g}\n{body}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m whetra.model")
+    parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        corner_temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        sys.stderr.write(f"error: signoff's environment is incomplete ({error})\n")
+        return 2
+    if not LOGIC.is_file():
+        sys.stderr.write(f"error: {LOGIC} is missing; run make rtl first\n")
+        return 2
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    try:
+        return bench(folder, header, netlist, vdd, corner_temp)
+    except (BenchError, chain_noise.ChainNoiseError) as error:
+        sys.stderr.write(f"error: {error}\n")
+        return 1
+
+
+def bench(folder, header, netlist, vdd, corner_temp):
+    # MODEL
+    compiled = subprocess.run(["openvaf", str(MODEL_SOURCE), "-o", str(folder / "whetra.osdi")],
+                              capture_output=True, text=True)
+    (folder / "openvaf.log").write_text(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0 or not (folder / "whetra.osdi").is_file():
+        raise BenchError(f"openvaf failed on {MODEL_SOURCE}; see {folder / 'openvaf.log'}")
+
+    # TRANSISTOR SWEEPS
+    check_temps = sorted({corner_temp, *CHECK_TEMPS})
+    sweep_temps = sorted({*TABLE_TEMPS, *check_temps})
+    calibration_temps = sorted({corner_temp, TABLE_TEMPS[0], TABLE_TEMPS[-1]})
+    headers = {temp: header_at(header, temp, folder) for temp in sweep_temps}
+    logs = run_all([(prepare(SWEEP_DECK, headers[temp], netlist, vdd), f"sweep_{label(temp)}")
+                    for temp in sweep_temps], folder)
+    sweeps = {temp: parse_sweep(logs[f"sweep_{label(temp)}"]) for temp in sweep_temps}
+
+    # DETECTOR LAW AND DECISION NOISE
+    jobs = []
+    for temp in TABLE_TEMPS:
+        amp0 = EMF * sweeps[temp][START_MID][3]
+        jobs.append((prepare(DETECTOR_DECK, headers[temp], netlist, vdd, {"amp0": f"{amp0:.6g}"}),
+                     f"detector_{label(temp)}"))
+    for temp in calibration_temps:
+        best = best_code([row[0] for row in sweeps[temp]])
+        jobs.append((prepare(NOISE_DECK, headers[temp], netlist, vdd, {"code": best}),
+                     f"chain_noise_{label(temp)}"))
+    logs = run_all(jobs, folder)
+    laws, taus = {}, {}
+    for temp in TABLE_TEMPS:
+        levels, taus[temp], _ = parse_detector(logs[f"detector_{label(temp)}"])
+        laws[temp] = fit_law(levels)
+    sigmas = {}
+    for temp in calibration_temps:
+        noise = chain_noise.parse_log(logs[f"chain_noise_{label(temp)}"])
+        best = best_code([row[0] for row in sweeps[temp]])
+        gain = parabola(temp, [laws[t]["gain"] for t in TABLE_TEMPS])
+        sigmas[temp] = 1e-3 * decision_noise_mv(gain, EMF * sweeps[temp][best][3],
+                                                noise["env_noise_rel"], noise["chain_noise_mv"])
+
+    # MODEL AGAINST TRANSISTORS
+    (folder / "model_table.spice").write_text(table_spice(sweeps))
+    (folder / "decision_quiet.spice").write_text(decision_spice(laws, taus, vdd, 0.0, [(0.0, 0.0)]))
+    logs = run_all([(check_deck(temp, vdd), f"model_{label(temp)}") for temp in check_temps], folder)
+    errors = {}
+    for temp in check_temps:
+        model = parse_sweep(logs[f"model_{label(temp)}"], MODEL_LINE)
+        errors[temp] = max(abs(model[code][0] - sweeps[temp][code][0]) for code in range(CODES))
+        for code in range(CODES):
+            print(f"{temp:g} C code {code}: s21 {sweeps[temp][code][0]:.4f} dB transistors, "
+                  f"{model[code][0]:.4f} dB model")
+
+    # CALIBRATION RECORDS
+    runs = []
+    for temp in calibration_temps:
+        starts = range(CODES) if temp == corner_temp else (START_MID,)
+        for start in starts:
+            for sign in (1, -1):
+                runs.append((temp, start, sign))
+    jobs = []
+    for temp, start, sign in runs:
+        name = f"cal_{label(temp)}_{start}_{'p' if sign > 0 else 'n'}"
+        seed = NOISE_SEED * 1000 + 100 * (sign > 0) + start
+        points = noise_record(seed, sigmas[temp])
+        (folder / f"{name}_decision.spice").write_text(
+            decision_spice(laws, taus, vdd, sign * OFFSET, points))
+        jobs.append((calibration_text(vdd, start, sign * OFFSET, temp, name), name))
+    run_all(jobs, folder)
+    results = {}
+    for (temp, start, sign), (_, name) in zip(runs, jobs):
+        columns = read_trace((folder / f"{name}.txt").read_text())
+        results[(temp, start, sign)] = analyse(columns, vdd, sign * OFFSET)
+
+    # FIGURES
+    worst_error, worst_cycles, flips, decisions = 0.0, 0, 0, 0
+    mid_error, mid_cycles = 0.0, 0
+    gains = {}
+    for (temp, start, sign), result in results.items():
+        s21 = [row[0] for row in sweeps[temp]]
+        best = best_code(s21)
+        if result["done_cycle"] is None:
+            print(f"{temp:g} C start {start} offset {sign * OFFSET * 1e3:+.1f} mV: "
+                  f"no end within {CYCLES} cycles")
+            shortfall, cycles = math.inf, math.inf
+        else:
+            shortfall = s21[best] - s21[result["end_code"]]
+            cycles = result["done_cycle"]
+            lost = noisy_flips(result["decisions"], sign * OFFSET)
+            print(f"{temp:g} C start {start} offset {sign * OFFSET * 1e3:+.1f} mV: end code "
+                  f"{result['end_code']} (best {best}), done at cycle {cycles}, "
+                  f"{shortfall:.4f} dB short, {lost} of {len(result['decisions'])} decisions "
+                  "turned by noise")
+        if temp == corner_temp:
+            worst_error = max(worst_error, shortfall)
+            worst_cycles = max(worst_cycles, cycles)
+            if start == START_MID:
+                mid_error = max(mid_error, shortfall)
+                mid_cycles = max(mid_cycles, cycles)
+            flips += noisy_flips(result["decisions"], sign * OFFSET)
+            decisions += len(result["decisions"])
+        if start == START_MID:
+            end = result["end_code"]
+            after = s21[end] if end is not None else -math.inf
+            before, worst_after = gains.get(temp, (s21[START_MID], math.inf))
+            gains[temp] = (before, min(worst_after, after))
+    for temp in calibration_temps:
+        law = laws.get(temp)
+        print(f"{temp:g} C: decision noise {sigmas[temp] * 1e3:.3f} mV rms per held difference")
+    for temp in TABLE_TEMPS:
+        law = laws[temp]
+        print(f"{temp:g} C detector law: rest {law['rest']:.4f} V, slope {law['gain']:.2f}, "
+              f"swing {law['up']:.3f} V up and {law['down']:.3f} V down about "
+              f"{law['amp0'] * 1e3:.2f} mV, drift {law['drift'] * 1e3:.3f} mV, "
+              f"pole {taus[temp] * 1e9:.1f} ns")
+    report("s21_error_db", max(errors.values()))
+    report("s21_error_corner_db", errors[corner_temp])
+    report("s21_error_mid_db", max(errors[t] for t in check_temps if t != corner_temp))
+    report("cal_error_db", worst_error)
+    report("cal_cycles", worst_cycles)
+    report("cal_error_mid_db", mid_error)
+    report("cal_cycles_mid", mid_cycles)
+    report("decisions", decisions)
+    report("noisy_decisions", flips)
+    report("decision_noise_mv", sigmas[corner_temp] * 1e3)
+    report("det_slope", parabola(corner_temp, [laws[t]["gain"] for t in TABLE_TEMPS]))
+    for temp, suffix in ((corner_temp, ""), (TABLE_TEMPS[0], "_cold"), (TABLE_TEMPS[-1], "_hot")):
+        before, after = gains[temp]
+        report(f"gain_before{suffix}_db", before)
+        report(f"gain_after{suffix}_db", after)
+    return 0
+
+
+def report(name, value):
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is not finite ({value})")
+    print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
