@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/whetra.toml
 
-.PHONY: all rtl layout extract layout-plots pi test pytest rtl-test signoff rf-rc calibrate bench twotone powerup calibrate-mid crossings clean
+.PHONY: all rtl layout extract layout-plots pi test pytest rtl-test signoff rf-rc calibrate bench twotone powerup calibrate-mid crossings clean flow
 
 all: rtl layout extract
 
@@ -11,6 +11,11 @@ rtl: build/rtl/cal_fsm.vvp
 build/rtl/cal_fsm.vvp: rtl/cal_fsm.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# PLACE AND ROUTE OF THE LOGIC
+# The stock ORFS flow on sky130hd, in build/flow (about two minutes)
+flow:
+	$(PYTHON) flow/flow.py
 
 # LAYOUT
 # Each script runs in its own folder under build/layout, where Magic leaves the

@@ -1,0 +1,3 @@
+# A conb_1 beside some cells breaks npc.2 in the GDS while the router's own
+# checks pass, so it keeps one free site on each side at every legalisation.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
