@@ -42,7 +42,7 @@ xth det hold_a hold_b track track vdd 0 track_hold
 set num_threads=1
 save det drain env
 let t_stop = t_rel + 6*dwell
-tran 20p $&t_stop 0 20p uic
+tran 40p $&t_stop 0 40p uic
 
 * LEVELS
 * det is averaged over the last 60 ns of each dwell, which spans many
