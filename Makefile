@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/whetra.toml
 
-.PHONY: all rtl layout extract layout-plots pi test pytest rtl-test signoff rf-rc calibrate bench twotone powerup calibrate-mid crossings clean
+.PHONY: all rtl layout extract layout-plots pi test pytest rtl-test signoff rf-rc calibrate bench twotone powerup calibrate-mid crossings datasheet-plots clean
 
 all: rtl layout extract
 
@@ -133,3 +133,16 @@ crossings: all
 	$(call corner_runs,bench/crossings.toml sparam,$(CROSSINGS),crossings_sparam)
 	$(call corner_runs,bench/crossings.toml startup,$(CROSSINGS),crossings_startup)
 	$(call corner_runs,bench/crossings.toml comparator,$(CROSSINGS),crossings_comparator)
+
+# DATASHEET PLOTS
+# Made by hand after a sign-off run of $(CONFIG) into build/signoff/whetra,
+# and committed with this rule as their generator. The frequency bench runs
+# two corners at a time.
+DATASHEET_RUN := build/signoff/whetra
+datasheet-plots: all
+	mkdir -p build/signoff doc/plots
+	$(call corner_runs,bench/datasheet.toml frequency,tt ss_hot,frequency)
+	$(call corner_runs,bench/datasheet.toml frequency,ss_cold ff_cold,frequency)
+	$(PYTHON) -m whetra.datasheet_plots $(DATASHEET_RUN) --frequency $(CORNERS:%=build/signoff/frequency_%) \
+	    --trace $(DATASHEET_RUN)/spec/model/tt/cal_27_8_p.txt --corner tt --start-code 8 --offset-mv 2 \
+	    --out doc/plots
