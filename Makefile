@@ -63,7 +63,11 @@ pi:
 	$(PYTHON) -m whetra.match $(PI_ARGS)
 
 # TESTS
-test: all pytest rtl-test signoff rf-rc
+# The sign-off runs and the RF rows with wire resistance go side by side,
+# because the whole circuit's run leaves cores idle while its longest
+# benches finish.
+test: all pytest rtl-test
+	$(MAKE) -j2 signoff rf-rc
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -73,12 +77,21 @@ rtl-test:
 	iverilog -g2012 -o build/rtl/tb_cal_fsm.vvp rtl/tb_cal_fsm.sv rtl/cal_fsm.sv
 	vvp -n build/rtl/tb_cal_fsm.vvp
 
-# The drawn blocks first, each on its own, then the whole circuit. Every
-# configuration runs even when one before it fails; the target fails after.
+# Every configuration at once, each into its own log, printed in turn at the
+# end. A configuration that fails does not stop the others; the target fails
+# after all have finished.
 BLOCK_CONFIGS := $(LAYOUTS:%=signoff/%.toml)
 signoff: all
-	@failed=""; for config in $(BLOCK_CONFIGS) $(CONFIG); do \
-	    signoff run $$config || failed="$$failed $$config"; \
+	@mkdir -p build/signoff; \
+	pids=""; for config in $(BLOCK_CONFIGS) $(CONFIG); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > build/signoff/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	failed=""; set -- $(BLOCK_CONFIGS) $(CONFIG); for pid in $$pids; do \
+	    wait $$pid || failed="$$failed $$1"; shift; \
+	done; \
+	for config in $(BLOCK_CONFIGS) $(CONFIG); do \
+	    echo "==== signoff run $$config"; cat build/signoff/$$(basename $$config .toml).log; \
 	done; \
 	test -z "$$failed" || { echo "error: signoff failed for$$failed" >&2; exit 1; }
 
