@@ -132,6 +132,30 @@ The calibration bench prints, at every corner, the first two S21 steps of its ow
 The synthesised Pi has a computed loss of 1.963 dB (`make pi`), its first two steps from best - 3 are at least 0.0207 and 0.0137 dB with the MIMs at 0.85, 1.0 and 1.17 of nominal, and its S21 peak lies at code 4 at all three (pytest).
 
 
+## Behavioural model
+
+`model/whetra.va` is a Verilog-A model of the LNA and its calibration chain, compiled by OpenVAF and used in ngspice. It is continuous in time (no event functions), and it has two modules:
+
+- `whetra_code` holds one row of a per-code table, the S21, S11, noise figure and tank amplitude per volt of EMF of its bank code at -40, 27 and 125 C. Sixteen instances share the output nodes, and the row whose code is on the bank inputs drives them. Each figure follows the parabola through its three temperatures.
+- `whetra_decision` turns the tank amplitude into det. The auto-zero stores the amplitude while `oos` is high, det then follows the measured law `s tanh(g x / s)` of the amplitude change x (its own swing s toward each rail) through the envelope pole, and each hold capacitor follows det while its track input is high. The comparator decides on the held difference plus the residual offset and a decision-noise input.
+
+The model bench (`python3 -m whetra.model`, bench `model` in `signoff/whetra.toml`) builds the model's parameters at the corner that it runs at. Nothing is kept between runs.
+
+1. The whole circuit's code sweep at 1.8 GHz (`bench/model_sweep.sp`) at -40, 27 and 125 C, at the corner's process and supply, gives the table. S21 and S11 come from an AC run with 1 V of EMF behind 50 ohm, the noise figure from `.noise` with the source at 290 K.
+2. The detector with the bias and the track-and-hold as its load (`bench/model_detector.sp`) is auto-zeroed on the tank amplitude of code 8 and then stepped to 1.02, 0.98, 1.05 and 0.95 of it. The slope comes from the small steps, each swing from the large step on its side, and the envelope pole from the 63% point of one step.
+3. The decision chain's `.noise` deck gives the rms noise of a held difference, as the calibration bench estimates it.
+4. The model runs alone over the 16 codes at the corner's temperature and at -6.5 and 76 C, midway between the table's temperatures, and `s21_error_db` is its largest S21 difference from the transistor sweeps. At a table temperature the model returns its own table, so the midway points carry the figure.
+5. The logic (`build/rtl/cal_fsm.vvp`) runs in d_cosim against the model from reset, from every start code, with the comparator offset at +2 and -2 mV (the locked bound on the three-sigma offset). A seeded Gaussian term of the estimated rms noise (seed 20, one draw a cycle) is added at the decision. `cal_error_db` is the S21 that the end code gives up against the best code of the transistor sweep, and `cal_cycles` the cycle after reset release at which `done` rises, each the worst of every start and both signs. The bench also counts the decisions that the noise turned round.
+6. From code 8 the same calibration runs at -40 and 125 C as well, and `gain_before*_db` and `gain_after*_db` give S21 at code 8 and at the end code for the datasheet's gain spread.
+
+## Logic bench and flow
+
+The logic bench (`python3 -m whetra.logic`, bench `logic`, no corners) first runs the RTL testbench `rtl/tb_cal_fsm.sv` in Icarus. Its power-up case starts with `rst_n` low and no edge on it, and every case counts the outputs that are unknown after reset (`unknown_outputs`). The logic then runs in d_cosim against the model on made-up tables: a peak at codes 0, 3, 8, 12 and 15 from every start within eight codes of it, a table rising to 15 and one falling to 0, a detector driven into clipping, and offsets of 2 and 50 mV of either sign. Every cycle's code, cal_code and done must match a reference search written from the Operation section above. A compare within 0.2 mV of the threshold may go either way, and the reference then allows both. `failures` counts the failed co-simulated cases and the RTL testbench's failed cases.
+
+`flow/flow.py` takes `rtl/cal_fsm.sv` through the stock OpenROAD flow for sky130hd (`$FLOW_HOME`, `/opt/orfs/flow` when unset) at 20 MHz into the run folder, and prints the violations left after routing (router DRC, antenna, slew and capacitance, unrouted nets and placement) and the worst setup and hold slack at the slow and fast corners. `make flow` runs it into `build/flow`, and the `flow` bench runs it in CI.
+
+We time the calibration logic at two of the kit's Liberty corners, ss_100C_1v60 for setup and ff_n40C_1v95 for hold, because the sky130hd Liberty stops there. The specification's 125 C and its supply range of 1.62 to 1.98 V lie outside both, so every check also carries a 5% derate on cells and nets (0.95 early, 1.05 late). The flow repairs both corners in one run, and each corner is then timed alone on the final parasitics.
+
 ## Use
 
 The main job is the whole-circuit calibration at the typical corner. It sweeps the 16 bank codes for S21, starts the logic three codes below the best one and runs the transistor circuit with the logic co-simulated in Icarus:
@@ -160,9 +184,11 @@ Records too long for CI each run every corner side by side, with their logs in `
 ## Required tools
 
 - `signoff`, the sign-off command of this machine. `make test` runs `signoff run` on `signoff/lna_core.toml`, `signoff/bank.toml`, `signoff/bias.toml` and `signoff/whetra.toml`, and the last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on `signoff/pending`.
-- ngspice 45 with XSPICE, KLU and d_cosim (Icarus through `ivlng`), Icarus Verilog 13, GNU make.
+- ngspice 45 with XSPICE, KLU, OSDI and d_cosim (Icarus through `ivlng`), Icarus Verilog 13, GNU make.
+- OpenVAF, which compiles the Verilog-A model.
+- OpenROAD-flow-scripts in `$FLOW_HOME` with the sky130hd platform, and the OpenROAD and Yosys that it calls.
 - Magic and Netgen (the sign-off's DRC, extraction and LVS) and KLayout with its Python module (DRC and the layout pictures).
-- Python 3.11 with numpy and pytest (`requirements.txt`).
+- Python 3.11 with numpy, pytest and matplotlib (`requirements.txt`).
 - The SKY130 PDK under `$PDK_ROOT` (sky130A).
 
 ## Repository
@@ -172,8 +198,10 @@ Records too long for CI each run every corner side by side, with their logs in `
 | `circuit/` | one SPICE subcircuit a block, and the top level |
 | `layout/` | one Magic Tcl script a drawn block |
 | `rtl/` | calibration logic and its testbench |
+| `model/` | Verilog-A model |
+| `flow/` | the logic's OpenROAD flow script, its settings and constraints |
 | `bench/` | ngspice decks, one a figure group |
-| `whetra/` | synthesis module, the calibration and well-junction bench scripts, the finger merge and the layout pictures |
+| `whetra/` | synthesis module, the calibration, model, logic and well-junction bench scripts, the finger merge and the datasheet and layout pictures |
 | `signoff/` | sign-off configurations (whole circuit and each drawn block), locked limits and the pending list |
 | `tests/` | pytest cases |
-| `doc/` | design review and notes on design failures |
+| `doc/` | datasheet, design review, calibration records and notes on design failures |
