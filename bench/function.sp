@@ -53,7 +53,9 @@ vreplay replay 0 pwl(0 0 {t_edge1 + 3.5*50n} 0 {t_edge1 + 3.5*50n + 100p} {vdd})
 * Equal thresholds keep X off the logic inputs, because Icarus takes 0-X-1 as two rising edges.
 .model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p
 .model to_gate dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
-.model fsm d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_fsm.vvp"] delay=100p
+* ngspice lowercases the path in sim_args, so the bench script copies the
+* compiled logic into the run folder and it is named here without a folder.
+.model fsm d_cosim simulation="ivlng" sim_args=["cal_fsm.vvp"] delay=100p
 ain [clk rst_n cmp s3 s2 s1 s0] [d_clk d_rst_n d_cmp d_s3 d_s2 d_s1 d_s0] to_logic
 afsm [d_clk d_rst_n d_cmp d_s3 d_s2 d_s1 d_s0]
 + [l_c3 l_c2 l_c1 l_c0 l_ta l_tb l_oos d_k3 d_k2 d_k1 d_k0 d_done] fsm

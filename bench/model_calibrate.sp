@@ -28,7 +28,9 @@ vs3 s3 0 {vdd*floor(start_code/8)}
 * Equal thresholds keep X off the logic inputs, because Icarus takes 0-X-1 as two rising edges.
 .model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p
 .model to_model dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
-.model fsm d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_fsm.vvp"] delay=100p
+* ngspice lowercases the path in sim_args, so the bench script copies the
+* compiled logic into the run folder and it is named here without a folder.
+.model fsm d_cosim simulation="ivlng" sim_args=["cal_fsm.vvp"] delay=100p
 ain [clk rst_n cmp s3 s2 s1 s0] [d_clk d_rst_n d_cmp d_s3 d_s2 d_s1 d_s0] to_logic
 afsm [d_clk d_rst_n d_cmp d_s3 d_s2 d_s1 d_s0]
 + [d_c3 d_c2 d_c1 d_c0 d_ta d_tb d_oos d_k3 d_k2 d_k1 d_k0 d_done] fsm

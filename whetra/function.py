@@ -11,6 +11,7 @@ import argparse
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -20,6 +21,7 @@ from whetra import chain_noise
 ROOT = Path(__file__).resolve().parents[1]
 SWEEP_DECK = ROOT / "bench" / "function_sweep.sp"
 CALIBRATION_DECK = ROOT / "bench" / "function.sp"
+LOGIC = ROOT / "build" / "rtl" / "cal_fsm.vvp"
 CODES = 16
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
@@ -198,6 +200,11 @@ def main(argv=None):
         sys.stderr.write(f"error: signoff's environment is incomplete ({error})\n")
         return 2
     (folder / ".spiceinit").write_text(SPICEINIT)
+    # ngspice lowercases d_cosim's sim_args, so the deck names the logic without a folder
+    if not LOGIC.is_file():
+        sys.stderr.write(f"error: {LOGIC} is missing; run make rtl first\n")
+        return 2
+    shutil.copyfile(LOGIC, folder / LOGIC.name)
     full = args.start_code is None and args.powerup_delay is None
 
     try:

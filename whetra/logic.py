@@ -214,11 +214,9 @@ def main(argv=None):
     parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     folder.mkdir(parents=True, exist_ok=True)
-    if not model.LOGIC.is_file():
-        sys.stderr.write(f"error: {model.LOGIC} is missing; run make rtl first\n")
-        return 2
     (folder / ".spiceinit").write_text(model.SPICEINIT)
     try:
+        model.copy_logic(folder)
         unknown, rtl_failures = run_rtl(folder)
         compiled = subprocess.run(["openvaf", str(model.MODEL_SOURCE), "-o",
                                    str(folder / "whetra.osdi")], capture_output=True, text=True)

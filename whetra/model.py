@@ -12,6 +12,7 @@ import math
 import os
 import random
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -378,6 +379,14 @@ def noisy_flips(decisions, offset):
 
 # RUNS
 
+def copy_logic(folder):
+    """Put the compiled logic into the run folder, where the decks name it
+    without a folder, because ngspice lowercases d_cosim's sim_args."""
+    if not LOGIC.is_file():
+        raise BenchError(f"{LOGIC} is missing; run make rtl first")
+    shutil.copyfile(LOGIC, folder / LOGIC.name)
+
+
 def header_at(header, temp, folder):
     """A copy of signoff's header with the circuit at another temperature."""
     text = Path(header).read_text()
@@ -467,11 +476,9 @@ def main(argv=None):
     except (KeyError, ValueError) as error:
         sys.stderr.write(f"error: signoff's environment is incomplete ({error})\n")
         return 2
-    if not LOGIC.is_file():
-        sys.stderr.write(f"error: {LOGIC} is missing; run make rtl first\n")
-        return 2
     (folder / ".spiceinit").write_text(SPICEINIT)
     try:
+        copy_logic(folder)
         return bench(folder, header, netlist, vdd, corner_temp)
     except (BenchError, chain_noise.ChainNoiseError) as error:
         sys.stderr.write(f"error: {error}\n")
