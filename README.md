@@ -151,7 +151,7 @@ The model bench (`python3 -m whetra.model`, bench `model` in `signoff/whetra.tom
 2. The detector with the bias and the track-and-hold as its load (`bench/model_detector.sp`) is auto-zeroed on the tank amplitude of code 8 and then stepped to 1.02, 0.98, 1.05 and 0.95 of it. The slope comes from the small steps, each swing from the large step on its side, and the envelope pole from the 63% point of one step.
 3. The decision chain's `.noise` deck gives the rms noise of a held difference, as the calibration bench estimates it.
 4. The model runs alone over the 16 codes at the corner's temperature and at -6.5 and 76 C, midway between the table's temperatures, and `s21_error_db` is its largest S21 difference from the transistor sweeps. At a table temperature the model returns its own table, so the midway points carry the figure.
-5. The logic (`build/rtl/cal_fsm.vvp`) runs in d_cosim against the model from reset, from every start code, with the comparator offset at +2 and -2 mV (the locked bound on the three-sigma offset). A seeded Gaussian term of the estimated rms noise (seed 20, one draw a cycle) is added at the decision. `cal_error_db` is the S21 that the end code gives up against the best code of the transistor sweep, and `cal_cycles` the cycle after reset release at which `done` rises, each the worst of every start and both signs. The bench also counts the decisions that the noise turned round.
+5. The logic (`build/rtl/cal_fsm.vvp`) runs in d_cosim against the model from reset, from every start code, with the comparator offset at +2 and -2 mV (the locked bound on the three-sigma offset). A Gaussian term of the estimated rms noise, one draw a cycle, is added at the decision. Its seed is fixed in the bench (20, combined with the start code and the offset sign), so every run draws the same record. `cal_error_db` is the S21 that the end code gives up against the best code of the transistor sweep, and `cal_cycles` the cycle after reset release at which `done` rises, each the worst of every start and both signs. The bench also counts the decisions that the noise turned round.
 6. From code 8 the same calibration runs at -40 and 125 C as well, and `gain_before*_db` and `gain_after*_db` give S21 at code 8 and at the end code for the datasheet's gain spread.
 
 ## Logic bench and flow
