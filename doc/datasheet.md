@@ -23,7 +23,7 @@ The Pi is sized by loss-aware synthesis, in which every reactance is solved with
 | rf_in | in | antenna, 50 ohm, DC-blocked on the macro |
 | rf_out | out | LNA output, 50 ohm |
 | clk | in | 20 MHz calibration clock |
-| rst_n | in | active-low reset; calibration starts at its release |
+| rst_n | in | active-low reset, calibration starts at its release |
 | start_code[3:0] | in | first bank code, tied to 8 in the product |
 | cal_code[3:0] | out | best bank code accepted so far |
 | done | out | asserted when the search has ended, until the next reset |
@@ -44,7 +44,7 @@ The Pi is sized by loss-aware synthesis, in which every reactance is solved with
 
 ## Electrical characteristics
 
-Every figure below comes from run "CI 8384490", the CI script on a clean clone of commit 8384490. The whole circuit is simulated with the drawn LNA core, bank and bias from their extraction (the core with capacitance only, its parallel fingers merged), and with the Pi's fixed capacitors, the lumped coils and the detection chain as schematics. This is "extracted" below. The rows marked "extracted, RC" are the same benches with the core's wire resistance as well (`make rf-rc`, part of CI). The rows marked "model" come from the behavioural model, whose parameters the model bench takes from transistor runs at the same corner. The noise figure and the noise ratios are estimates from `.noise`.
+Every figure below comes from run "CI 8384490", the CI script on a clean clone of commit 8384490. The whole circuit is simulated with the drawn LNA core, bank and bias from their extraction (the core with capacitance only, its parallel fingers merged), and with the Pi's fixed capacitors, the lumped coils and the detection chain as schematics. This is "extracted" below. The rows marked "extracted, RC" are the same benches with the core's wire resistance as well (`make rf-rc`, part of CI). The rows marked "model" come from the behavioural model, whose parameters the model bench takes from transistor runs at the same corner. The noise figure and the decision noise are estimates from `.noise`.
 
 Corners: tt (1.80 V, 27 C), ss_hot (ss, resistors and capacitors high, 1.62 V, 125 C), ss_cold (the same at -40 C) and ff_cold (ff, resistors and capacitors low, 1.98 V, -40 C).
 
