@@ -1,6 +1,5 @@
 import argparse
 import io
-import math
 import os
 import re
 import sys
@@ -24,27 +23,10 @@ CODE_BITS = ("v(code3)", "v(code2)", "v(code1)", "v(code0)")
 CAL_BITS = ("v(k3)", "v(k2)", "v(k1)", "v(k0)")
 
 
-class PlotError(Exception):
-    pass
-
-
-# PARSING
-
-def number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise PlotError(f"garbled {what}: {text!r}") from None
-    if not math.isfinite(value):
-        raise PlotError(f"{what} is not finite: {text!r}")
-    return value
-
-
-def best_code(s21):
-    """Code of highest S21; the lower code wins a tie, as in the benches."""
-    if len(s21) != CODES:
-        raise PlotError(f"expected {CODES} S21 values, got {len(s21)}")
-    return max(range(CODES), key=lambda code: (s21[code], -code))
+# The plots read the benches' logs, so they share the benches' parsers and errors
+PlotError = model.BenchError
+number = model.number
+best_code = model.best_code
 
 
 def printed_best(text, where):
@@ -116,26 +98,22 @@ def parse_frequency(text, where="the frequency log"):
 def read_calibration(text, vdd):
     """Bank code and cal_code for each cycle (cycle 0 is the last one in
     reset), the cycle at which done is first seen, and the held levels."""
-    try:
-        columns = model.read_trace(text)
-        supply = columns["v(rst_n)"][-1]
-        if abs(supply - vdd) > 0.02 * vdd:
-            raise PlotError(f"rst_n ends at {supply:.3f} V, not at the corner's {vdd:g} V")
-        first = model.FIRST_EDGE + model.PERIOD * (
-            math.floor((model.T_RELEASE - model.FIRST_EDGE) / model.PERIOD) + 1)
-        end = columns["time"][-1]
-        cycles, codes, cals, done = [], [], [], None
-        cycle = 0
-        while first + (cycle - 1) * model.PERIOD + 15e-9 <= end:
-            middle = first + (cycle - 1) * model.PERIOD + 15e-9
-            cycles.append(cycle)
-            codes.append(model.bits(columns, CODE_BITS, middle, vdd))
-            cals.append(model.bits(columns, CAL_BITS, middle, vdd))
-            if done is None and cycle > 0 and model.bits(columns, ("v(done)",), middle, vdd):
-                done = cycle
-            cycle += 1
-    except model.BenchError as error:
-        raise PlotError(str(error)) from None
+    columns = model.read_trace(text)
+    supply = columns["v(rst_n)"][-1]
+    if abs(supply - vdd) > 0.02 * vdd:
+        raise PlotError(f"rst_n ends at {supply:.3f} V, not at the corner's {vdd:g} V")
+    first = model.first_edge()
+    end = columns["time"][-1]
+    cycles, codes, cals, done = [], [], [], None
+    cycle = 0
+    while first + (cycle - 1) * model.PERIOD + 15e-9 <= end:
+        middle = first + (cycle - 1) * model.PERIOD + 15e-9
+        cycles.append(cycle)
+        codes.append(model.bits(columns, CODE_BITS, middle, vdd))
+        cals.append(model.bits(columns, CAL_BITS, middle, vdd))
+        if done is None and cycle > 0 and model.bits(columns, ("v(done)",), middle, vdd):
+            done = cycle
+        cycle += 1
     if len(cycles) < 2:
         raise PlotError("the trace ends before the first cycle after reset")
     return {

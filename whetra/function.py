@@ -41,16 +41,17 @@ class BenchError(RuntimeError):
     """A run that gave no usable answer."""
 
 
-def prepare(deck, header, netlist, vdd, params=None, lines=None):
+def prepare(deck, header, netlist, vdd, params=None, lines=None, top=True):
     """Deck text with the corner's models and cells, the given parameters and
-    the given replacements of whole lines."""
+    the given replacements of whole lines. With top, the deck must include
+    the top level."""
     title, body = deck.read_text().split("\n", 1)
     for old, new in (lines or {}).items():
         body, count = re.subn(rf"^{re.escape(old)}$", new, body, flags=re.MULTILINE)
         if count != 1:
             raise BenchError(f"{deck.name} has no single line {old!r}")
     include = ".include circuit/whetra.spice"
-    if include not in body:
+    if top and include not in body:
         raise BenchError(f"{deck.name} does not include the top level")
     body = body.replace(include, f".include {ROOT / 'circuit' / 'whetra.spice'}")
     body = body.replace("$ROOT", str(ROOT))

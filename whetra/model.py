@@ -18,7 +18,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from whetra import chain_noise
+from whetra import chain_noise, function
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCE = ROOT / "model" / "whetra.va"
@@ -50,8 +50,8 @@ LEVELS = 6                      # detector dwells: 1, 1.02, 0.98, 1.05, 0.95, 1 
 SWING_LIMIT = 10.0              # swing of a law that does not clip (V)
 
 
-class BenchError(RuntimeError):
-    """A run or an input that gives no usable answer."""
+BenchError = function.BenchError
+best_code = function.best_code
 
 
 # PARSING
@@ -83,13 +83,6 @@ def parse_sweep(log, pattern=SWEEP_LINE):
         if row[3] <= 0:
             raise BenchError(f"code {code} has a tank amplitude of {row[3]}")
     return [rows[code] for code in range(CODES)]
-
-
-def best_code(s21):
-    """Code of highest S21; the lower code wins a tie."""
-    if len(s21) != CODES:
-        raise BenchError(f"expected {CODES} values, got {len(s21)}")
-    return max(range(CODES), key=lambda code: (s21[code], -code))
 
 
 def parse_detector(log):
@@ -333,11 +326,16 @@ def bits(columns, names, time, vdd):
     return value
 
 
+def first_edge():
+    """The first rising clock edge after reset release (s)."""
+    return FIRST_EDGE + PERIOD * (math.floor((T_RELEASE - FIRST_EDGE) / PERIOD) + 1)
+
+
 def analyse(columns, vdd, offset, cycles=CYCLES):
     """Cycle-by-cycle record of one calibration: code, cal_code and done
     mid-cycle, and each decision's held difference and noise just before
     the edge at which the logic reads it."""
-    first = FIRST_EDGE + PERIOD * (math.floor((T_RELEASE - FIRST_EDGE) / PERIOD) + 1)
+    first = first_edge()
     record = []
     done_cycle = None
     decisions = []
@@ -398,40 +396,11 @@ def header_at(header, temp, folder):
     return path
 
 
-def prepare(deck, header, netlist, vdd, params=None):
-    title, body = deck.read_text().split("\n", 1)
-    body = body.replace(".include circuit/whetra.spice",
-                        f".include {ROOT / 'circuit' / 'whetra.spice'}")
-    body = body.replace("$ROOT", str(ROOT))
-    for name, value in (params or {}).items():
-        body, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value}", body,
-                              flags=re.MULTILINE)
-        if count != 1:
-            raise BenchError(f"{deck.name} has no single .param {name}")
-    head = [title, f".include {header}", f".include {netlist}", f".param vdd={vdd}",
-            ".options reltol=1e-4 klu"]
-    return "\n".join(head) + "\n" + body
-
-
-def run(text, name, folder):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                            text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit code {result.returncode}"
-        raise BenchError(f"{name}: ngspice failed ({detail}); see {folder / (name + '.log')}")
-    return log
-
-
 def run_all(jobs, folder):
     """Run (text, name) decks, WORKERS at a time; every failure is reported."""
     def one(job):
         try:
-            return job[1], run(job[0], job[1], folder), None
+            return job[1], function.run(job[0], job[1], folder), None
         except BenchError as error:
             return job[1], None, str(error)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -498,7 +467,7 @@ def bench(folder, header, netlist, vdd, corner_temp):
     sweep_temps = sorted({*TABLE_TEMPS, *check_temps})
     calibration_temps = sorted({corner_temp, TABLE_TEMPS[0], TABLE_TEMPS[-1]})
     headers = {temp: header_at(header, temp, folder) for temp in sweep_temps}
-    logs = run_all([(prepare(SWEEP_DECK, headers[temp], netlist, vdd), f"sweep_{label(temp)}")
+    logs = run_all([(function.prepare(SWEEP_DECK, headers[temp], netlist, vdd), f"sweep_{label(temp)}")
                     for temp in sweep_temps], folder)
     sweeps = {temp: parse_sweep(logs[f"sweep_{label(temp)}"]) for temp in sweep_temps}
 
@@ -506,11 +475,12 @@ def bench(folder, header, netlist, vdd, corner_temp):
     jobs = []
     for temp in TABLE_TEMPS:
         amp0 = EMF * sweeps[temp][START_MID][3]
-        jobs.append((prepare(DETECTOR_DECK, headers[temp], netlist, vdd, {"amp0": f"{amp0:.6g}"}),
+        jobs.append((function.prepare(DETECTOR_DECK, headers[temp], netlist, vdd,
+                                      {"amp0": f"{amp0:.6g}"}, top=False),
                      f"detector_{label(temp)}"))
     for temp in calibration_temps:
         best = best_code([row[0] for row in sweeps[temp]])
-        jobs.append((prepare(NOISE_DECK, headers[temp], netlist, vdd, {"code": best}),
+        jobs.append((function.prepare(NOISE_DECK, headers[temp], netlist, vdd, {"code": best}),
                      f"chain_noise_{label(temp)}"))
     logs = run_all(jobs, folder)
     laws, taus = {}, {}
