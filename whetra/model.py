@@ -536,9 +536,12 @@ def bench(folder, header, netlist, vdd, corner_temp):
         s21 = [row[0] for row in sweeps[temp]]
         best = best_code(s21)
         if result["done_cycle"] is None:
+            # A search still running at the end of the record misses the cycle row
+            # with one cycle more than the record, and is judged at its cal_code.
+            shortfall = s21[best] - s21[result["record"][-1]["cal"]]
+            cycles = CYCLES + 1
             print(f"{temp:g} C start {start} offset {sign * OFFSET * 1e3:+.1f} mV: "
-                  f"no end within {CYCLES} cycles")
-            shortfall, cycles = math.inf, math.inf
+                  f"no end within {CYCLES} cycles, cal_code {result['record'][-1]['cal']}")
         else:
             shortfall = s21[best] - s21[result["end_code"]]
             cycles = result["done_cycle"]
@@ -557,11 +560,10 @@ def bench(folder, header, netlist, vdd, corner_temp):
             decisions += len(result["decisions"])
         if start == START_MID:
             end = result["end_code"]
-            after = s21[end] if end is not None else -math.inf
+            after = s21[end if end is not None else result["record"][-1]["cal"]]
             before, worst_after = gains.get(temp, (s21[START_MID], math.inf))
             gains[temp] = (before, min(worst_after, after))
     for temp in calibration_temps:
-        law = laws.get(temp)
         print(f"{temp:g} C: decision noise {sigmas[temp] * 1e3:.3f} mV rms per held difference")
     for temp in TABLE_TEMPS:
         law = laws[temp]
