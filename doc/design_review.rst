@@ -23,7 +23,7 @@ First review
    * - 2
      - With the bank on C_R the S21 peak sits near 0.55 of the matched C_R, where S11 is only -8 to -11 dB, and the best code runs off the end of the bank.
      - high
-     - The bank is on C_L, where the S21 maximum and the S11 minimum coincide. With the drawn blocks the transistor sweep has S11 of -25.5 dB or better at the best code at every corner, and the best code lies between 3 and 5 (run CI 8384490, sparam and rf-rc sparam). The crossings were last run on the schematics.
+     - The bank is on C_L, where the S21 maximum and the S11 minimum coincide. With the drawn blocks the transistor sweep has S11 of -25.5 dB or better at the best code at every corner, and the best code lies between 3 and 5 (run CI f008eb1, sparam and rf-rc sparam). The crossings were last run on the schematics.
      - ``tests/test_match.py::test_shipped_peak_inside_codes_3_to_12``; sparam best_code at every corner
    * - 3
      - The S21 step near the best code is too small for a bare source-follower detector, so the search stops early or wanders.
@@ -127,7 +127,7 @@ The landed netlists, logic and calibration bench were reviewed against the slow 
 Calibration budgets at every corner
 -----------------------------------
 
-The plan's budgets for the calibration signal against the figures of the calibration bench, with the drawn core (capacitance only, fingers merged), bank and bias in the whole circuit (run CI 8384490, function; steps also from sparam and the synthesis). The noise ratio is an estimate from .noise.
+The plan's budgets for the calibration signal against the figures of the calibration bench, with the drawn core (capacitance only, fingers merged), bank and bias in the whole circuit (run CI f008eb1, function; steps also from sparam and the synthesis). The noise ratio is an estimate from .noise.
 
 .. list-table::
    :header-rows: 1

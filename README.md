@@ -77,47 +77,47 @@ A probe costs three cycles, so from three codes below the best code the first mo
 
 ## Results
 
-The whole circuit is simulated with the drawn blocks from their extraction: the LNA core with capacitance only and its parallel fingers merged (`make extract`), and the bank and the bias with capacitance. The Pi coil, the two off-core coils (lumped, Q = 5), the Pi's fixed MIMs and the detection chain are schematics, and the part of M1's well junction that extraction leaves out is added at the top level (226 fF). `make rf-rc` runs the RF rows again with the core's wire resistance (`bench/rf_rc.toml`). Every figure below comes from the CI script on a clean clone of commit 8384490 with an empty HOME (run "CI 8384490", 26 minutes on 8 cores). Its verdicts were SIGNOFF PASS for `lna_core`, SIGNOFF PASS for `bank`, SIGNOFF PASS for `bias` and SIGNOFF OPEN for `whetra`, where every failure is on `signoff/pending`. Every planted fault was caught: the start-up fault by the startup row, the bank's layout fault by LVS, the crossed detector coupling by the model's calibration row and the logic's swapped capacitor sense by the logic bench. The datasheet (`doc/datasheet.md`) gives every row at every corner and the gain spread before and after calibration. The records outside CI (runs "powerup", "calibrate-mid" and "crossings" in the calibration records note) were made on the schematics before the layout and have not been run again.
+The whole circuit is simulated with the drawn blocks from their extraction: the LNA core with capacitance only and its parallel fingers merged (`make extract`), and the bank and the bias with capacitance. The Pi coil, the two off-core coils (lumped, Q = 5), the Pi's fixed MIMs and the detection chain are schematics, and the part of M1's well junction that extraction leaves out is added at the top level (226 fF). `make rf-rc` runs the RF rows again with the core's wire resistance (`bench/rf_rc.toml`). Every figure below comes from the CI script on a clean clone of commit f008eb1 with an empty HOME (run "CI f008eb1", 26 minutes on 8 cores). Its verdicts were SIGNOFF PASS for `lna_core`, SIGNOFF PASS for `bank`, SIGNOFF PASS for `bias` and SIGNOFF OPEN for `whetra`, where every failure is on `signoff/pending`. Every planted fault was caught: the start-up fault by the startup row, the bank's layout fault by LVS, the crossed detector coupling by the model's calibration row and the logic's swapped capacitor sense by the logic bench. The datasheet (`doc/datasheet.md`) gives every row at every corner and the gain spread before and after calibration. The records outside CI (runs "powerup", "calibrate-mid" and "crossings" in the calibration records note) were made on the schematics before the layout and have not been run again.
 
 | Row | Limit | Worst figure | Where | Netlist | Run | Status |
 |---|---|---|---|---|---|---|
-| S11 at the best code | at most -8 dB | -25.5 dB | ff_cold | core C | CI 8384490, sparam | met |
-| S11 at the best code | at most -8 dB | -25.5 dB | ss_hot | core RC | CI 8384490, rf-rc sparam | met |
-| S21 at the best code | at least 9 dB | 11.53 dB | ss_hot | core C | CI 8384490, sparam | met |
-| S21 at the best code | at least 9 dB | 11.21 dB | ss_hot | core RC | CI 8384490, rf-rc sparam | met |
-| Noise figure, coils included | at most 7 dB | 5.10 dB | ss_hot | core C | CI 8384490, noise | met |
-| Noise figure, coils included | at most 7 dB | 5.64 dB | ss_hot | core RC | CI 8384490, rf-rc noise | met |
-| Input P1dB | at least -22 dBm | -20.1 dBm | ff_cold | core C | CI 8384490, compression | met |
-| Supply power, calibration running | at most 16 mW | 11.62 mW | tt | core C | CI 8384490, function | met |
-| Second move from best - 3, typical | at most 8 cycles | 7 | tt | core C | CI 8384490, function | met |
-| Second move from best - 3, every corner | at most 8 cycles | 7 | every corner | core C | CI 8384490, function | met |
-| Bias start-up, 1 us and 100 us ramps | at most 5 us | 0.589 us | ss_cold | core C | CI 8384490, startup | met |
-| Decision-chain offset, 3 sigma of 30 samples | within 2 mV | -1.15 to +1.20 mV | tt | core C | CI 8384490, comparator | met |
-| First S21 step from best - 3 (project row) | at least 0.010 dB | 0.0248 dB | tt | core C | CI 8384490, sparam | met |
-| Second S21 step from best - 3 (project row) | at least 0.006 dB | 0.0135 dB | ss_cold | core C | CI 8384490, sparam | met |
-| First S21 step from best - 3 (project row) | at least 0.010 dB | 0.0259 dB | ff_cold | core RC | CI 8384490, rf-rc sparam | met |
-| Second S21 step from best - 3 (project row) | at least 0.006 dB | 0.0166 dB | ff_cold | core RC | CI 8384490, rf-rc sparam | met |
-| First move, held difference over its noise (project row, estimate from .noise) | at least 3 | 2.02 | ss_hot | core C | CI 8384490, function | unmet, pending |
-| Second move, held difference over its noise (project row, estimate from .noise) | at least 2 | 2.96 | ss_cold | core C | CI 8384490, function | met |
-| Null-run difference over the held difference, first move (project row) | at most 0.25 | 0.369 | ss_hot | core C | CI 8384490, function | unmet, pending |
-| Null-run difference over the held difference, second move (project row) | at most 0.25 | 0.117 | tt | core C | CI 8384490, function | met |
-| Decision-chain Vds less Vdsat (project row) | at least 100 mV | 114 mV | ss_hot | core C | CI 8384490, function | met |
-| Calibration within 32 cycles, S21 short of the best code, every start code, offset +/-2 mV | at most 0.5 dB | 0.079 dB | ss_cold | model | CI 8384490, model | met |
-| Cycles from reset release until done, every start code | at most 32 | 31 | every corner | model | CI 8384490, model | met |
-| Model S21 against the transistors, worst code | at most 1 dB | 0.068 dB | ff_cold | model | CI 8384490, model | met |
-| Logic bench failures | 0 | 0 | | RTL and model | CI 8384490, logic | met |
-| Outputs unknown after reset (Icarus) | 0 | 0 | | RTL | CI 8384490, logic | met |
-| Violations after routing | 0 | 0 | | flow | CI 8384490, flow | met |
-| Setup and hold slack, slow corner, 5% derate | at least 0 ns | 4.10 and 0.55 ns | ss_100C_1v60 | flow | CI 8384490, flow | met |
-| Setup and hold slack, fast corner, 5% derate | at least 0 ns | 10.16 and 0.16 ns | ff_n40C_1v95 | flow | CI 8384490, flow | met |
-| S11 (stretch) | at most -12 dB | -25.5 dB | ff_cold | core C | CI 8384490, sparam | met |
-| IIP3 (stretch) | at least -10 dBm | -10.7 dBm at ff_cold, no figure at ss_hot and ss_cold | ff_cold | core C | CI 8384490, twotone | unmet, pending |
-| Rollett factor, 0.1 to 6 GHz (stretch) | above 1 | -0.82 | ss_hot | core C | CI 8384490, stability | unmet, pending |
-| Start-up at -40 and 125 C (stretch) | at most 5 us | 0.589 us | ss_hot temp=-40 | core C | CI 8384490, startup | met |
+| S11 at the best code | at most -8 dB | -25.5 dB | ff_cold | core C | CI f008eb1, sparam | met |
+| S11 at the best code | at most -8 dB | -25.5 dB | ss_hot | core RC | CI f008eb1, rf-rc sparam | met |
+| S21 at the best code | at least 9 dB | 11.53 dB | ss_hot | core C | CI f008eb1, sparam | met |
+| S21 at the best code | at least 9 dB | 11.21 dB | ss_hot | core RC | CI f008eb1, rf-rc sparam | met |
+| Noise figure, coils included | at most 7 dB | 5.10 dB | ss_hot | core C | CI f008eb1, noise | met |
+| Noise figure, coils included | at most 7 dB | 5.64 dB | ss_hot | core RC | CI f008eb1, rf-rc noise | met |
+| Input P1dB | at least -22 dBm | -20.1 dBm | ff_cold | core C | CI f008eb1, compression | met |
+| Supply power, calibration running | at most 16 mW | 11.62 mW | tt | core C | CI f008eb1, function | met |
+| Second move from best - 3, typical | at most 8 cycles | 7 | tt | core C | CI f008eb1, function | met |
+| Second move from best - 3, every corner | at most 8 cycles | 7 | every corner | core C | CI f008eb1, function | met |
+| Bias start-up, 1 us and 100 us ramps | at most 5 us | 0.589 us | ss_cold | core C | CI f008eb1, startup | met |
+| Decision-chain offset, 3 sigma of 30 samples | within 2 mV | -1.15 to +1.20 mV | tt | core C | CI f008eb1, comparator | met |
+| First S21 step from best - 3 (project row) | at least 0.010 dB | 0.0248 dB | tt | core C | CI f008eb1, sparam | met |
+| Second S21 step from best - 3 (project row) | at least 0.006 dB | 0.0135 dB | ss_cold | core C | CI f008eb1, sparam | met |
+| First S21 step from best - 3 (project row) | at least 0.010 dB | 0.0259 dB | ff_cold | core RC | CI f008eb1, rf-rc sparam | met |
+| Second S21 step from best - 3 (project row) | at least 0.006 dB | 0.0166 dB | ff_cold | core RC | CI f008eb1, rf-rc sparam | met |
+| First move, held difference over its noise (project row, estimate from .noise) | at least 3 | 2.02 | ss_hot | core C | CI f008eb1, function | unmet, pending |
+| Second move, held difference over its noise (project row, estimate from .noise) | at least 2 | 2.96 | ss_cold | core C | CI f008eb1, function | met |
+| Null-run difference over the held difference, first move (project row) | at most 0.25 | 0.369 | ss_hot | core C | CI f008eb1, function | unmet, pending |
+| Null-run difference over the held difference, second move (project row) | at most 0.25 | 0.117 | tt | core C | CI f008eb1, function | met |
+| Decision-chain Vds less Vdsat (project row) | at least 100 mV | 114 mV | ss_hot | core C | CI f008eb1, function | met |
+| Calibration within 32 cycles, S21 short of the best code, every start code, offset +/-2 mV | at most 0.5 dB | 0.079 dB | ss_cold | model | CI f008eb1, model | met |
+| Cycles from reset release until done, every start code | at most 32 | 31 | every corner | model | CI f008eb1, model | met |
+| Model S21 against the transistors, worst code | at most 1 dB | 0.068 dB | ff_cold | model | CI f008eb1, model | met |
+| Logic bench failures | 0 | 0 | | RTL and model | CI f008eb1, logic | met |
+| Outputs unknown after reset (Icarus) | 0 | 0 | | RTL | CI f008eb1, logic | met |
+| Violations after routing | 0 | 0 | | flow | CI f008eb1, flow | met |
+| Setup and hold slack, slow corner, 5% derate | at least 0 ns | 4.10 and 0.55 ns | ss_100C_1v60 | flow | CI f008eb1, flow | met |
+| Setup and hold slack, fast corner, 5% derate | at least 0 ns | 10.16 and 0.16 ns | ff_n40C_1v95 | flow | CI f008eb1, flow | met |
+| S11 (stretch) | at most -12 dB | -25.5 dB | ff_cold | core C | CI f008eb1, sparam | met |
+| IIP3 (stretch) | at least -10 dBm | -10.7 dBm at ff_cold, no figure at ss_hot and ss_cold | ff_cold | core C | CI f008eb1, twotone | unmet, pending |
+| Rollett factor, 0.1 to 6 GHz (stretch) | above 1 | -0.82 | ss_hot | core C | CI f008eb1, stability | unmet, pending |
+| Start-up at -40 and 125 C (stretch) | at most 5 us | 0.589 us | ss_hot temp=-40 | core C | CI f008eb1, startup | met |
 | Calibration from a supply ramp, reset 5 us after it | at most 8 cycles | 7 | every corner | schematics | powerup | met on the schematics |
 | Calibration from code 8, S21 given up and cycles | 0.5 dB, 32 cycles | 0.082 dB, 13 cycles | ss_hot, ff_cold | schematics | calibrate-mid | met on the schematics, but the search ends at code 8 at three corners (pending) |
 
-"Core C" is the core's capacitance extraction (with the drawn bank and bias), "core RC" the same with the core's wire resistance. The best code is 3 to 4 with the core's resistance and 4 to 5 without. The drawn blocks' own rows, each on its extracted netlist alone (run CI 8384490):
+"Core C" is the core's capacitance extraction (with the drawn bank and bias), "core RC" the same with the core's wire resistance. The best code is 3 to 4 with the core's resistance and 4 to 5 without. The drawn blocks' own rows, each on its extracted netlist alone (run CI f008eb1):
 
 | Block | Row | Limit | tt | ss_hot | ff_cold | Area |
 |---|---|---|---|---|---|---|
@@ -126,7 +126,7 @@ The whole circuit is simulated with the drawn blocks from their extraction: the 
 | Bank, kit well junction added | smallest code step over the mean | at least 0.9 | 0.991 | 0.992 | 0.990 | |
 | Bias | LNA mirror current | 97 to 140 uA | 99.4 | 104.6 | 103.3 | 3,327 um^2 |
 
-The calibration bench prints, at every corner, the first two S21 steps of its own sweep, the held differences of the first two moves (probe less best, at the track-and-hold), the same differences from the null run (bank inputs held at the start code, two winning decisions replayed to the logic), the held difference over its rms noise, the drift of det over the last cycle of reset and the gate's settling error at the hold edges. The noise ratio is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Run CI 8384490, function:
+The calibration bench prints, at every corner, the first two S21 steps of its own sweep, the held differences of the first two moves (probe less best, at the track-and-hold), the same differences from the null run (bank inputs held at the start code, two winning decisions replayed to the logic), the held difference over its rms noise, the drift of det over the last cycle of reset and the gate's settling error at the hold edges. The noise ratio is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Run CI f008eb1, function:
 
 | Corner | best code | step1, step2 (dB) | held_move1, held_move2 (mV) | null_move1, null_move2 (mV) | noise ratio 1, 2 | settle_drift_mv | chain margin (mV) | gate_settle_uv | power_mw |
 |---|---|---|---|---|---|---|---|---|---|

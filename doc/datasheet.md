@@ -44,7 +44,7 @@ The Pi is sized by loss-aware synthesis, in which every reactance is solved with
 
 ## Electrical characteristics
 
-Every figure below comes from run "CI 8384490", the CI script on a clean clone of commit 8384490. The whole circuit is simulated with the drawn LNA core, bank and bias from their extraction (the core with capacitance only, its parallel fingers merged), and with the Pi's fixed capacitors, the lumped coils and the detection chain as schematics. This is "extracted" below. The rows marked "extracted, RC" are the same benches with the core's wire resistance as well (`make rf-rc`, part of CI). The rows marked "model" come from the behavioural model, whose parameters the model bench takes from transistor runs at the same corner. The noise figure and the decision noise are estimates from `.noise`.
+Every figure below comes from run "CI f008eb1", the CI script on a clean clone of commit f008eb1. The whole circuit is simulated with the drawn LNA core, bank and bias from their extraction (the core with capacitance only, its parallel fingers merged), and with the Pi's fixed capacitors, the lumped coils and the detection chain as schematics. This is "extracted" below. The rows marked "extracted, RC" are the same benches with the core's wire resistance as well (`make rf-rc`, part of CI). The rows marked "model" come from the behavioural model, whose parameters the model bench takes from transistor runs at the same corner. The noise figure and the decision noise are estimates from `.noise`.
 
 Corners: tt (1.80 V, 27 C), ss_hot (ss, resistors and capacitors high, 1.62 V, 125 C), ss_cold (the same at -40 C) and ff_cold (ff, resistors and capacitors low, 1.98 V, -40 C).
 
@@ -118,7 +118,7 @@ A turned decision costs a move near the best code, where neighbouring codes diff
 
 ## Gain spread before and after calibration
 
-S21 at 1.8 GHz at the start code 8 (before) and at the end code of the calibration from code 8 (after, the lower of the two offset signs). Each corner's process and supply is run at the corner's own temperature and at both ends of the range, so ss_hot and ss_cold give the same two points. Transistor S21 at the end code of a model calibration, run "CI 8384490", model bench.
+S21 at 1.8 GHz at the start code 8 (before) and at the end code of the calibration from code 8 (after, the lower of the two offset signs). Each corner's process and supply is run at the corner's own temperature and at both ends of the range, so ss_hot and ss_cold give the same two points. Transistor S21 at the end code of a model calibration, run "CI f008eb1", model bench.
 
 | Process and supply | Temperature (C) | Before (dB) | After (dB) | End code (best code) |
 |---|---|---|---|---|
@@ -140,7 +140,7 @@ Over these points S21 spans 11.41 to 13.51 dB before calibration (2.10 dB) and 1
 
 ![Calibration from code 8 at tt on the model](plots/calibration.png)
 
-The S21 and S11 sweep comes from the sparam bench of run "CI 8384490", the frequency sweep from `bench/frequency.sp` (`make datasheet-plots`, run on the build folder of that run) and the calibration trajectory from the model bench's record from code 8 at tt with +2 mV of offset, in the same run. `make datasheet-plots` (`whetra/datasheet_plots.py`) writes all three.
+The S21 and S11 sweep comes from the sparam bench of run "CI f008eb1", the frequency sweep from `bench/frequency.sp` (`make datasheet-plots`, run on the build folder of that run) and the calibration trajectory from the model bench's record from code 8 at tt with +2 mV of offset, in the same run. `make datasheet-plots` (`whetra/datasheet_plots.py`) writes all three.
 
 ### Layout
 
