@@ -55,7 +55,7 @@ vpin8 pin8 0 0
 vpin9 pin9 0 0
 vpin10 pin10 0 0
 
-xdut rf_in rf_out clk code0 code1 code2 code3 track_a track_b oos cmp vdd 0 whetra
+xdut rf_in rf_out clk code0 code1 code2 code3 track_a track_b oos cmp vdd 0 vdd 0 whetra
 
 .control
 set num_threads=1

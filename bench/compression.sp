@@ -28,7 +28,7 @@ rswq rf_port2 rf_out 1m
 rswt rf_drive rf_in 1g
 rswl rf_out rf_load 1g
 
-xdut rf_in rf_out clk code0 code1 code2 code3 track_a track_b oos cmp vdd 0 whetra
+xdut rf_in rf_out clk code0 code1 code2 code3 track_a track_b oos cmp vdd 0 vdd 0 whetra
 
 .control
 set num_threads=1

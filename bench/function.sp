@@ -93,7 +93,7 @@ xk1 k1 0 0 vmon vmon k1_n sky130_fd_sc_hd__inv_1
 xk0 k0 0 0 vmon vmon k0_n sky130_fd_sc_hd__inv_1
 xdn done 0 0 vmon vmon done_n sky130_fd_sc_hd__inv_1
 
-xdut rf_in rf_out clk code0 code1 code2 code3 track_a track_b oos cmp vdd 0 whetra
+xdut rf_in rf_out clk code0 code1 code2 code3 track_a track_b oos cmp vdd 0 vdd 0 whetra
 
 .control
 set num_threads=1

@@ -23,7 +23,7 @@ vta track_a 0 0
 vtb track_b 0 0
 voos oos 0 0
 
-xdut rf_in rf_out clk code0 code1 code2 code3 track_a track_b oos cmp vdd 0 whetra
+xdut rf_in rf_out clk code0 code1 code2 code3 track_a track_b oos cmp vdd 0 vdd 0 whetra
 .control
 set num_threads=1
 op

@@ -19,7 +19,7 @@ vsrc rf_src 0 dc 0 ac 1
 rsrc rf_src rf_in 50
 rload rf_out 0 50 noisy=0
 
-xdut rf_in rf_out clk code0 code1 code2 code3 track_a track_b oos cmp vdd 0 whetra
+xdut rf_in rf_out clk code0 code1 code2 code3 track_a track_b oos cmp vdd 0 vdd 0 whetra
 
 .control
 set num_threads=1

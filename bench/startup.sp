@@ -18,7 +18,7 @@ voos oos 0 0
 rin rf_in 0 50
 rload rf_out 0 50
 
-xdut rf_in rf_out clk code0 code1 code2 code3 track_a track_b oos cmp vdd 0 whetra
+xdut rf_in rf_out clk code0 code1 code2 code3 track_a track_b oos cmp vdd 0 vdd 0 whetra
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-.subckt whetra rf_in rf_out clk code0 code1 code2 code3 track_a track_b oos cmp vdd vss
+.subckt whetra rf_in rf_out clk code0 code1 code2 code3 track_a track_b oos cmp vdd vss load_return source_return
 
 * SIGNAL PATH
 xcore rf_in pi_a gate src drain rf_out ilna vdd vss lna_core
@@ -6,9 +6,11 @@ xpi pi_a gate vss pi_match
 xbank pi_a code0 code1 code2 code3 vdd vss bank
 
 * COILS, OFF-CORE
-* The Pi's own coil is placed inside the generated pi_match netlist.
-xls src vss coil l=1.1n q=5 f0=1.8g
-xld drain vdd coil l=12n q=5 f0=1.8g
+* The Pi's own coil is placed inside the generated pi_match netlist. L_s
+* returns to the board's ground and L_d to the board's supply, each on the
+* board side of the supply pins' bond wires (source_return, load_return).
+xls src source_return coil l=1.1n q=5 f0=1.8g
+xld drain load_return coil l=12n q=5 f0=1.8g
 
 * M1'S WELL JUNCTION, THE PART EXTRACTION LEAVES OUT
 * The core's extraction gives M1's isolated p-well (1406 um^2, 160 um of edge,

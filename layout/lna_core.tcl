@@ -122,6 +122,13 @@ set m2_finger 5.6
 set m2_fingers 60
 set row_gap 1.4         ;# between the diffusions of neighbouring rows
 
+# The generator's metal 1 runs the whole length of every contact stripe by
+# default, so neighbouring source and drain stripes face each other along each
+# finger. In M2 that put 66 fF from drain to m1d, enough for a negative output
+# resistance above 5 GHz. Each stripe keeps metal 1 on the half that its own
+# via to metal 2 uses, as a percentage of the stripe (+ top, - bottom).
+set stripe_metal 40
+
 # INPUT DEVICE M1
 # Rows alternate the half that carries the source. Neighbouring rows then share
 # their metal 2 bands, and the top band is m1d, which runs straight up to M2.
@@ -132,7 +139,12 @@ set first_dy1 6.1
 set rows {}
 for {set row 0} {$row < $m1_rows} {incr row} {
     set dy1 [expr {$first_dy1 + $row * ($finger + $row_gap)}]
-    device sky130_fd_pr__nfet_01v8 xm1_$row $dx1 [expr {$dy1 - 0.44}] w $finger l 0.15 nf $m1_fingers guard 0
+    if {$row % 2 == 0} {
+        set vias [list viasrc +$stripe_metal viadrn -$stripe_metal]
+    } else {
+        set vias [list viasrc -$stripe_metal viadrn +$stripe_metal]
+    }
+    device sky130_fd_pr__nfet_01v8 xm1_$row $dx1 [expr {$dy1 - 0.44}] w $finger l 0.15 nf $m1_fingers guard 0 {*}$vias
     lappend rows [list $dy1 [expr {$row % 2 == 0}]]
 }
 set dx2 [expr {$dx1 + 0.29 + $pitch * $m1_fingers}]
@@ -250,7 +262,7 @@ ring ptap psc $s1x $s1y $s2x $s2y 0.8
 # Its guard ring shares the top side of the substrate ring, which keeps m1d short.
 set width2 [expr {0.29 + $pitch * $m2_fingers + 1.1}]
 set b2 [device sky130_fd_pr__nfet_01v8_lvt xm2 [expr {($dx1 + $dx2 - $width2) / 2.0}] [expr {$s2y + 0.12}] \
-    w $m2_finger l 0.15 nf $m2_fingers guard 1]
+    w $m2_finger l 0.15 nf $m2_fingers guard 1 viasrc +$stripe_metal viadrn -$stripe_metal]
 lassign $b2 b2x b2y b2x2 b2y2
 rect li [expr {$b2x + 0.2}] [expr {$s2y - 0.2}] [expr {$b2x2 - 0.2}] [expr {$b2y + 0.35}]
 set dx3 [expr {$b2x + 0.69}]

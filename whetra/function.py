@@ -30,7 +30,7 @@ FIGURES = ("move2_cycle", "power_mw", "held_move1_mv", "held_move2_mv", "settle_
            "gate_settle_uv")
 NULL_FIGURES = ("held_move1_mv", "held_move2_mv", "settle_drift_mv")
 MID_FIGURES = ("power_mw", "end_code")
-CALIBRATION_DUT = "xdut rf_in rf_out clk code0 code1 code2 code3 track_a track_b oos cmp vdd 0 whetra"
+CALIBRATION_DUT = "xdut rf_in rf_out clk code0 code1 code2 code3 track_a track_b oos cmp vdd 0 vdd 0 whetra"
 CALIBRATION_LOGIC_IN = "ain [clk rst_n cmp s3 s2 s1 s0] [d_clk d_rst_n d_cmp d_s3 d_s2 d_s1 d_s0] to_logic"
 SWEEP_LINE = re.compile(r"^sweep code (\d+) s21_db (\S+)\s*$")
 SUPPLY_LINE = "vdd vdd 0 {vdd}"
