@@ -58,6 +58,21 @@ echo "best_code = $&best"
 echo "s21_db = $&s21_best"
 echo "s11_db = $&s11_best"
 
+* PEAK OF S21 AT THE BEST CODE
+* 5 MHz steps over 1.5 to 2.1 GHz. A peak on either end of the sweep is
+* printed as that end, which misses the centring row anyway.
+alter vb0 dc = supply*(best - 2*floor(best/2))
+alter vb1 dc = supply*(floor(best/2) - 2*floor(best/4))
+alter vb2 dc = supply*(floor(best/4) - 2*floor(best/8))
+alter vb3 dc = supply*floor(best/8)
+sp lin 121 1.5g 2.1g
+let s21_mag = mag(s_2_1)
+let on_peak = s21_mag ge vecmax(s21_mag)
+let peak_ghz = vecmax(real(frequency)*on_peak)/1e9
+echo "peak_ghz = $&peak_ghz"
+destroy
+setplot op1
+
 * FIRST TWO MOVES FROM BEST - 3
 if best >= 3
   let step1_db = s21_code[best - 2] - s21_code[best - 3]

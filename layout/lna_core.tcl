@@ -378,7 +378,15 @@ set tap2 [mim xct2 $ct1_x $ct2_y 15 1 1]
 rect m3 [expr {$ct1_x + 2.0}] [expr {$ct1_y + 15.5}] [expr {$ct1_x + 3.8}] [expr {$ct1_y + 17.8}]
 stack 3 4 [expr {$ct1_x + 2.1}] [expr {$ct1_y + 16.2}] [expr {$ct1_x + 3.7}] [expr {$ct1_y + 17.7}]
 rect m4 [expr {$ct1_x + 2.0}] [expr {$ct1_y + 16.1}] [expr {$ct1_x + 3.8}] [lindex $tap2 1]
-rect m3 [expr {$ct1_x + 16.86}] [expr {$ct2_y + 1.0}] [expr {$cx0 - 0.1}] [expr {$ct2_y + 9.0}]
+
+# Output tap's return resistor between xct2's bottom plate and the vss sheet
+set rt_x [expr {$ct1_x + 18.5}]
+set rt_y [expr {$ct2_y + 0.5}]
+device sky130_fd_pr__res_generic_po xrt $rt_x $rt_y w 2.0 l 4.15 guard 0
+rect m3 [expr {$ct1_x + 16.86}] [expr {$rt_y + 6.4}] [expr {$rt_x + 2.0}] [expr {$rt_y + 8.35}]
+stack 1 3 [expr {$rt_x + 0.2}] [expr {$rt_y + 6.5}] [expr {$rt_x + 1.8}] [expr {$rt_y + 8.25}]
+rect m3 $rt_x [expr {$rt_y + 0.1}] [expr {$cx0 - 0.1}] [expr {$rt_y + 2.05}]
+stack 1 3 [expr {$rt_x + 0.2}] [expr {$rt_y + 0.2}] [expr {$rt_x + 1.8}] [expr {$rt_y + 1.95}]
 
 # DC block: bottom plates on rf_in keep their substrate capacitance off pi_a
 set block [mim xcdc 0 3.0 30 4 4]
