@@ -20,7 +20,7 @@ flow:
 # LAYOUT
 # Each script runs in its own folder under build/layout, where Magic leaves the
 # generated device cells, and writes the block's GDS into build/gds.
-LAYOUTS := lna_core bank bias
+LAYOUTS := lna_core bank bias decap
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUTS:%=build/gds/%.gds)
