@@ -22,6 +22,7 @@ cjunc src vdd 226f
 
 * BIAS
 xbias ilna idet ipre vdd vss bias
+xdecap vdd vss decap
 
 * DETECTION AND DECISION
 xdet drain det oos idet vdd vss detector
