@@ -41,12 +41,12 @@ xm1 m1d gate src src sky130_fd_pr__nfet_01v8 l=0.15 w=1728 nf=288 ad=290.34 as=2
 xm2 drain vdd m1d vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=336 nf=60 ad=57.06 as=55.44 pd=367.58 ps=355.80
 
 * OUTPUT TAP
-* The tap's shunt arm returns through 100 ohm, because in the package the
+* The tap's shunt arm returns through 150 ohm, because in the package the
 * on-chip vss sits 1 nH above the board and an undamped arm there gave the
-* output a negative resistance from 2 to 5 GHz. It costs about 0.45 dB of S21.
+* output a negative resistance from 2 to 5 GHz.
 xct1 drain rf_out sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5  ; 50 ohm tapped to the coil's own loss
 xct2 rf_out tap_return sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xrt tap_return vss sky130_fd_pr__res_generic_po w=2.0 l=4.15
+xrt tap_return vss sky130_fd_pr__res_generic_po w=2.0 l=6.2
 
 * SUPPLY BYPASS
 xcbyp1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25

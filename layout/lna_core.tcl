@@ -382,9 +382,9 @@ rect m4 [expr {$ct1_x + 2.0}] [expr {$ct1_y + 16.1}] [expr {$ct1_x + 3.8}] [lind
 # Output tap's return resistor between xct2's bottom plate and the vss sheet
 set rt_x [expr {$ct1_x + 18.5}]
 set rt_y [expr {$ct2_y + 0.5}]
-device sky130_fd_pr__res_generic_po xrt $rt_x $rt_y w 2.0 l 4.15 guard 0
-rect m3 [expr {$ct1_x + 16.86}] [expr {$rt_y + 6.4}] [expr {$rt_x + 2.0}] [expr {$rt_y + 8.35}]
-stack 1 3 [expr {$rt_x + 0.2}] [expr {$rt_y + 6.5}] [expr {$rt_x + 1.8}] [expr {$rt_y + 8.25}]
+set rt_top [lindex [device sky130_fd_pr__res_generic_po xrt $rt_x $rt_y w 2.0 l 6.2 guard 0] 3]
+rect m3 [expr {$ct1_x + 16.86}] [expr {$rt_top - 2.05}] [expr {$rt_x + 2.0}] [expr {$rt_top - 0.1}]
+stack 1 3 [expr {$rt_x + 0.2}] [expr {$rt_top - 1.95}] [expr {$rt_x + 1.8}] [expr {$rt_top - 0.2}]
 rect m3 $rt_x [expr {$rt_y + 0.1}] [expr {$cx0 - 0.1}] [expr {$rt_y + 2.05}]
 stack 1 3 [expr {$rt_x + 0.2}] [expr {$rt_y + 0.2}] [expr {$rt_x + 1.8}] [expr {$rt_y + 1.95}]
 
