@@ -96,11 +96,14 @@ signoff: all
 	test -z "$$failed" || { echo "error: signoff failed for$$failed" >&2; exit 1; }
 
 # RF ROWS WITH THE CORE'S WIRE RESISTANCE
-# Every corner side by side, sparam then noise; a missed row fails the target.
+# Every corner side by side, sparam, noise, stability and the package in
+# turn; a missed row fails the target.
 rf-rc: all
 	mkdir -p build/signoff
 	$(call corner_runs,bench/rf_rc.toml sparam,$(CORNERS),rf_rc_sparam)
 	$(call corner_runs,bench/rf_rc.toml noise,$(CORNERS),rf_rc_noise)
+	$(call corner_runs,bench/rf_rc.toml stability,$(CORNERS),rf_rc_stability)
+	$(call corner_runs,bench/rf_rc.toml package,$(CORNERS),rf_rc_package)
 
 # MAIN JOB: whole-circuit calibration at tt
 calibrate: all

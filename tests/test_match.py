@@ -133,6 +133,17 @@ def test_cli_failure_keeps_existing_output(tmp_path):
     assert out.read_text() == "keep\n"
 
 
+def test_cli_out_into_missing_folder(tmp_path):
+    out = tmp_path / "missing" / "pi.spice"
+    result = run_cli("pi", "--r2", "64", "--cdev", "1.5e-12", "--rv", "27.5", "--unit-mim", "1.5e-13",
+                     "--unit-cj", "4e-14", "--unit-q-on", "40", "--unit-q-off", "9", "--centre", "4",
+                     "--c-dc", "30e-12", "--out", str(out))
+    assert result.returncode == 2
+    assert "Traceback" not in result.stderr
+    assert "does not exist" in result.stderr
+    assert not out.parent.exists()
+
+
 # SHIPPED DESIGN
 
 @pytest.fixture(scope="module")

@@ -13,6 +13,7 @@ two series inductors summed into one coil (same paper, Section 4).
 
 import argparse
 import math
+import os
 import shlex
 import sys
 from dataclasses import dataclass
@@ -446,6 +447,10 @@ def main(argv=None):
             sys.stdout.write(f"l_nh = {sec.l * 1e9:.4f}\nc_pf = {sec.c * 1e12:.4f}\n")
             return 0
 
+        if args.out:
+            folder = os.path.dirname(os.path.abspath(args.out))
+            if not os.path.isdir(folder):
+                raise MatchError(f"the folder of --out does not exist: {folder}")
         design = design_from_args(args)
         pi = design.pi
         nominal = design.evaluate(design.centre)
@@ -467,8 +472,11 @@ def main(argv=None):
         if args.out:
             command = "python3 -m whetra.match " + " ".join(shlex.quote(a) for a in argv)
             text = pi_netlist(design, command)
-            with open(args.out, "w") as handle:
-                handle.write(text)
+            try:
+                with open(args.out, "w") as handle:
+                    handle.write(text)
+            except OSError as error:
+                raise MatchError(f"cannot write {args.out}: {error.strerror}") from None
         return 0
     except MatchError as error:
         sys.stderr.write(f"error: {error}\n")
