@@ -55,7 +55,7 @@ layout-plots: layout
 # the antenna node's 245 fF from the core's extraction (the DC block's bottom
 # plates and pi_a's wiring). C_L is met at code 4, and the virtual resistance
 # of 27.5 ohm keeps the loss under 2 dB.
-PI_ARGS := pi --r2 65.00 --cdev 1.6515e-12 --rv 27.5 \
+PI_ARGS := pi --r2 67.54 --cdev 1.6673e-12 --rv 27.5 \
 	--unit-mim 154.39e-15 --unit-cj 39.51e-15 --unit-q-on 42.04 --unit-q-off 8.64 --centre 4 --c-dc 30e-12 \
 	--c-port 245e-15 --out circuit/pi_match.spice
 

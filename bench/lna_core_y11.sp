@@ -15,8 +15,8 @@ rout rf_out 0 50
 * Coils as in circuit/coil.spice, Q = 5 at 1.8 GHz
 ls src src_loss 0.95n
 rls src_loss 0 2.149
-ld drain drain_loss 10.5n
-rld drain_loss vdd 23.75
+ld drain drain_loss 10.1n
+rld drain_loss vdd 22.85
 xdut rf_in pi_a gate src drain rf_out ibias vdd 0 lna_core
 
 * M1's p-well junction to the deep n-well, the part that extraction leaves out.

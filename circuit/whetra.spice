@@ -10,7 +10,7 @@ xbank pi_a code0 code1 code2 code3 vdd vss bank
 * returns to the board's ground and L_d to the board's supply, each on the
 * board side of the supply pins' bond wires (source_return, load_return).
 xls src source_return coil l=0.95n q=5 f0=1.8g
-xld drain load_return coil l=10.5n q=5 f0=1.8g
+xld drain load_return coil l=10.1n q=5 f0=1.8g
 
 * M1'S WELL JUNCTION, THE PART EXTRACTION LEAVES OUT
 * The core's extraction gives M1's isolated p-well (1406 um^2, 160 um of edge,
