@@ -18,7 +18,7 @@ First review
    * - 1
      - A Pi held to an input Q of 2.5 loses 3 to 4.5 dB with coils at Q = 5, so S21 at ss_hot falls below 9 dB and the noise figure at 125 C passes 7 dB.
      - high
-     - The Pi is bounded by its two-port loss (at most 2 dB). The drawn core gives R2 of 64.0 ohm with L_s at 1.1 nH, and a virtual resistance of 27.5 ohm gives 1.963 dB with the drawn bank and the antenna node's extracted 245 fF.
+     - The Pi is bounded by its two-port loss (at most 2 dB). The drawn core gives R2 of 67.5 ohm with L_s at 0.95 nH and L_d at 10.1 nH, and a virtual resistance of 27.5 ohm gives 1.995 dB with the drawn bank and the antenna node's extracted 245 fF.
      - ``tests/test_match.py::test_shipped_pi_loss``; sparam and noise at every corner
    * - 2
      - With the bank on C_R the S21 peak sits near 0.55 of the matched C_R, where S11 is only -8 to -11 dB, and the best code runs off the end of the bank.
@@ -123,6 +123,46 @@ The landed netlists, logic and calibration bench were reviewed against the slow 
      - high
      - Cases 2 and 5 together, and a null run, in which the bank's inputs are held at the start code while two winning decisions are replayed to the logic, to hold every artefact to a quarter of the held difference.
      - function at every corner (move2_cycle, null_move1_mv, null_move2_mv)
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan's next steps (the amplifier in its package, the calibration against a mismatched antenna and the drawn detection chain) were reviewed against the landed netlists, benches and records, with AC sweeps of the whole circuit against a VSWR 2:1 antenna and the CI's run times on a second machine. Cases 2, 3 and 4 are closed by the package, stability and run-time work below. Cases 1 and 5 belong to the calibration's next step and are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At antenna phases of 225 and 270 degrees the best shunt capacitance at pi_a lies below the node's floor of 0.82 pF, so no bank code reaches it, and a bank centred at code 7 or 8 would give steps under budget at MIM 0.85.
+     - high
+     - Not yet done. The bank keeps its best code near 4 and the search starts at code 8. The gain given up against the best possible shunt is still to be computed in ``whetra.match``, and the model bench has no antenna case yet.
+     - none yet; ``mid_scale_end_code`` stays on the pending list
+   * - 2
+     - A decoupled cascode gate cannot cure K = -0.82, because the stability bench already holds vdd ideal. The loop is inside the drawn core.
+     - high
+     - Found by removing each extracted coupling in turn: 66 fF from drain to m1d around the common-gate M2, from the kit generator's full-length metal 1 on every contact stripe. M1 and M2 now carry that metal 1 only where their own vias need it (failure note on the drawn core's output stability).
+     - stability at every corner in ``signoff/whetra.toml`` (core C) and in ``make rf-rc`` (core RC); ``k_min_package``
+   * - 3
+     - 1 nH on each supply pin with 5.1 pF of bypass resonates at 1.58 GHz, S11 passes -8 dB and the least Rollett factor is -0.26 at tt.
+     - high
+     - The pins are named with their returns (L_s to the board's ground through ``source_return``, L_d to the board's supply through ``load_return``). A drawn decoupling block (46 pF of MOS capacitance behind a 7 ohm leg) settles the vdd pin. It did not settle the vss pin, which carries the cascode's gate and every on-chip shunt, so the output tap's shunt arm returns through 150 ohm (failure note on the package's ground bond).
+     - package at every corner (``k_min_package``, ``s21_package_db``), also with the core's wire resistance; ``signoff/decap.toml``
+   * - 4
+     - A rule of half the time-out fails on a machine 2.8 times slower, where the calibration transients and the comparator samples timed out.
+     - high
+     - See the README's CI section for what was cut and each bench's longest run.
+     - the CI's per-bench run times
+   * - 5
+     - A third tracking cycle for a reverse probe leaves 0.43 of the 12 to 14 mV carry error, too little margin at ss_hot with +2 mV of offset and 3 mV rms of noise.
+     - medium
+     - Not yet done. The plan's fix (four tracking cycles for a reverse probe, nine compares) belongs to the search from the product's start.
+     - none yet; ``mid_scale_end_code`` stays on the pending list
 
 Calibration budgets at every corner
 -----------------------------------

@@ -22,21 +22,23 @@ The input Pi is sized by loss-aware synthesis. Each L-section is solved with the
 | Pi coil and capacitors (generated) | `circuit/pi_match.spice` | pi_a gate vss |
 | Bank on C_L | `circuit/bank.spice` | node b0 b1 b2 b3 vdd vss |
 | Constant-gm bias | `circuit/bias.spice` | ilna idet ipre vdd vss |
+| Supply decoupling | `circuit/decap.spice` | vdd vss |
 | Envelope detector | `circuit/detector.spice` | drain det oos idet vdd vss |
 | Track-and-hold | `circuit/track_hold.spice` | det hold_a hold_b track_a track_b vdd vss |
 | Preamplifier | `circuit/preamp.spice` | hold_a hold_b out_p out_n oos ipre vdd vss |
 | Latch | `circuit/latch.spice` | in_p in_n clk cmp vdd vss |
 | Coil model | `circuit/coil.spice` | a b (l, q, f0) |
-| Top level | `circuit/whetra.spice` | rf_in rf_out clk code0..3 track_a track_b oos cmp vdd vss |
+| Top level | `circuit/whetra.spice` | rf_in rf_out clk code0..3 track_a track_b oos cmp vdd vss load_return source_return |
 | Calibration logic | `rtl/cal_fsm.sv` | clk rst_n cmp start_code[3:0], code[3:0] track_a track_b oos cal_code[3:0] done |
 
 ## Layout
 
-The LNA core, the bank and the bias are drawn in Magic with the kit's device generators, one Tcl script a block (`layout/lna_core.tcl`, `layout/bank.tcl`, `layout/bias.tcl`). `make layout` writes their GDS into `build/gds`. The coils stay lumped models outside the core, and the detector, track-and-hold, preamplifier and latch are not drawn yet.
+The LNA core, the bank, the bias and the supply decoupling are drawn in Magic with the kit's device generators, one Tcl script a block (`layout/lna_core.tcl`, `layout/bank.tcl`, `layout/bias.tcl`, `layout/decap.tcl`). `make layout` writes their GDS into `build/gds`. The coils stay lumped models outside the core, and the detector, track-and-hold, preamplifier and latch are not drawn yet.
 
-- LNA core. M1 is three rows of 96 fingers of 6 um, every finger contacted at both ends, in an isolated p-well tied to its source inside a deep n-well on vdd. M2 (60 fingers of 5.6 um) sits straight above it, so m1d is short. Substrate taps ring both devices, and the DC block and output tap MIMs sit next to their nodes.
+- LNA core. M1 is three rows of 96 fingers of 6 um, every finger contacted at both ends, in an isolated p-well tied to its source inside a deep n-well on vdd. M2 (60 fingers of 5.6 um) sits straight above it, so m1d is short. Each contact stripe of M1 and M2 carries metal 1 only on the half that its via to metal 2 uses, which keeps 30 fF from drain to m1d (66 fF with the generator's full-length metal 1 made the output unstable above 5 GHz). Substrate taps ring both devices, and the DC block and output tap MIMs sit next to their nodes, with a 150 ohm poly resistor in the tap's return to vss.
 - Bank. Fifteen unit cells (a 154 fF MIM over a six-finger switch in its own p-well) in one row of 18 slots with a dummy at each end and one in the centre. The bits are spread as 3 2 3 1 3 2 3 0 D 3 2 3 1 3 2 3, and every unit reaches the node bus through the same wiring.
 - Bias. The matched pair and the mirror outputs are interdigitated with dummies, the degeneration resistor is one piece with dummies, and the start-up branch sits 15 um away in its own guard rings.
+- Decoupling. Eight rows, each an NMOS capacitor (5.6 pF) behind its own local-interconnect resistor (56 ohm), so the block puts 46 pF across the supply behind a 7 ohm leg.
 
 ![LNA core](doc/plots/lna_core_layout.png) ![Bank](doc/plots/bank_layout.png) ![Bias](doc/plots/bias_layout.png)
 
@@ -74,6 +76,21 @@ A probe costs three cycles, so from three codes below the best code the first mo
 | start_code[3:0] | in | first bank code, tied to 8 in the product |
 | cal_code[3:0] | out | best code accepted so far |
 | done | out | asserted when the search has ended, until the next reset |
+
+## Pins and package
+
+The coils are off-chip parts, and each returns on the board. The benches model the package as 1 nH and 0.1 ohm of bond wire on each supply pin, with the RF ports referred to the board's ground (`bench/package.sp`).
+
+| Pin | Connects to | Returns |
+|---|---|---|
+| vdd | on-chip supply, decoupled to vss by the decoupling block and the core's bypass | board supply, through its bond wire |
+| vss | on-chip ground: the Pi's shunt capacitors, the bank, the output tap's shunt arm, the bias and the detection chain | board ground, through its bond wire |
+| src | M1's source | L_s (0.95 nH) to the board's ground (`source_return`), on its own pin |
+| drain | the cascode's drain and the output tap | L_d (10.1 nH) to the board's supply (`load_return`) |
+| pi_a, gate | the Pi's two ends | the Pi coil L_pi between them |
+| rf_in, rf_out | the DC block and the output tap | 50 ohm ports on the board |
+
+In the package the on-chip vss sits a bond wire above the board. It is the return of the cascode's gate (through the decoupling) and of every on-chip shunt, so the output tap's shunt arm returns through 150 ohm to keep the output damped from 2 to 5 GHz. The decoupling block holds the vdd pin's resonance near 0.6 GHz.
 
 ## Results
 
