@@ -47,7 +47,7 @@ set num_threads=1
 save v(det) v(hold_a) v(hold_b) v(out_p) v(out_n) v(cmp)
 
 * NO STEP
-tran 30p 300n 0 30p
+tran 30p 275n 0 30p
 meas tran det_a avg v(det) from=149n to=150n
 meas tran det_b avg v(det) from=249n to=250n
 meas tran hold_a avg v(hold_a) from=272n to=274n
@@ -65,7 +65,7 @@ set level = "$&det_a"
 * STEP OF 0.01 DB
 alterparam delta = 0.00115
 reset
-tran 30p 300n 0 30p
+tran 30p 275n 0 30p
 meas tran det_a avg v(det) from=149n to=150n
 meas tran det_b avg v(det) from=249n to=250n
 meas tran hold_a avg v(hold_a) from=272n to=274n
@@ -80,34 +80,54 @@ let value = out_p-out_n
 set out1 = "$&value"
 
 * TRIM SEARCH
-* Bisection on the tone step around the preamp's own zero crossing. The window
-* spans about 2 mV at det either side, about ten latch offsets over the preamp
-* gain, so five steps resolve 0.1 mV.
+* Bisection on the tone step around the preamp's own zero crossing, over 32
+* cells that span about 2 mV at det either side, about ten latch offsets over
+* the preamp gain, so a cell is about 0.1 mV. The latch offset puts the trip
+* point in the middle 16 cells in nearly every sample, so those are searched
+* first, and an end cell of theirs sends the search on into the outer cells
+* on its side. The cell found is the one that a bisection of all 32 finds.
+* The search runs end at 300 ns, the rising edge at which the logic reads cmp.
 let value = -($out0)*0.00115/(($out1)-($out0))
 set center = "$&value"
-let value = ($center)-3e-4
-set low = "$&value"
-let value = ($center)+3e-4
-set high = "$&value"
-repeat 5
-  let value = (($low)+($high))/2
-  set middle = "$&value"
-  alterparam delta = $middle
-  reset
-  tran 30p 300n 0 30p
-  let cmp_wave = v(cmp)
-  let cmp_last = cmp_wave[length(cmp_wave)-1]
-  if cmp_last gt 0.9
-    set low = "$middle"
-  else
-    set high = "$middle"
+set cell = 1.875e-5
+set first = 8
+set last = 24
+set widened = 0
+repeat 8
+  let width = $last - $first
+  if width gt 1
+    let value = floor(($first + $last)/2)
+    set middle = "$&value"
+    let value = ($center) - 3e-4 + $middle*$cell
+    alterparam delta = $&value
+    reset
+    tran 30p 300n 0 30p
+    let cmp_wave = v(cmp)
+    let cmp_last = cmp_wave[length(cmp_wave)-1]
+    if cmp_last gt 0.9
+      set first = "$middle"
+    else
+      set last = "$middle"
+    end
+  end
+  let width = $last - $first
+  let edge = $first
+  if (width le 1) & ($widened eq 0)
+    set widened = 1
+    if edge eq 8
+      set first = 0
+      set last = 9
+    end
+    if edge eq 23
+      set last = 32
+    end
   end
 end
 
 * RESULTS
-* A trip point at the window edge means the window missed it
-let trip = (($low)+($high))/2
-let reach = abs(trip-($center))/3e-4
+* A trip point in an end cell may lie outside the cells
+let trip = ($center) - 3e-4 + ($first + 0.5)*$cell
+let edge = $first
 let offset_mv = 1000*(($diff0)+(($diff1)-($diff0))*trip/0.00115)
 let step_mv = 1000*(($diff1)-($diff0))
 let held_step_mv = 1000*(($held1)-($held0))
@@ -115,7 +135,7 @@ let systematic_mv = 1000*($diff0)
 let th_error_mv = 1000*(($held0)-($diff0))
 let preamp_gain = -(($out1)-($out0))/(($held1)-($held0))
 let det_level = $level
-if reach gt 0.98
+if (edge eq 0) | (edge eq 31)
   echo "trip point outside the search window, no offset figure"
 else
   echo "offset_mv = $&offset_mv"
