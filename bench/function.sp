@@ -9,7 +9,8 @@
 * the inverter output rises at 25 ns + k * 50 ns
 .param t_edge1={25n + 50n*(floor((t_release - 25n)/50n) + 1)}
 .param cycles=8
-.param t_stop={t_edge1 + (cycles + 0.5)*50n}
+* ends 2 ns after the last cycle is read mid-cycle
+.param t_stop={t_edge1 + (cycles - 0.5)*50n + 2n}
 .csparam t_stop = {t_stop}
 .csparam cycles = {cycles}
 * set by the calibration script
@@ -184,9 +185,13 @@ while k <= 6
 end
 
 * SUPPLY POWER WHILE CALIBRATING
+* The null run ends at cycle 6 and has no power figure.
 let t_end = t_edge1 + 6*period
-meas tran i_avg avg i(vdd) from=$&t_rel to=$&t_end
-let power_mw = -1000*supply*i_avg
+let power_mw = 0
+if t_end < t_stop
+  meas tran i_avg avg i(vdd) from=$&t_rel to=$&t_end
+  let power_mw = -1000*supply*i_avg
+end
 
 if move2_cycle > 0
   echo "move2_cycle = $&move2_cycle"
@@ -197,7 +202,9 @@ if done_cycle > 0
   echo "done_cycle = $&done_cycle"
 end
 echo "end_code = $&cal"
-echo "power_mw = $&power_mw"
+if power_mw > 0
+  echo "power_mw = $&power_mw"
+end
 echo "held_move1_mv = $&held_move1_mv"
 echo "held_move2_mv = $&held_move2_mv"
 echo "settle_drift_mv = $&settle_drift_mv"

@@ -1,10 +1,11 @@
 """Whole-circuit calibration bench.
 
 The logic runs in d_cosim, whose Icarus process serves one analysis only, so
-the S21 sweep that finds the best code comes first, and the calibration
-transient, its null run and the decision chain's noise deck then run side by
-side, each in an ngspice run of its own. signoff starts this once per corner
-with the corner's header and netlist in SIGNOFF_HEADER and SIGNOFF_NETLIST.
+the S21 sweep that finds the best code comes first. The calibration transient
+then runs beside the decision chain's noise deck and the null run, which
+follow each other, so a corner keeps two ngspice runs busy. signoff starts
+this once per corner with the corner's header and netlist in SIGNOFF_HEADER
+and SIGNOFF_NETLIST.
 """
 
 import argparse
@@ -14,6 +15,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from whetra import chain_noise
@@ -34,6 +36,7 @@ CALIBRATION_DUT = "xdut rf_in rf_out clk code0 code1 code2 code3 track_a track_b
 CALIBRATION_LOGIC_IN = "ain [clk rst_n cmp s3 s2 s1 s0] [d_clk d_rst_n d_cmp d_s3 d_s2 d_s1 d_s0] to_logic"
 SWEEP_LINE = re.compile(r"^sweep code (\d+) s21_db (\S+)\s*$")
 SUPPLY_LINE = "vdd vdd 0 {vdd}"
+NULL_CYCLES = 6                 # the null run's last figure is the compare of cycle 6
 RAMP = 1e-6                     # supply ramp of a power-up run (s)
 
 
@@ -79,26 +82,21 @@ def run(text, name, folder):
     return log
 
 
-def run_all(jobs, folder):
-    """Run (text, name) decks side by side, one ngspice process each."""
-    started = []
-    for text, name in jobs:
-        deck = folder / f"{name}.sp"
-        deck.write_text(text)
-        log = open(folder / f"{name}.log", "w")
-        started.append((name, log, subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
-                                                    stdout=log, stderr=subprocess.STDOUT)))
+def run_lanes(lanes, folder):
+    """Run lists of (text, name) decks side by side, the decks of each list
+    one after the other. Every failure is reported."""
     logs = {}
     failures = []
-    for name, log, process in started:
-        code = process.wait()
-        log.close()
-        text = (folder / f"{name}.log").read_text()
-        errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
-        if code != 0 or errors:
-            detail = errors[0] if errors else f"exit code {code}"
-            failures.append(f"{name}: ngspice failed ({detail}); see {folder / (name + '.log')}")
-        logs[name] = text
+
+    def lane(jobs):
+        for text, name in jobs:
+            try:
+                logs[name] = run(text, name, folder)
+            except BenchError as error:
+                failures.append(str(error))
+
+    with ThreadPoolExecutor(max_workers=len(lanes)) as pool:
+        list(pool.map(lane, lanes))
     if failures:
         raise BenchError("; ".join(failures))
     return logs
@@ -221,13 +219,13 @@ def main(argv=None):
         if args.powerup_delay is not None:
             params["t_release"] = f"{RAMP + args.powerup_delay:.4g}"
             lines[SUPPLY_LINE] = f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})"
-        jobs = [(prepare(CALIBRATION_DECK, header, netlist, vdd, params, lines), "calibrate")]
+        lanes = [[(prepare(CALIBRATION_DECK, header, netlist, vdd, params, lines), "calibrate")]]
         if full:
-            jobs.append((prepare(CALIBRATION_DECK, header, netlist, vdd, params,
-                                 calibration_lines(null=True)), "null"))
-            jobs.append((prepare(NOISE_DECK, header, netlist, vdd, {"code": best}),
-                         "chain_noise"))
-        logs = run_all(jobs, folder)
+            null_params = dict(params, cycles=NULL_CYCLES)
+            lanes.append([(prepare(NOISE_DECK, header, netlist, vdd, {"code": best}), "chain_noise"),
+                          (prepare(CALIBRATION_DECK, header, netlist, vdd, null_params,
+                                   calibration_lines(null=True)), "null")])
+        logs = run_lanes(lanes, folder)
         figures = parse_figures(logs["calibrate"])
         if full:
             null = parse_figures(logs["null"])
