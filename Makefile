@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/whetra.toml
 
-.PHONY: all rtl layout extract layout-plots pi test pytest rtl-test signoff rf-rc calibrate bench twotone powerup calibrate-mid crossings datasheet-plots flow clean
+.PHONY: all rtl layout extract layout-plots pi test pytest rtl-test signoff signoff-blocks signoff-whetra rf-rc calibrate bench twotone powerup calibrate-mid crossings datasheet-plots flow clean
 
 all: rtl layout extract
 
@@ -63,11 +63,16 @@ pi:
 	$(PYTHON) -m whetra.match $(PI_ARGS)
 
 # TESTS
-# The sign-off runs and the RF rows with wire resistance go side by side,
-# because the whole circuit's run leaves cores idle while its longest
-# benches finish.
+# The drawn blocks' configurations and the RF rows with wire resistance run
+# first, side by side, and the whole circuit's configuration then has the
+# machine to itself. Its calibration and model benches keep two ngspice runs
+# busy for each one that signoff counts, so anything run beside it loads the
+# cores past their number and stretches those benches toward their time-outs.
 test: all pytest rtl-test
-	$(MAKE) -j2 signoff rf-rc
+	@status=0; \
+	$(MAKE) --no-print-directory -j2 signoff-blocks rf-rc || status=1; \
+	$(MAKE) --no-print-directory signoff-whetra || status=1; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -77,23 +82,37 @@ rtl-test:
 	iverilog -g2012 -o build/rtl/tb_cal_fsm.vvp rtl/tb_cal_fsm.sv rtl/cal_fsm.sv
 	vvp -n build/rtl/tb_cal_fsm.vvp
 
-# Every configuration at once, each into its own log, printed in turn at the
-# end. A configuration that fails does not stop the others; the target fails
-# after all have finished.
+# Configurations side by side, each into its own log, printed in turn at the
+# end. A configuration that fails does not stop the others, and the target
+# fails after all have finished.
 BLOCK_CONFIGS := $(LAYOUTS:%=signoff/%.toml)
-signoff: all
+
+define signoff_runs
 	@mkdir -p build/signoff; \
-	pids=""; for config in $(BLOCK_CONFIGS) $(CONFIG); do \
+	pids=""; for config in $(1); do \
 	    name=$$(basename $$config .toml); \
 	    signoff run $$config > build/signoff/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	failed=""; set -- $(BLOCK_CONFIGS) $(CONFIG); for pid in $$pids; do \
+	failed=""; set -- $(1); for pid in $$pids; do \
 	    wait $$pid || failed="$$failed $$1"; shift; \
 	done; \
-	for config in $(BLOCK_CONFIGS) $(CONFIG); do \
+	for config in $(1); do \
 	    echo "==== signoff run $$config"; cat build/signoff/$$(basename $$config .toml).log; \
 	done; \
 	test -z "$$failed" || { echo "error: signoff failed for$$failed" >&2; exit 1; }
+endef
+
+signoff: all
+	@status=0; \
+	$(MAKE) --no-print-directory signoff-blocks || status=1; \
+	$(MAKE) --no-print-directory signoff-whetra || status=1; \
+	exit $$status
+
+signoff-blocks: all
+	$(call signoff_runs,$(BLOCK_CONFIGS))
+
+signoff-whetra: all
+	$(call signoff_runs,$(CONFIG))
 
 # RF ROWS WITH THE CORE'S WIRE RESISTANCE
 # Every corner side by side, sparam then noise; a missed row fails the target.

@@ -40,7 +40,7 @@ CYCLES = 34
 PERIOD = 50e-9
 FIRST_EDGE = 25e-9              # clock rises at FIRST_EDGE + k * PERIOD
 T_RELEASE = 300e-9
-WORKERS = 3
+WORKERS = 2                     # ngspice runs at once; signoff counts the bench as one
 
 SWEEP_LINE = re.compile(r"^sweep code (\d+) s21 (\S+) s11 (\S+) nf (\S+) tank (\S+)$")
 LEVEL_LINE = re.compile(r"^level (\d) (\S+) (\S+)$")
