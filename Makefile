@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/whetra.toml
 
-.PHONY: all rtl layout extract layout-plots pi test pytest rtl-test signoff signoff-blocks signoff-whetra rf-rc calibrate bench twotone powerup calibrate-mid crossings datasheet-plots flow clean
+.PHONY: all rtl layout extract layout-plots pi test pytest rtl-test signoff signoff-blocks signoff-whetra rf-rc rf-rc-in-turn calibrate bench twotone powerup calibrate-mid crossings datasheet-plots flow clean
 
 all: rtl layout extract
 
@@ -63,16 +63,14 @@ pi:
 	$(PYTHON) -m whetra.match $(PI_ARGS)
 
 # TESTS
-# The drawn blocks' configurations and the RF rows with wire resistance run
-# first, side by side, and the whole circuit's configuration then has the
-# machine to itself. Its calibration and model benches keep two ngspice runs
-# busy for each one that signoff counts, so anything run beside it loads the
-# cores past their number and stretches those benches toward their time-outs.
+# The calibration and model benches keep two ngspice runs busy for each one
+# that signoff counts, so the whole circuit's configuration is given two cores
+# fewer than the machine has. The RF rows with wire resistance run beside it
+# one corner at a time, which keeps the cores at about their number.
+WHETRA_CORES := $(shell cores=$$(nproc); echo $$(( cores > 3 ? cores - 2 : 1 )))
+
 test: all pytest rtl-test
-	@status=0; \
-	$(MAKE) --no-print-directory -j2 signoff-blocks rf-rc || status=1; \
-	$(MAKE) --no-print-directory signoff-whetra || status=1; \
-	exit $$status
+	$(MAKE) --no-print-directory -j2 signoff rf-rc-in-turn
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -91,7 +89,7 @@ define signoff_runs
 	@mkdir -p build/signoff; \
 	pids=""; for config in $(1); do \
 	    name=$$(basename $$config .toml); \
-	    signoff run $$config > build/signoff/$$name.log 2>&1 & pids="$$pids $$!"; \
+	    signoff run $(2) $$config > build/signoff/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	failed=""; set -- $(1); for pid in $$pids; do \
 	    wait $$pid || failed="$$failed $$1"; shift; \
@@ -112,7 +110,7 @@ signoff-blocks: all
 	$(call signoff_runs,$(BLOCK_CONFIGS))
 
 signoff-whetra: all
-	$(call signoff_runs,$(CONFIG))
+	$(call signoff_runs,$(CONFIG),-j $(WHETRA_CORES))
 
 # RF ROWS WITH THE CORE'S WIRE RESISTANCE
 # Every corner side by side, sparam then noise; a missed row fails the target.
@@ -120,6 +118,11 @@ rf-rc: all
 	mkdir -p build/signoff
 	$(call corner_runs,bench/rf_rc.toml sparam,$(CORNERS),rf_rc_sparam)
 	$(call corner_runs,bench/rf_rc.toml noise,$(CORNERS),rf_rc_noise)
+
+rf-rc-in-turn: all
+	mkdir -p build/signoff
+	$(call corner_runs_in_turn,bench/rf_rc.toml sparam,$(CORNERS),rf_rc_sparam)
+	$(call corner_runs_in_turn,bench/rf_rc.toml noise,$(CORNERS),rf_rc_noise)
 
 # MAIN JOB: whole-circuit calibration at tt
 calibrate: all
@@ -150,6 +153,16 @@ define corner_runs
 	done; \
 	failed=""; for pid in $$pids; do wait $$pid || failed="yes"; done; \
 	for corner in $(2); do tail -n 4 build/signoff/$(3)_$$corner.log; done; \
+	test -z "$$failed"
+endef
+
+# The same, one corner after the other
+define corner_runs_in_turn
+	@failed=""; for corner in $(2); do \
+	    signoff sim $(1) --corner $$corner --out build/signoff/$(3)_$$corner \
+	        > build/signoff/$(3)_$$corner.log 2>&1 || failed="yes"; \
+	    tail -n 4 build/signoff/$(3)_$$corner.log; \
+	done; \
 	test -z "$$failed"
 endef
 
