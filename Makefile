@@ -126,6 +126,8 @@ rf-rc-in-turn: all
 	mkdir -p build/signoff
 	$(call corner_runs_in_turn,bench/rf_rc.toml sparam,$(CORNERS),rf_rc_sparam)
 	$(call corner_runs_in_turn,bench/rf_rc.toml noise,$(CORNERS),rf_rc_noise)
+	$(call corner_runs_in_turn,bench/rf_rc.toml stability,$(CORNERS),rf_rc_stability)
+	$(call corner_runs_in_turn,bench/rf_rc.toml package,$(CORNERS),rf_rc_package)
 
 # MAIN JOB: whole-circuit calibration at tt
 calibrate: all
