@@ -70,15 +70,16 @@ alter rswp r = 1g
 alter rswq r = 1g
 alter rswt r = 1m
 alter rswl r = 1m
-* The step is a hundredth of a period, which linearize keeps as its grid.
-tran 5.5555556p 500n 0 5.5555556p
+* The step is a fiftieth of a period, which linearize keeps as its grid. A
+* hundredth moved P1dB by 0.01 dB at tt and took 1.65 times as long.
+tran 11.111111p 500n 0 11.111111p
 * linearize opens a new plot, so the constants follow it
 linearize v(rf_out)
 let period = 1/1.8e9
 let dwell = 36*period
 let steps = 25
 let first = -28
-let sample = period/100
+let sample = period/50
 let phase = 2*pi*1.8e9*time
 let vc = v(rf_out)*cos(phase)
 let vs = v(rf_out)*sin(phase)
@@ -89,7 +90,7 @@ let pin_dbm = vector(25)
 let k = 0
 while k < steps
   let i0 = floor((k*dwell + 24*period)/sample + 0.5)
-  let i1 = i0 + 12*100 - 1
+  let i1 = i0 + 12*50 - 1
   let ac = mean(vc[i0,i1])
   let as = mean(vs[i0,i1])
   let amp = 2*sqrt(ac^2 + as^2)
