@@ -70,8 +70,8 @@ alter rswp r = 1g
 alter rswq r = 1g
 alter rswt r = 1m
 alter rswl r = 1m
-* The step is a fiftieth of a period, which linearize keeps as its grid. A
-* hundredth moved P1dB by 0.01 dB at tt and took 1.65 times as long.
+* The step is a fiftieth of a period, which linearize keeps as its grid. At
+* tt it moved P1dB by 0.006 dB against a hundredth, in 0.6 of the time.
 tran 11.111111p 500n 0 11.111111p
 * linearize opens a new plot, so the constants follow it
 linearize v(rf_out)
