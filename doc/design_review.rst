@@ -127,7 +127,7 @@ The landed netlists, logic and calibration bench were reviewed against the slow 
 Review of the plan beyond the specification
 -------------------------------------------
 
-The plan's next steps (the amplifier in its package, the calibration against a mismatched antenna and the drawn detection chain) were reviewed against the landed netlists, benches and records, with AC sweeps of the whole circuit against a VSWR 2:1 antenna and the CI's run times on a second machine. Cases 2, 3 and 4 are closed by the package, stability and run-time work below. Cases 1 and 5 belong to the calibration's next step and are still open.
+The plan's next steps (the amplifier in its package, the calibration against a mismatched antenna and the drawn detection chain) were reviewed against the landed netlists, benches and records, with AC sweeps of the whole circuit against a VSWR 2:1 antenna and the CI's run times on a second machine. Cases 2 and 3 are closed by the package and stability work below, and case 4 only in part. Cases 1 and 5 belong to the calibration's next step and are still open.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,7 @@ The plan's next steps (the amplifier in its package, the calibration against a m
    * - 4
      - A rule of half the time-out fails on a machine 2.8 times slower, where the calibration transients and the comparator samples timed out.
      - high
-     - See the README's CI section for what was cut and each bench's longest run.
+     - Partly done. The comparator, calibration, model and compression benches were made cheaper and the test target runs fewer simulations at once (README, CI run time). Run CI 985917c still took 41.7 minutes here, and the calibration bench's longest run (610 s) is over a third of its 20 minute time-out.
      - the CI's per-bench run times
    * - 5
      - A third tracking cycle for a reverse probe leaves 0.43 of the 12 to 14 mV carry error, too little margin at ss_hot with +2 mV of offset and 3 mV rms of noise.
@@ -167,7 +167,7 @@ The plan's next steps (the amplifier in its package, the calibration against a m
 Calibration budgets at every corner
 -----------------------------------
 
-The plan's budgets for the calibration signal against the figures of the calibration bench, with the drawn core (capacitance only, fingers merged), bank and bias in the whole circuit (run CI f008eb1, function; steps also from sparam and the synthesis). The noise ratio is an estimate from .noise.
+The plan's budgets for the calibration signal against the figures of the calibration bench, with the drawn core (capacitance only, fingers merged), bank, bias and decoupling in the whole circuit (run CI 985917c, function; steps also from sparam and the synthesis). The noise ratio is an estimate from .noise.
 
 .. list-table::
    :header-rows: 1
@@ -180,28 +180,28 @@ The plan's budgets for the calibration signal against the figures of the calibra
      - ff_cold
    * - First two S21 steps from best-3 (dB)
      - at least 0.010 and 0.006
-     - 0.0248, 0.0137
-     - 0.0282, 0.0151
-     - 0.0270, 0.0135
-     - 0.0273, 0.0177
+     - 0.0323, 0.0211
+     - 0.0283, 0.0147
+     - 0.0410, 0.0271
+     - 0.0206, 0.0121
    * - Held difference, first and second move (mV)
      - at least 8 typical, 4 worst
-     - 13.04, 13.80
-     - 5.79, 9.28
-     - 7.34, 5.38
-     - 30.84, 21.82
+     - 19.49, 18.29
+     - 8.45, 9.17
+     - 14.62, 16.03
+     - 24.71, 14.55
    * - Null-run difference, first and second move (mV)
      - at most a quarter of the held difference
-     - -0.72, 1.62
-     - -2.14, -0.48
-     - -1.64, -0.39
-     - 2.63, 0.88
+     - -0.48, -0.09
+     - -0.40, -0.42
+     - -0.08, 0.19
+     - 2.53, 0.34
    * - Held difference over its rms noise
      - at least 3 and 2
-     - 4.31, 3.92
-     - 2.02, 2.96
-     - 4.20, 2.96
-     - 8.35, 5.70
+     - 6.32, 5.48
+     - 2.91, 2.93
+     - 8.18, 8.19
+     - 6.52, 3.84
    * - Decision-chain Vds less Vdsat (mV)
      - at least 100
      - 238
@@ -211,9 +211,9 @@ The plan's budgets for the calibration signal against the figures of the calibra
    * - det drift over the last cycle of reset (mV)
      - small against the held difference
      - 0.20
-     - 0.40
-     - 0.46
-     - 0.05
+     - 0.43
+     - 0.49
+     - 0.06
    * - Second move after reset release (cycles)
      - 7
      - 7
@@ -221,8 +221,8 @@ The plan's budgets for the calibration signal against the figures of the calibra
      - 7
      - 7
 
-In the synthesis the steps are 0.0207 and 0.0137 dB at MIM factor 0.85, the worst of the three factors.
+In the synthesis the steps are 0.0153 and 0.0083 dB at MIM factor 0.85, the worst of the three factors.
 
-- Every budget is met at every corner except at ss_hot, where the first move's noise ratio is 2.02 and its null-run share is 0.37, and the held differences under 8 mV at ss_hot and ss_cold, which still meet the 4 mV worst-corner budget. From code 1 to code 2 the first move at ss_hot holds only 5.79 mV with the drawn bank, against 7.92 mV with the schematic bank, and its null run gives -2.14 mV. Both rows are on the pending list.
+- Every budget is met at every corner except the first move's noise ratio at ss_hot, 2.91 against 3, which is on the pending list. In run CI f008eb1, before the core's stripe metal, the damped tap and the new Pi, it was 2.02 and the first move's null-run share at ss_hot was 0.37. With the new core and Pi the first move at ss_hot holds 8.45 mV and its null run gives -0.40 mV. Why the null run shrank has not been analysed.
 - With the schematic blocks (run CI 2b841bb) the first move's noise ratio at ss_hot was 2.71, and the null run was largest at ff_cold (a share of 0.19). The attempts on the detector's noise are in the failure note on detector noise.
-- The gate's settling error at the hold edges is 4.9 to 9.2 uV. Its former 30 uV budget is replaced by the null run, which counts the gate with every other artefact.
+- The gate's settling error at the hold edges is 7.4 to 17.7 uV (run CI 985917c). Its former 30 uV budget is replaced by the null run, which counts the gate with every other artefact.
