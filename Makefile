@@ -115,19 +115,20 @@ signoff-whetra: all
 # RF ROWS WITH THE CORE'S WIRE RESISTANCE
 # Every corner side by side, sparam, noise, stability and the package in
 # turn; a missed row fails the target.
+RF_RC_BENCHES := sparam noise stability package
+
+define newline
+
+
+endef
+
 rf-rc: all
 	mkdir -p build/signoff
-	$(call corner_runs,bench/rf_rc.toml sparam,$(CORNERS),rf_rc_sparam)
-	$(call corner_runs,bench/rf_rc.toml noise,$(CORNERS),rf_rc_noise)
-	$(call corner_runs,bench/rf_rc.toml stability,$(CORNERS),rf_rc_stability)
-	$(call corner_runs,bench/rf_rc.toml package,$(CORNERS),rf_rc_package)
+	$(foreach bench,$(RF_RC_BENCHES),$(call corner_runs,bench/rf_rc.toml $(bench),$(CORNERS),rf_rc_$(bench))$(newline))
 
 rf-rc-in-turn: all
 	mkdir -p build/signoff
-	$(call corner_runs_in_turn,bench/rf_rc.toml sparam,$(CORNERS),rf_rc_sparam)
-	$(call corner_runs_in_turn,bench/rf_rc.toml noise,$(CORNERS),rf_rc_noise)
-	$(call corner_runs_in_turn,bench/rf_rc.toml stability,$(CORNERS),rf_rc_stability)
-	$(call corner_runs_in_turn,bench/rf_rc.toml package,$(CORNERS),rf_rc_package)
+	$(foreach bench,$(RF_RC_BENCHES),$(call corner_runs_in_turn,bench/rf_rc.toml $(bench),$(CORNERS),rf_rc_$(bench))$(newline))
 
 # MAIN JOB: whole-circuit calibration at tt
 calibrate: all
