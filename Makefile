@@ -34,14 +34,20 @@ build/gds/%.gds: layout/%.tcl
 	test -s build/layout/$*/$*.gds || { echo "error: layout/$*.tcl wrote no $*.gds" >&2; exit 1; }
 	cp build/layout/$*/$*.gds $@
 
-# The core with capacitance only and its parallel fingers merged, for the
-# whole circuit's transients (signoff/whetra.toml)
-extract: build/extracted/lna_core_merged.spice
+# The drawn blocks with capacitance only and their parallel fingers merged,
+# for the whole circuit's configuration (signoff/whetra.toml): the core's 348
+# fingers, the decap's 352 and the bank's 124 would otherwise make up most of
+# the transistors that every whole-circuit transient evaluates at each step.
+# The RF rows are run again with the core's wire resistance by make rf-rc
+# (bench/rf_rc.toml), and each block's own configuration signs off its own
+# extraction.
+DRAWN := lna_core bank bias decap
+extract: $(DRAWN:%=build/extracted/%_merged.spice)
 
-build/extracted/lna_core_merged.spice: build/gds/lna_core.gds bench/extract.toml whetra/merge_fingers.py
-	rm -f build/extracted/lna_core.spice
-	signoff extract bench/extract.toml lna_core
-	$(PYTHON) -m whetra.merge_fingers build/extracted/lna_core.spice $@
+build/extracted/%_merged.spice: build/gds/%.gds bench/extract.toml whetra/merge_fingers.py
+	rm -f build/extracted/$*.spice
+	signoff extract bench/extract.toml $*
+	$(PYTHON) -m whetra.merge_fingers build/extracted/$*.spice $@
 
 # Pictures for the README and the datasheet, committed with this rule as their generator
 layout-plots: layout

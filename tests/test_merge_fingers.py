@@ -36,6 +36,15 @@ def test_resistance_extraction_is_refused():
         merge_fingers.merge(NETLIST.replace("C0 d vss 1.5f", "R0 d d__1 0.5"))
 
 
+def test_resistor_devices_are_kept():
+    text = merge_fingers.merge(NETLIST.replace(
+        "C0 d vss 1.5f", "R7 vdd g sky130_fd_pr__res_generic_l1 w=2.4 l=11\n"
+                         "Rfloat0 stub 0 1e15\nC0 d vss 1.5f"))
+    assert "R7 vdd g sky130_fd_pr__res_generic_l1 w=2.4 l=11" in text
+    assert "Rfloat0 stub 0 1e15" in text
+    assert len([line for line in text.splitlines() if line.startswith("Xm")]) == 2
+
+
 def test_unknown_parameter_is_refused():
     with pytest.raises(merge_fingers.MergeError):
         merge_fingers.merge(NETLIST.replace("w=5.6", "w=5.6 nf=2"))

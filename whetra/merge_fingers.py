@@ -4,9 +4,11 @@ Extracted with capacitance only, every finger of a device sits on the same
 four nets, so fingers of one model and size are joined into one instance with
 m set to their count. Drain and source are put in one order first, with their
 areas and perimeters, and the instance carries the mean diffusion of its
-fingers, so the total junction area and edge stay the same. A netlist with
-wire resistance is refused, because its fingers do
-not share nets.
+fingers, so the total junction area and edge stay the same. Resistor devices
+of the kit (a model name after the two nets) and the teraohm paths that the
+extraction gives a floating net are kept as they are. A netlist with wire
+resistance (any other value after the two nets) is refused, because its
+fingers do not share nets.
 """
 
 import argparse
@@ -17,6 +19,9 @@ from pathlib import Path
 
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\S+)\s+(.*)$")
 PARAMETER = re.compile(r"(\w+)=(\S+)")
+DEVICE_RESISTOR = re.compile(r"^[Rr]\S*\s+\S+\s+\S+\s+sky130_fd_pr__res_\S+")
+RESISTOR_VALUE = re.compile(r"^[Rr]\S*\s+\S+\s+\S+\s+(\S+)\s*$")
+FLOATING_PATH = 1e12            # ohm; a path this large only gives a floating net its DC level
 SUFFIX = {"": 1.0, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -33,8 +38,12 @@ def number(text):
 
 def merge(text):
     lines = text.splitlines()
-    if any(line[:1] in ("R", "r") for line in lines):
-        raise MergeError("the netlist has wire resistors; merge only a capacitance extraction")
+    for line in lines:
+        if line[:1] in ("R", "r") and not DEVICE_RESISTOR.match(line):
+            value = RESISTOR_VALUE.match(line)
+            if not value or number(value.group(1)) < FLOATING_PATH:
+                raise MergeError("the netlist has wire resistors; merge only a capacitance "
+                                 f"extraction ({line.strip()!r})")
     groups = OrderedDict()
     first_line = None
     others = []
