@@ -156,7 +156,7 @@ The plan's next steps (the amplifier in its package, the calibration against a m
    * - 4
      - A rule of half the time-out fails on a machine 2.8 times slower, where the calibration transients and the comparator samples timed out.
      - high
-     - Partly done. The comparator, calibration, model and compression benches were made cheaper and the test target runs fewer simulations at once (README, CI run time). Run CI 985917c still took 41.7 minutes here, and the calibration bench's longest run (610 s) is over a third of its 20 minute time-out.
+     - Done. The comparator, calibration, model and compression benches were made cheaper and the test target runs fewer simulations at once. Run CI 985917c still took 41.7 minutes here, with the calibration bench's longest run (610 s) over a third of its 20 minute time-out, because the whole circuit evaluated every finger of the bank, the bias and the decoupling block. With their fingers merged, run CI cedbccf took 20.7 minutes and every bench's longest run is within a third of its time-out (README, CI run time; failure note on whole-circuit run time).
      - the CI's per-bench run times
    * - 5
      - A third tracking cycle for a reverse probe leaves 0.43 of the 12 to 14 mV carry error, too little margin at ss_hot with +2 mV of offset and 3 mV rms of noise.
@@ -167,7 +167,7 @@ The plan's next steps (the amplifier in its package, the calibration against a m
 Calibration budgets at every corner
 -----------------------------------
 
-The plan's budgets for the calibration signal against the figures of the calibration bench, with the drawn core (capacitance only, fingers merged), bank, bias and decoupling in the whole circuit (run CI 985917c, function; steps also from sparam and the synthesis). The noise ratio is an estimate from .noise.
+The plan's budgets for the calibration signal against the figures of the calibration bench, with the drawn core (capacitance only, fingers merged), bank, bias and decoupling in the whole circuit (run CI cedbccf, function; steps also from sparam and the synthesis). The noise ratio is an estimate from .noise.
 
 .. list-table::
    :header-rows: 1
@@ -180,28 +180,28 @@ The plan's budgets for the calibration signal against the figures of the calibra
      - ff_cold
    * - First two S21 steps from best-3 (dB)
      - at least 0.010 and 0.006
-     - 0.0323, 0.0211
-     - 0.0283, 0.0147
-     - 0.0410, 0.0271
-     - 0.0206, 0.0121
+     - 0.0323, 0.0210
+     - 0.0284, 0.0142
+     - 0.0410, 0.0270
+     - 0.0206, 0.0120
    * - Held difference, first and second move (mV)
      - at least 8 typical, 4 worst
-     - 19.49, 18.29
-     - 8.45, 9.17
-     - 14.62, 16.03
-     - 24.71, 14.55
+     - 19.49, 18.25
+     - 8.35, 9.11
+     - 14.62, 16.04
+     - 24.75, 14.44
    * - Null-run difference, first and second move (mV)
      - at most a quarter of the held difference
-     - -0.48, -0.09
-     - -0.40, -0.42
-     - -0.08, 0.19
-     - 2.53, 0.34
+     - -0.43, -0.15
+     - -0.37, -0.42
+     - -0.16, 0.25
+     - 2.53, 0.37
    * - Held difference over its rms noise
      - at least 3 and 2
-     - 6.32, 5.48
-     - 2.91, 2.93
+     - 6.32, 5.46
+     - 2.88, 2.89
      - 8.18, 8.19
-     - 6.52, 3.84
+     - 6.53, 3.81
    * - Decision-chain Vds less Vdsat (mV)
      - at least 100
      - 238
@@ -223,6 +223,6 @@ The plan's budgets for the calibration signal against the figures of the calibra
 
 In the synthesis the steps are 0.0153 and 0.0083 dB at MIM factor 0.85, the worst of the three factors.
 
-- Every budget is met at every corner except the first move's noise ratio at ss_hot, 2.91 against 3, which is on the pending list. In run CI f008eb1, before the core's stripe metal, the damped tap and the new Pi, it was 2.02 and the first move's null-run share at ss_hot was 0.37. With the new core and Pi the first move at ss_hot holds 8.45 mV and its null run gives -0.40 mV. Why the null run shrank has not been analysed.
+- Every budget is met at every corner except the first move's noise ratio at ss_hot, 2.88 against 3, which is on the pending list. In run CI f008eb1, before the core's stripe metal, the damped tap and the new Pi, it was 2.02 and the first move's null-run share at ss_hot was 0.37. With the new core and Pi the first move at ss_hot holds 8.35 mV and its null run gives -0.37 mV. Why the null run shrank has not been analysed.
 - With the schematic blocks (run CI 2b841bb) the first move's noise ratio at ss_hot was 2.71, and the null run was largest at ff_cold (a share of 0.19). The attempts on the detector's noise are in the failure note on detector noise.
-- The gate's settling error at the hold edges is 7.4 to 17.7 uV (run CI 985917c). Its former 30 uV budget is replaced by the null run, which counts the gate with every other artefact.
+- The gate's settling error at the hold edges is 8.4 to 17.6 uV (run CI cedbccf). Its former 30 uV budget is replaced by the null run, which counts the gate with every other artefact.

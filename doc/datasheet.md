@@ -44,7 +44,7 @@ The Pi is sized by loss-aware synthesis, in which every reactance is solved with
 
 ## Electrical characteristics
 
-Every figure below comes from run "CI 985917c", the CI script on a clean clone of commit 985917c. The whole circuit is simulated with the drawn LNA core, bank, bias and decoupling from their extraction (the core with capacitance only, its parallel fingers merged), and with the Pi's fixed capacitors, the lumped coils and the detection chain as schematics. This is "extracted" below. The rows marked "extracted, RC" are the same benches with the core's wire resistance as well (`make rf-rc`, part of CI). The rows marked "model" come from the behavioural model, whose parameters the model bench takes from transistor runs at the same corner. The noise figure and the decision noise are estimates from `.noise`.
+Every figure below comes from run "CI cedbccf", the CI script on a clean clone of commit cedbccf. The whole circuit is simulated with the drawn LNA core, bank, bias and decoupling from their extraction (capacitance only, parallel fingers merged), and with the Pi's fixed capacitors, the lumped coils and the detection chain as schematics. This is "extracted" below. The rows marked "extracted, RC" are the same benches with the core's wire resistance as well (`make rf-rc`, part of CI). The rows marked "model" come from the behavioural model, whose parameters the model bench takes from transistor runs at the same corner. The noise figure and the decision noise are estimates from `.noise`.
 
 Corners: tt (1.80 V, 27 C), ss_hot (ss, resistors and capacitors high, 1.62 V, 125 C), ss_cold (the same at -40 C) and ff_cold (ff, resistors and capacitors low, 1.98 V, -40 C).
 
@@ -81,13 +81,14 @@ With 1 nH and 0.1 ohm of bond wire on each supply pin, L_s returned to the board
 
 | Parameter | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| Best code | | 3 | 2 | 2 | 6 | extracted |
+| Best code | | 4 | 2 | 3 | 6 | extracted |
+| Best code | | 3 | 1 | 2 | 5 | extracted, RC |
 | S21 at the best code (dB) | at least 9 | 14.40 | 12.97 | 13.05 | 15.20 | extracted |
 | S21 at the best code (dB) | at least 9 | 13.97 | 12.70 | 12.76 | 14.50 | extracted, RC |
 | Least Rollett factor, 0.1 to 6 GHz | above 1 | 2.51 | 2.58 | 2.41 | 1.96 | extracted |
 | Least Rollett factor, 0.1 to 6 GHz | above 1 | 2.60 | 2.96 | 2.91 | 2.18 | extracted, RC |
 
-In the package S21 is 1.3 to 2.0 dB higher and the best code one to two codes lower than on an ideal supply, because the vss bond wire is shared by the input shunts, the output tap and the cascode's gate. The calibration finds the best code in the package as it does on the bench. The on-chip decoupling block holds the supply rail's peak impedance to 9.2 to 10.3 ohm between 0.1 and 6 GHz (its own configuration).
+In the package S21 is 1.3 to 2.0 dB higher and the best code up to two codes lower than on an ideal supply, because the vss bond wire is shared by the input shunts, the output tap and the cascode's gate. The calibration finds the best code in the package as it does on the bench. The on-chip decoupling block holds the supply rail's peak impedance to 9.2 to 10.3 ohm between 0.1 and 6 GHz (its own configuration).
 
 The logic's own rows, from the same run:
 
@@ -135,7 +136,7 @@ A turned decision costs a move near the best code, where neighbouring codes diff
 
 ## Gain spread before and after calibration
 
-S21 at 1.8 GHz at the start code 8 (before) and at the end code of the calibration from code 8 (after, the lower of the two offset signs). Each corner's process and supply is run at the corner's own temperature and at both ends of the range, so ss_hot and ss_cold give the same two points. Transistor S21 at the end code of a model calibration, run "CI 985917c", model bench.
+S21 at 1.8 GHz at the start code 8 (before) and at the end code of the calibration from code 8 (after, the lower of the two offset signs). Each corner's process and supply is run at the corner's own temperature and at both ends of the range, so ss_hot and ss_cold give the same two points. Transistor S21 at the end code of a model calibration, run "CI cedbccf", model bench.
 
 | Process and supply | Temperature (C) | Before (dB) | After (dB) |
 |---|---|---|---|
@@ -157,7 +158,7 @@ Over these points S21 spans 11.40 to 13.16 dB before calibration (1.76 dB) and 1
 
 ![Calibration from code 8 at tt on the model](plots/calibration.png)
 
-The S21 and S11 sweep comes from the sparam bench of run "CI 985917c", the frequency sweep from `bench/frequency.sp` (`make datasheet-plots`, run on the build folder of that run) and the calibration trajectory from the model bench's record from code 8 at tt with +2 mV of offset, in the same run. `make datasheet-plots` (`whetra/datasheet_plots.py`) writes all three.
+The S21 and S11 sweep comes from the sparam bench of run "CI cedbccf", the frequency sweep from `bench/frequency.sp` (`make datasheet-plots`, run on the build folder of that run) and the calibration trajectory from the model bench's record from code 8 at tt with +2 mV of offset, in the same run. `make datasheet-plots` (`whetra/datasheet_plots.py`) writes all three.
 
 ### Layout
 
