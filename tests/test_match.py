@@ -228,3 +228,182 @@ def test_top_level_has_no_second_pi_coil():
     coils = [words for words in instances if "coil" in words]
     assert coils, "the top level lost its other coils"
     assert not [words for words in coils if {"pi_a", "gate"} <= set(words)]
+
+
+# ANTENNA AND BANK FLOOR
+
+def test_antenna_impedance_known_answers():
+    assert match.antenna_impedance(2, 0) == pytest.approx(100)
+    assert match.antenna_impedance(2, 180) == pytest.approx(25)
+    assert match.antenna_impedance(1, 123) == pytest.approx(50)
+    gamma = (match.antenna_impedance(2, 225) - 50) / (match.antenna_impedance(2, 225) + 50)
+    assert abs(gamma) == pytest.approx(1 / 3)
+    assert math.degrees(math.atan2(gamma.imag, gamma.real)) % 360 == pytest.approx(225)
+
+
+def test_transducer_gain_known_answers():
+    through = [("series_z", 0.0, None)]
+    # A VSWR 2 source straight into 50 ohm delivers 1 - |G|^2 of its available power.
+    for phase in (0, 45, 225, 270):
+        gain = match.transducer_gain_db(through, match.antenna_impedance(2, phase), 50)
+        assert gain == pytest.approx(10 * math.log10(8 / 9), abs=1e-9)
+    # 50 + j50 into 50 ohm: 4 R_s R_l / |Z_s + Z_l|^2 = 0.8
+    assert match.transducer_gain_db(through, 50 + 50j, 50) == pytest.approx(10 * math.log10(0.8))
+    # A conjugate load takes all of it.
+    assert match.transducer_gain_db(through, 30 + 20j, 30 - 20j) == pytest.approx(0, abs=1e-9)
+
+
+def test_transducer_gain_agrees_with_evaluate_for_a_real_source():
+    pi = match.pi_match(50, 64, 27.5)
+    elements = pi.elements()
+    assert match.transducer_gain_db(elements, 50, 64) == pytest.approx(
+        match.evaluate(elements, 50, 64).s21_db)
+
+
+def test_maximise_finds_a_known_peak():
+    x, value = match._maximise(lambda x: 3 - (x - 1.2345) ** 2, -10, 10)
+    assert x == pytest.approx(1.2345, abs=1e-5)
+    assert value == pytest.approx(3)
+
+
+def test_extended_bank_holds_the_bank_at_its_codes():
+    bank = match.Bank(154.39e-15, 39.51e-15, 42.04, 8.64)
+    for code in (0, 4, 15):
+        assert bank.extended_admittance(code) == pytest.approx(bank.admittance(code))
+    below = bank.extended_admittance(-3)
+    assert below.imag < bank.admittance(0).imag
+    assert below.real > 0
+
+
+def test_bank_with_no_conductance_left_is_refused():
+    # Off units far lossier than on units: the conductance runs out just past code 15.
+    bank = match.Bank(154e-15, 40e-15, 1e6, 2)
+    with pytest.raises(match.MatchError):
+        bank.extended_admittance(1000)
+
+
+@pytest.fixture(scope="module")
+def matched_floor(shipped):
+    design, _ = shipped
+    return design, design.bank_floor(1, 0)
+
+
+def test_matched_antenna_gives_the_50_ohm_sweep(matched_floor):
+    design, row = matched_floor
+    assert row.code == design.best_code()
+    assert row.code_gain_db == pytest.approx(design.evaluate(row.code).s21_db, abs=1e-9)
+
+
+def test_matched_antenna_loses_only_the_code_step(matched_floor):
+    design, row = matched_floor
+    # Inside the bank's range the extended optimum lies within one code of the
+    # best code, and the loss is under a code step.
+    assert abs(row.best_code - row.code) < 1
+    s21 = [result.s21_db for result in design.sweep()]
+    assert 0 <= row.loss_db < abs(s21[row.code + 1] - s21[row.code])
+    assert row.loss_db < 0.005
+
+
+def test_bank_floor_best_code_follows_the_code_sweep(shipped):
+    design, _ = shipped
+    z_source = match.antenna_impedance(2, 90)
+    gains = [design.antenna_gain_db(z_source, code) for code in range(16)]
+    row = design.bank_floor(2, 90)
+    assert row.code == max(range(16), key=gains.__getitem__)
+    assert row.code_gain_db == pytest.approx(max(gains))
+    assert row.best_gain_db >= row.code_gain_db
+
+
+@pytest.fixture(scope="module")
+def shipped_floor(shipped):
+    design, _ = shipped
+    return design, {phase: design.bank_floor(2, phase) for phase in match.ANTENNA_PHASES}
+
+
+def test_shipped_worst_phase_is_below_the_floor(shipped_floor):
+    design, rows = shipped_floor
+    worst = max(rows.values(), key=lambda row: row.loss_db)
+    assert worst.phase == 225
+    assert worst.code == 0
+    assert worst.floor_capacitance == pytest.approx(0.822e-12, abs=0.005e-12)
+    assert worst.best_capacitance < 0.1e-12
+    assert worst.loss_db == pytest.approx(0.167, abs=0.005)
+
+
+def test_shipped_floor_matters_only_at_225_and_270(shipped_floor):
+    _, rows = shipped_floor
+    for phase, row in rows.items():
+        if phase in (225, 270):
+            assert row.code == 0
+            assert row.best_capacitance < row.floor_capacitance - 0.4e-12
+            assert row.loss_db > 0.05
+        else:
+            assert row.loss_db < 0.005
+
+
+@pytest.mark.parametrize("factor", [0.9, 1.1])
+def test_shipped_floor_with_the_coil_off_nominal(shipped, factor):
+    design, _ = shipped
+    row = design.bank_floor(2, 225, factor)
+    assert row.code == 0
+    assert 0.1 < row.loss_db < 0.3
+
+
+@pytest.mark.parametrize("vswr,phase,factor", [
+    (0.5, 0, 1.0), (-2, 0, 1.0), ("abc", 0, 1.0), (math.inf, 0, 1.0),
+    (2, math.nan, 1.0), (2, "east", 1.0), (2, 0, 0), (2, 0, -1.1)])
+def test_bank_floor_rejects_bad_input(shipped, vswr, phase, factor):
+    design, _ = shipped
+    with pytest.raises(match.MatchError):
+        design.bank_floor(vswr, phase, factor)
+
+
+def test_cli_bank_floor_table():
+    result = run_cli("bank-floor", "--netlist", str(PI_NETLIST), "--phases", "225,270",
+                     "--coil-factors", "1")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert "budgets = met" in lines
+    rows = [line.split() for line in lines if line.split()[:1] == ["1.00"]]
+    assert [row[1] for row in rows] == ["225", "270"]
+    assert [row[2] for row in rows] == ["0", "0"]
+    assert float(rows[0][-1]) == pytest.approx(0.167, abs=0.005)
+
+
+def test_cli_bank_floor_takes_the_design_options(shipped):
+    _, words = shipped
+    index = words.index("--out")
+    options = words[1:index] + words[index + 2:]
+    by_options = run_cli("bank-floor", *options, "--phases", "225", "--coil-factors", "1")
+    by_netlist = run_cli("bank-floor", "--netlist", str(PI_NETLIST), "--phases", "225",
+                         "--coil-factors", "1")
+    assert by_options.returncode == 0, by_options.stderr
+    assert by_options.stdout == by_netlist.stdout
+
+
+@pytest.mark.parametrize("args", [
+    ["--vswr", "0.5"],
+    ["--vswr", "abc"],
+    ["--phases", "0,,90"],
+    ["--phases", "nan"],
+    ["--phases", ""],
+    ["--coil-factors", "0"],
+    ["--coil-factors", "1,x"],
+    ["--r2", "67.54"],
+    ["--c-port", "100e-15"],
+])
+def test_cli_bank_floor_rejects_bad_input(args):
+    result = run_cli("bank-floor", "--netlist", str(PI_NETLIST), *args)
+    assert result.returncode == 2
+    assert result.stderr.strip()
+    assert "Traceback" not in result.stderr
+
+
+def test_cli_bank_floor_needs_a_design(tmp_path):
+    missing = run_cli("bank-floor")
+    assert missing.returncode == 2
+    assert "missing" in missing.stderr
+    absent = run_cli("bank-floor", "--netlist", str(tmp_path / "missing.spice"))
+    assert absent.returncode == 2
+    assert "cannot read" in absent.stderr
+    assert "Traceback" not in absent.stderr + missing.stderr

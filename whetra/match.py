@@ -24,6 +24,10 @@ F0 = 1.8e9
 Q_COIL = 5.0
 Q_MIM = 30.0
 
+# EXTENDED BANK SEARCH
+EXTENDED_BANKS = 4    # whole banks searched past each end
+SEARCH_STEP = 0.25    # codes
+
 # KIT MIM DENSITY (cap_mim_m3_1, nominal)
 MIM_CA = 2.0e-15      # F/um^2
 MIM_DW = 0.15         # um added to each side
@@ -208,6 +212,20 @@ class TwoPort:
     loss_db: float
 
 
+def _drive(elements, z_source, z_load, freq):
+    """Input impedance, port 1 voltage and current, and load power for 1 V of EMF."""
+    (a, b), (c, d) = abcd(elements, freq)
+    z_load = complex(z_load)
+    if z_load.real <= 0:
+        raise MatchError("the load must have a positive real part")
+    z_in = (a * z_load + b) / (c * z_load + d)
+    v_in = z_in / (z_in + z_source)
+    i_in = 1 / (z_in + z_source)
+    v_2 = d * v_in - b * i_in
+    p_load = abs(v_2) ** 2 * (1 / z_load).real / 2
+    return z_in, v_in, i_in, p_load
+
+
 def evaluate(elements, z_source, z_load, freq=F0):
     """Port 1 driven from z_source (real), port 2 loaded by z_load.
 
@@ -216,21 +234,41 @@ def evaluate(elements, z_source, z_load, freq=F0):
     power reaching the load.
     """
     r_source = _check_positive("z_source", z_source)
-    (a, b), (c, d) = abcd(elements, freq)
-    z_load = complex(z_load)
-    if z_load.real <= 0:
-        raise MatchError("the load must have a positive real part")
-    z_in = (a * z_load + b) / (c * z_load + d)
+    z_in, v_in, i_in, p_load = _drive(elements, r_source, z_load, freq)
     gamma = (z_in - r_source) / (z_in + r_source)
-    # V2 and I2 for one volt of source EMF
-    v_in = z_in / (z_in + r_source)
-    i_in = 1 / (z_in + r_source)
-    v_2 = d * v_in - b * i_in
-    p_load = abs(v_2) ** 2 * (1 / z_load).real / 2
     p_in = (v_in * np.conj(i_in)).real / 2
     p_avail = 1 / (8 * r_source)
     return TwoPort(z_in, 20 * math.log10(abs(gamma)) if abs(gamma) > 0 else -math.inf,
                    10 * math.log10(p_load / p_avail), 10 * math.log10(p_in / p_load))
+
+
+def transducer_gain_db(elements, z_source, z_load, freq=F0):
+    """Load power over the available power of a complex source."""
+    try:
+        z_source = complex(z_source)
+    except (TypeError, ValueError):
+        raise MatchError(f"z_source is not a number: {z_source!r}") from None
+    if not (math.isfinite(z_source.real) and math.isfinite(z_source.imag)) or z_source.real <= 0:
+        raise MatchError(f"the source must have a positive, finite real part, got {z_source!r}")
+    _, _, _, p_load = _drive(elements, z_source, z_load, freq)
+    return 10 * math.log10(p_load * 8 * z_source.real)
+
+
+def antenna_impedance(vswr, phase_deg, r_ref=50.0):
+    """Source impedance of an antenna of the given VSWR and reflection phase."""
+    vswr = _check_positive("vswr", vswr)
+    r_ref = _check_positive("r_ref", r_ref)
+    if vswr < 1:
+        raise MatchError(f"vswr must be at least 1, got {vswr!r}")
+    try:
+        phase = float(phase_deg)
+    except (TypeError, ValueError):
+        raise MatchError(f"phase is not a number: {phase_deg!r}") from None
+    if not math.isfinite(phase):
+        raise MatchError(f"phase must be finite, got {phase_deg!r}")
+    gamma = (vswr - 1) / (vswr + 1) * complex(math.cos(math.radians(phase)),
+                                              math.sin(math.radians(phase)))
+    return r_ref * (1 + gamma) / (1 - gamma)
 
 
 def gate_load(r_gate, c_dev, freq=F0):
@@ -273,6 +311,20 @@ class Bank:
     def capacitance(self, code, freq=F0, mim_factor=1.0):
         return self.admittance(code, freq, mim_factor).imag / (2 * math.pi * freq)
 
+    def extended_admittance(self, code, freq=F0, mim_factor=1.0):
+        """Admittance at any real code, the bank's own step carried past 0 and 15.
+
+        It stands for the best that a bank of these units could give without
+        a floor, because its conductance stays the bank's own.
+        """
+        omega = 2 * math.pi * freq
+        on, off = (1 / _impedance("shunt_c", c, q, omega)
+                   for c, q in (self.unit(True, mim_factor), self.unit(False, mim_factor)))
+        total = self.units * off + code * (on - off)
+        if total.real <= 0:
+            raise MatchError(f"the bank extended to code {code:.2f} has no conductance left")
+        return total
+
 
 @dataclass
 class Design:
@@ -306,19 +358,67 @@ class Design:
     def c_r_mim(self):
         return self.pi.c_r - self.cdev
 
-    def network(self, code, mim_factor=1.0):
+    def node_admittance(self, code, mim_factor=1.0, extended=False):
+        """Bank and fixed MIM at pi_a; extended takes any real code."""
         omega = 2 * math.pi * self.pi.freq
-        y_bank = self.bank.admittance(code, self.pi.freq, mim_factor)
-        y_fixed = 1 / _impedance("shunt_c", self.c_l_fixed * mim_factor, Q_MIM, omega)
+        if extended:
+            y_bank = self.bank.extended_admittance(code, self.pi.freq, mim_factor)
+        else:
+            y_bank = self.bank.admittance(code, self.pi.freq, mim_factor)
+        return y_bank + 1 / _impedance("shunt_c", self.c_l_fixed * mim_factor, Q_MIM, omega)
+
+    def node_capacitance(self, code, mim_factor=1.0, extended=False):
+        """Total shunt capacitance at pi_a, the share of the DC block and antenna node included."""
+        omega = 2 * math.pi * self.pi.freq
+        return self.c_dc_share + self.node_admittance(code, mim_factor, extended).imag / omega
+
+    def network(self, code, mim_factor=1.0, coil_factor=1.0, extended=False):
+        y_node = self.node_admittance(code, mim_factor, extended)
         port = [("shunt_c", self.c_port, None)] if self.c_port > 0 else []
         return port + [("series_c", self.c_dc * mim_factor, Q_MIM),
-                ("shunt_z", 1 / (y_bank + y_fixed), None),
-                ("series_l", self.pi.l, self.pi.q_l),
+                ("shunt_z", 1 / y_node, None),
+                ("series_l", self.pi.l * coil_factor, self.pi.q_l),
                 ("shunt_c", self.c_r_mim * mim_factor, Q_MIM)]
 
     def evaluate(self, code, mim_factor=1.0):
         return evaluate(self.network(code, mim_factor), self.pi.r_source,
                         gate_load(self.r2, self.cdev, self.pi.freq), self.pi.freq)
+
+    def antenna_gain_db(self, z_source, code, coil_factor=1.0, extended=False):
+        """Transducer gain from an antenna of impedance z_source to the gate."""
+        return transducer_gain_db(self.network(code, coil_factor=coil_factor, extended=extended),
+                                  z_source, gate_load(self.r2, self.cdev, self.pi.freq),
+                                  self.pi.freq)
+
+    def bank_floor(self, vswr, phase_deg, coil_factor=1.0):
+        """Best code against the best extended code for one antenna."""
+        coil_factor = _check_positive("coil factor", coil_factor)
+        z_source = antenna_impedance(vswr, phase_deg, self.pi.r_source)
+        gains = [self.antenna_gain_db(z_source, code, coil_factor)
+                 for code in range(self.bank.units + 1)]
+        best = max(range(len(gains)), key=gains.__getitem__)
+
+        # The search stops halfway to the code at which the extended bank's
+        # conductance would vanish, because past it the bank is no longer a
+        # lossy part.
+        low, high = -EXTENDED_BANKS * self.bank.units, (1 + EXTENDED_BANKS) * self.bank.units
+        slope = (self.bank.extended_admittance(1) - self.bank.extended_admittance(0)).real
+        conductance = self.node_admittance(0).real
+        if slope > 0:
+            low = max(low, -0.5 * conductance / slope)
+        elif slope < 0:
+            high = min(high, 0.5 * conductance / -slope)
+        code, gain = _maximise(lambda x: self.antenna_gain_db(z_source, x, coil_factor, True),
+                               low, high)
+        if not low + SEARCH_STEP < code < high - SEARCH_STEP:
+            raise MatchError(f"the best shunt at pi_a for phase {phase_deg} lies at the end of "
+                             f"the search (code {code:.1f})")
+        if gain < gains[best]:
+            code, gain = best, gains[best]
+        return BankFloor(float(phase_deg), coil_factor, best, gains[best],
+                         self.node_capacitance(best), code,
+                         self.node_capacitance(code, extended=True), gain,
+                         self.node_capacitance(0), gain - gains[best])
 
     def sweep(self, mim_factor=1.0):
         return [self.evaluate(code, mim_factor) for code in range(self.bank.units + 1)]
@@ -339,6 +439,71 @@ class Design:
             raise MatchError(f"best code {best} at MIM factor {mim_factor} leaves no start at best-3")
         return [s21[code + 1] - s21[code] for code in range(best - 3, best)]
 
+    def budget_failures(self):
+        """The Pi's loss, best code and first two steps against their limits."""
+        failures = []
+        loss = self.evaluate(self.centre).loss_db
+        if loss > LOSS_LIMIT_DB:
+            failures.append(f"loss {loss:.3f} dB over {LOSS_LIMIT_DB:g} dB")
+        for factor in MIM_CORNERS:
+            best = self.best_code(factor)
+            if not BEST_CODES[0] <= best <= BEST_CODES[1]:
+                failures.append(f"best code {best} at mim x{factor:.2f} outside "
+                                f"{BEST_CODES[0]}..{BEST_CODES[1]}")
+            if best < 3:
+                continue
+            steps = self.steps_from_best_minus_3(factor)
+            for number, (step, limit) in enumerate(zip(steps, STEP_LIMITS_DB), 1):
+                if step < limit:
+                    failures.append(f"step {number} {step:.4f} dB at mim x{factor:.2f} "
+                                    f"under {limit:g} dB")
+        return failures
+
+
+@dataclass
+class BankFloor:
+    """Best bank code and best extended code for one antenna phase."""
+    phase: float
+    coil_factor: float
+    code: int
+    code_gain_db: float
+    code_capacitance: float
+    best_code: float            # extended, any real value
+    best_capacitance: float
+    best_gain_db: float
+    floor_capacitance: float
+    loss_db: float
+
+
+def _maximise(function, low, high, step=None, tolerance=1e-6):
+    """Argument and value of the peak of a single-peaked function on [low, high]."""
+    step = SEARCH_STEP if step is None else step
+    if not high > low:
+        raise MatchError(f"empty search range {low} to {high}")
+    points = np.linspace(low, high, max(int(math.ceil((high - low) / step)), 2) + 1)
+    values = [function(x) for x in points]
+    index = max(range(len(values)), key=values.__getitem__)
+    a, b = points[max(index - 1, 0)], points[min(index + 1, len(points) - 1)]
+
+    # Golden section between the neighbours of the best grid point
+    ratio = (math.sqrt(5) - 1) / 2
+    c, d = b - ratio * (b - a), a + ratio * (b - a)
+    f_c, f_d = function(c), function(d)
+    while b - a > tolerance:
+        if f_c >= f_d:
+            b, d, f_d = d, c, f_c
+            c = b - ratio * (b - a)
+            f_c = function(c)
+        else:
+            a, c, f_c = c, d, f_d
+            d = a + ratio * (b - a)
+            f_d = function(d)
+    x = (a + b) / 2
+    best = function(x)
+    if values[index] > best:
+        return float(points[index]), values[index]
+    return float(x), best
+
 
 def mim_side(c, ca=MIM_CA, dw=MIM_DW):
     """Side in um of a square cap_mim_m3_1 of capacitance c."""
@@ -348,6 +513,36 @@ def mim_side(c, ca=MIM_CA, dw=MIM_DW):
 # COMMAND LINE
 
 MIM_CORNERS = (0.85, 1.0, 1.17)
+LOSS_LIMIT_DB = 2.0
+STEP_LIMITS_DB = (0.010, 0.006)
+BEST_CODES = (3, 12)
+ANTENNA_VSWR = 2.0
+ANTENNA_PHASES = tuple(range(0, 360, 45))
+COIL_FACTORS = (0.9, 1.0, 1.1)
+DESIGN_OPTIONS = ("r2", "cdev", "rv", "unit_mim", "unit_cj", "unit_q_on", "unit_q_off", "centre",
+                  "c_dc", "c_port", "r_source", "freq")
+DESIGN_DEFAULTS = {"c_port": "0", "r_source": "50", "freq": str(F0)}
+
+
+def _add_design_arguments(parser, required=True):
+    parser.add_argument("--r2", required=required, help="core input resistance, 1/Re(Y11) (ohm)")
+    parser.add_argument("--cdev", required=required,
+                        help="core input capacitance, Im(Y11)/omega (F)")
+    parser.add_argument("--rv", required=required,
+                        help="virtual resistance between the sections (ohm)")
+    parser.add_argument("--unit-mim", required=required, help="bank unit MIM (F)")
+    parser.add_argument("--unit-cj", required=required,
+                        help="bank unit switch capacitance when off (F)")
+    parser.add_argument("--unit-q-on", required=required, help="bank unit Q, switch on")
+    parser.add_argument("--unit-q-off", required=required, help="bank unit Q, switch off")
+    parser.add_argument("--centre", required=required, help="bank code at which C_L is met")
+    parser.add_argument("--c-dc", required=required, help="series DC block at the antenna (F)")
+    # Without defaults, an option given beside --netlist is caught rather than ignored
+    defaults = DESIGN_DEFAULTS if required else {}
+    parser.add_argument("--c-port", default=defaults.get("c_port"),
+                        help="layout capacitance from the antenna node to vss, ahead of the DC block (F)")
+    parser.add_argument("--r-source", default=defaults.get("r_source"))
+    parser.add_argument("--freq", default=defaults.get("freq"))
 
 
 def _parser():
@@ -364,20 +559,19 @@ def _parser():
     section.add_argument("--q-c", default=str(Q_MIM))
 
     pi = sub.add_parser("pi", help="synthesise the Pi, sweep the bank, write its netlist")
-    pi.add_argument("--r2", required=True, help="core input resistance, 1/Re(Y11) (ohm)")
-    pi.add_argument("--cdev", required=True, help="core input capacitance, Im(Y11)/omega (F)")
-    pi.add_argument("--rv", required=True, help="virtual resistance between the sections (ohm)")
-    pi.add_argument("--unit-mim", required=True, help="bank unit MIM (F)")
-    pi.add_argument("--unit-cj", required=True, help="bank unit switch capacitance when off (F)")
-    pi.add_argument("--unit-q-on", required=True, help="bank unit Q, switch on")
-    pi.add_argument("--unit-q-off", required=True, help="bank unit Q, switch off")
-    pi.add_argument("--centre", required=True, help="bank code at which C_L is met")
-    pi.add_argument("--c-dc", required=True, help="series DC block at the antenna (F)")
-    pi.add_argument("--c-port", default="0",
-                    help="layout capacitance from the antenna node to vss, ahead of the DC block (F)")
-    pi.add_argument("--r-source", default="50")
-    pi.add_argument("--freq", default=str(F0))
+    _add_design_arguments(pi)
     pi.add_argument("--out", help="SPICE file to write (circuit/pi_match.spice)")
+
+    floor = sub.add_parser("bank-floor",
+                           help="gain that the best code gives up against a mismatched antenna")
+    floor.add_argument("--netlist",
+                       help="take the design from the command on a generated Pi netlist's first line")
+    _add_design_arguments(floor, required=False)
+    floor.add_argument("--vswr", default=str(ANTENNA_VSWR))
+    floor.add_argument("--phases", default=",".join(str(p) for p in ANTENNA_PHASES),
+                       help="antenna reflection phases in degrees, comma separated")
+    floor.add_argument("--coil-factors", default=",".join(f"{f:g}" for f in COIL_FACTORS),
+                       help="Pi coil over its synthesised value, comma separated")
     return parser
 
 
@@ -385,6 +579,8 @@ def design_from_args(args):
     r2 = _check_positive("r2", args.r2)
     cdev = _check_positive("cdev", args.cdev)
     freq = _check_positive("freq", args.freq)
+    if args.centre is None:
+        raise MatchError("centre is missing")
     try:
         centre = int(args.centre)
     except (TypeError, ValueError):
@@ -401,14 +597,20 @@ def design_from_args(args):
                          "resize the core")
     if design.c_l_fixed <= 0:
         raise MatchError(f"C_L ({design.pi.c_l:.4g} F) is below the bank's capacitance at "
-                         f"code {centre} ({design.bank.capacitance(centre):.4g} F)")
+                         f"code {centre} ({design.bank.capacitance(centre):.4g} F) and the "
+                         f"{design.c_dc_share:.4g} F from the DC block and the antenna node")
     return design
 
 
 def design_from_netlist(path):
     """The design whose command is on the first line of a generated netlist."""
-    with open(path) as handle:
-        first = handle.readline()
+    try:
+        with open(path) as handle:
+            first = handle.readline()
+    except OSError as error:
+        raise MatchError(f"cannot read {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise MatchError(f"{path} is not a text netlist") from None
     marker = "python3 -m whetra.match "
     if marker not in first:
         raise MatchError(f"{path} does not name its generating command on its first line")
@@ -438,6 +640,68 @@ def coil_value(inductance):
     return f"{inductance * 1e9:.4f}n"
 
 
+def _number_list(name, text, check):
+    words = [word.strip() for word in text.split(",")]
+    if not text.strip() or not all(words):
+        raise MatchError(f"{name} must be a comma-separated list of numbers, got {text!r}")
+    return [check(name, word) for word in words]
+
+
+def _finite(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MatchError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise MatchError(f"{name} must be finite, got {value!r}")
+    return number
+
+
+def design_lines(design):
+    pi = design.pi
+    nominal = design.evaluate(design.centre)
+    lines = [f"c_l_pf = {pi.c_l * 1e12:.4f}",
+             f"c_l_fixed_pf = {design.c_l_fixed * 1e12:.4f}",
+             f"l_pi_nh = {pi.l * 1e9:.4f}",
+             f"c_r_pf = {pi.c_r * 1e12:.4f}",
+             f"c_r_mim_pf = {design.c_r_mim * 1e12:.4f}",
+             f"z_in_ohm = {nominal.z_in.real:.3f}{nominal.z_in.imag:+.3f}j",
+             f"s11_db = {nominal.s11_db:.2f}",
+             f"loss_db = {nominal.loss_db:.3f}"]
+    for factor in MIM_CORNERS:
+        s21 = [r.s21_db for r in design.sweep(factor)]
+        best = design.best_code(factor)
+        steps = " ".join(f"{s21[i + 1] - s21[i]:+.4f}" for i in range(max(best - 3, 0), best))
+        lines.append(f"mim x{factor:.2f}: best_code = {best}, s21_db = {s21[best]:.3f}, "
+                     f"steps from best-3 {steps}")
+    return lines
+
+
+def bank_floor_lines(design, vswr, phases, coil_factors):
+    gamma = (vswr - 1) / (vswr + 1)
+    lines = [f"vswr = {vswr:g}, |gamma| = {gamma:.4f}",
+             f"floor_pf = {design.node_capacitance(0) * 1e12:.4f} (code 0)",
+             f"ceiling_pf = {design.node_capacitance(design.bank.units) * 1e12:.4f} "
+             f"(code {design.bank.units})",
+             "",
+             f"{'coil':>5} {'phase':>6} {'code':>5} {'gain_db':>8} {'c_node_pf':>10} "
+             f"{'best_c_pf':>10} {'best_gain_db':>13} {'loss_db':>8}"]
+    worst = {}
+    for factor in coil_factors:
+        for phase in phases:
+            row = design.bank_floor(vswr, phase, factor)
+            lines.append(f"{factor:5.2f} {phase:6g} {row.code:5d} {row.code_gain_db:8.3f} "
+                         f"{row.code_capacitance * 1e12:10.4f} {row.best_capacitance * 1e12:10.4f} "
+                         f"{row.best_gain_db:13.3f} {row.loss_db:8.4f}")
+            if factor not in worst or row.loss_db > worst[factor].loss_db:
+                worst[factor] = row
+    lines.append("")
+    for factor, row in worst.items():
+        lines.append(f"coil x{factor:.2f}: worst loss_db = {row.loss_db:.4f} at phase {row.phase:g}, "
+                     f"code {row.code}, best_c_pf = {row.best_capacitance * 1e12:.4f}")
+    return lines
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     args = _parser().parse_args(argv)
@@ -447,28 +711,36 @@ def main(argv=None):
             sys.stdout.write(f"l_nh = {sec.l * 1e9:.4f}\nc_pf = {sec.c * 1e12:.4f}\n")
             return 0
 
+        if args.command == "bank-floor":
+            vswr = _check_positive("vswr", args.vswr)
+            if vswr < 1:
+                raise MatchError(f"vswr must be at least 1, got {args.vswr!r}")
+            phases = _number_list("phases", args.phases, _finite)
+            coil_factors = _number_list("coil-factors", args.coil_factors, _check_positive)
+            if args.netlist:
+                given = [name for name in DESIGN_OPTIONS if getattr(args, name) is not None]
+                if given:
+                    raise MatchError("give either --netlist or the design options, not both "
+                                     f"(--{given[0].replace('_', '-')})")
+                design, _ = design_from_netlist(args.netlist)
+            else:
+                for name, value in DESIGN_DEFAULTS.items():
+                    if getattr(args, name) is None:
+                        setattr(args, name, value)
+                design = design_from_args(args)
+            lines = design_lines(design)
+            failures = design.budget_failures()
+            lines.append("budgets = " + ("met" if not failures else "unmet: " + "; ".join(failures)))
+            lines += [""] + bank_floor_lines(design, vswr, phases, coil_factors)
+            sys.stdout.write("\n".join(lines) + "\n")
+            return 0
+
         if args.out:
             folder = os.path.dirname(os.path.abspath(args.out))
             if not os.path.isdir(folder):
                 raise MatchError(f"the folder of --out does not exist: {folder}")
         design = design_from_args(args)
-        pi = design.pi
-        nominal = design.evaluate(design.centre)
-        lines = [f"c_l_pf = {pi.c_l * 1e12:.4f}",
-                 f"c_l_fixed_pf = {design.c_l_fixed * 1e12:.4f}",
-                 f"l_pi_nh = {pi.l * 1e9:.4f}",
-                 f"c_r_pf = {pi.c_r * 1e12:.4f}",
-                 f"c_r_mim_pf = {design.c_r_mim * 1e12:.4f}",
-                 f"z_in_ohm = {nominal.z_in.real:.3f}{nominal.z_in.imag:+.3f}j",
-                 f"s11_db = {nominal.s11_db:.2f}",
-                 f"loss_db = {nominal.loss_db:.3f}"]
-        for factor in MIM_CORNERS:
-            s21 = [r.s21_db for r in design.sweep(factor)]
-            best = design.best_code(factor)
-            steps = " ".join(f"{s21[i + 1] - s21[i]:+.4f}" for i in range(max(best - 3, 0), best))
-            lines.append(f"mim x{factor:.2f}: best_code = {best}, s21_db = {s21[best]:.3f}, "
-                         f"steps from best-3 {steps}")
-        sys.stdout.write("\n".join(lines) + "\n")
+        sys.stdout.write("\n".join(design_lines(design)) + "\n")
         if args.out:
             command = "python3 -m whetra.match " + " ".join(shlex.quote(a) for a in argv)
             text = pi_netlist(design, command)
