@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/whetra.toml
 
-.PHONY: all rtl layout extract layout-plots pi test pytest rtl-test signoff signoff-blocks signoff-whetra rf-rc rf-rc-in-turn calibrate bench twotone powerup calibrate-mid crossings datasheet-plots flow clean
+.PHONY: all rtl layout extract layout-plots pi test pytest rtl-test signoff signoff-blocks signoff-whetra rf-rc rf-rc-in-turn calibrate bench twotone powerup calibrate-mid crossings antenna datasheet-plots flow clean
 
 all: rtl layout extract
 
@@ -188,13 +188,23 @@ calibrate-mid: all
 	mkdir -p build/signoff
 	$(call corner_runs,bench/calibrate_mid.toml calibrate_mid,$(CORNERS),calibrate_mid)
 
-# Each block's shortest bench at the crossings of the specification's ranges
+# Calibration from code 8 with a VSWR 2:1 antenna at 225 and 270 degrees, the
+# phases of the longest search, at tt and ss_hot (about 10 minutes)
+ANTENNA_CORNERS := tt ss_hot
+antenna: all
+	mkdir -p build/signoff
+	$(call corner_runs,bench/antenna.toml antenna_225,$(ANTENNA_CORNERS),antenna_225)
+	$(call corner_runs,bench/antenna.toml antenna_270,$(ANTENNA_CORNERS),antenna_270)
+
+# Each block's shortest bench, and the whole calibration, at the crossings of
+# the specification's ranges
 CROSSINGS := x_ss_cold x_ff_hot x_ss_passives_low x_ff_passives_high
 crossings: all
 	mkdir -p build/signoff
 	$(call corner_runs,bench/crossings.toml sparam,$(CROSSINGS),crossings_sparam)
 	$(call corner_runs,bench/crossings.toml startup,$(CROSSINGS),crossings_startup)
 	$(call corner_runs,bench/crossings.toml comparator,$(CROSSINGS),crossings_comparator)
+	$(call corner_runs,bench/crossings.toml function,$(CROSSINGS),crossings_function)
 
 # DATASHEET PLOTS
 # Made by hand after a sign-off run of $(CONFIG) into build/signoff/whetra,

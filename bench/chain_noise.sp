@@ -59,7 +59,15 @@ xdut rf_in rf_out clk code0 code1 code2 code3 track_a track_b oos cmp vdd 0 vdd 
 
 .control
 set num_threads=1
+* SAMPLE SPACINGS
+* The first move holds its two samples 100 ns apart (the start code at the
+* first edge after release, the probe two edges later) and decides 125 ns
+* after the preamp's offset storage opens. The second move's samples are
+* 150 ns apart and it decides 275 ns after that release.
 let spacing = 150e-9
+let spacing_move1 = 100e-9
+let storage_gap = 275e-9
+let storage_gap_move1 = 125e-9
 let emf = 2*sqrt(2*50*1e-6)
 
 * OPERATING POINT, OFFSET STORAGE CLOSED
@@ -141,11 +149,14 @@ set env_plot = $curplot
 let gain_env = abs(v(xdut.det))
 let response = (gain_env/gain_env[1])^2
 let weight = 4*sin(pi*frequency*spacing)^2
+let weight_move1 = 4*sin(pi*frequency*spacing_move1)^2
 let band = mean(response)*length(response)*(frequency[1] - frequency[0])
 let weighted = mean(response*weight)*length(weight)*(frequency[1] - frequency[0])
+let weighted_move1 = mean(response*weight_move1)*length(weight)*(frequency[1] - frequency[0])
 setplot const
 let chain_bw_mhz = 1e-6*{$env_plot}.band
 let env_noise_rel = sqrt(relative_density*{$env_plot}.weighted)
+let env_noise_rel_move1 = sqrt(relative_density*{$env_plot}.weighted_move1)
 let conversion = {$env_plot}.gain_env[1]
 alter ienv ac = 0
 alter vsrc ac = 1
@@ -154,10 +165,13 @@ alter vsrc ac = 1
 noise v(xdut.det) vsrc lin 2000 20k 100meg
 setplot previous
 let weight = 4*sin(pi*frequency*spacing)^2
+let weight_move1 = 4*sin(pi*frequency*spacing_move1)^2
 let total = mean(onoise_spectrum^2*weight)*length(weight)*(frequency[1] - frequency[0])
+let total_move1 = mean(onoise_spectrum^2*weight_move1)*length(weight)*(frequency[1] - frequency[0])
 set det_plot = $curplot
 setplot const
 let detector_v2 = {$det_plot}.total
+let detector_v2_move1 = {$det_plot}.total_move1
 
 * TRACK-AND-HOLD NOISE
 * Both switches track, so det cancels and hold_a less hold_b holds the two
@@ -183,11 +197,14 @@ alter ihold ac = 0
 alter vsrc ac = 1
 noise v(xdut.out_p, xdut.out_n) vsrc lin 2000 20k 400meg
 setplot previous
-let weight = 4*sin(pi*frequency*spacing)^2
+let weight = 4*sin(pi*frequency*storage_gap)^2
+let weight_move1 = 4*sin(pi*frequency*storage_gap_move1)^2
 let total = mean(onoise_spectrum^2*weight)*length(weight)*(frequency[1] - frequency[0])/{$gain_plot}.preamp_gain[5]^2
+let total_move1 = mean(onoise_spectrum^2*weight_move1)*length(weight)*(frequency[1] - frequency[0])/{$gain_plot}.preamp_gain[5]^2
 set pre_plot = $curplot
 setplot const
 let preamp_v2 = {$pre_plot}.total
+let preamp_v2_move1 = {$pre_plot}.total_move1
 let preamp_gain_low = {$gain_plot}.preamp_gain[5]
 
 * POLY RESISTORS AS NOISE SOURCES
@@ -204,15 +221,20 @@ echo "poly load resistor at det $&load_density V/sqrt(Hz), gate resistor $&gate_
 
 * RESULTS
 let chain_noise_mv = 1000*sqrt(detector_v2 + hold_v2 + preamp_v2)
+let chain_noise_mv_move1 = 1000*sqrt(detector_v2_move1 + hold_v2 + preamp_v2_move1)
+let detector_mv_move1 = 1000*sqrt(detector_v2_move1)
 let detector_mv = 1000*sqrt(detector_v2)
 let hold_mv = 1000*sqrt(hold_v2)
 let preamp_mv = 1000*sqrt(preamp_v2)
-echo "estimate from .noise, held difference of two samples 150 ns apart"
+echo "estimate from .noise, held difference of two samples 150 ns apart (first move 100 ns)"
+echo "first move: detector $&detector_mv_move1 mV"
 echo "tank amplitude $&tank_amplitude V, envelope conversion $&conversion V/A"
 echo "detector $&detector_mv mV, track-and-hold $&hold_mv mV, preamp $&preamp_mv mV, preamp gain $&preamp_gain_low"
 if moved < 5e-3 & load_density > 0 & tank_amplitude > 0
   echo "env_noise_rel = $&env_noise_rel"
   echo "chain_noise_mv = $&chain_noise_mv"
+  echo "env_noise_rel_move1 = $&env_noise_rel_move1"
+  echo "chain_noise_mv_move1 = $&chain_noise_mv_move1"
   echo "chain_bw_mhz = $&chain_bw_mhz"
   echo "chain_margin_mv = $&chain_margin_mv"
 else

@@ -2,8 +2,12 @@
 .include circuit/whetra.spice
 
 .param tone_freq=1.80037g
-* -30 dBm available from 50 ohm
+* -30 dBm available from the antenna. With a mismatched antenna the source
+* resistance is its real part, and the printed gain is the transducer gain,
+* which is S21 with 50 ohm.
 .param tone_emf={2*sqrt(2*50*1e-6)}
+.param r_source=50
+.csparam r_source = {r_source}
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -35,7 +39,7 @@ while code < 16
   alter vb2 dc = supply*(floor(code/4) - 2*floor(code/8))
   alter vb3 dc = supply*floor(code/8)
   ac lin 1 1.8g 1.8g
-  let s21 = db(2*v(rf_out)/v(tone))
+  let s21 = db(v(rf_out)/v(tone)) + 10*log10(4*r_source/50)
   set s21_now = $&s21
   destroy
   setplot op1

@@ -11,6 +11,8 @@ smallest margin at xpre.xma.msky130_fd_pr__nfet_01v8_lvt
 estimate from .noise, held difference of two samples 150 ns apart
 env_noise_rel = 2.5e-4
 chain_noise_mv = 0.80
+env_noise_rel_move1 = 2.1e-4
+chain_noise_mv_move1 = 0.70
 chain_bw_mhz = 3.8
 chain_margin_mv = 167.8
 """
@@ -20,6 +22,8 @@ def test_parse_log_reads_every_figure():
     figures = chain_noise.parse_log(LOG)
     assert figures["env_noise_rel"] == pytest.approx(2.5e-4)
     assert figures["chain_noise_mv"] == pytest.approx(0.80)
+    assert figures["env_noise_rel_move1"] == pytest.approx(2.1e-4)
+    assert figures["chain_noise_mv_move1"] == pytest.approx(0.70)
     assert figures["chain_bw_mhz"] == pytest.approx(3.8)
     assert figures["chain_margin_mv"] == pytest.approx(167.8)
     assert figures["margin_device"] == "xpre.xma.msky130_fd_pr__nfet_01v8_lvt"

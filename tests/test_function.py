@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from whetra import function
@@ -75,15 +77,15 @@ def test_prepare_rejects_missing_parameter(tmp_path):
 def test_steps_from_best_minus_3_known_answer():
     values = [0.0] * 16
     values[4], values[5], values[6], values[7] = 12.000, 12.015, 12.024, 12.028
-    step1, step2 = function.steps_from_best_minus_3(values, 7)
+    step1, step2 = function.steps_from_start(values, function.start_below_best(7))
     assert step1 == pytest.approx(0.015)
     assert step2 == pytest.approx(0.009)
 
 
-@pytest.mark.parametrize("best", [0, 1, 2])
-def test_steps_refuse_a_best_code_below_3(best):
-    with pytest.raises(function.BenchError, match="three codes below"):
-        function.steps_from_best_minus_3([0.0] * 16, best)
+@pytest.mark.parametrize("best", [0, 1])
+def test_start_refuses_a_best_code_below_2(best):
+    with pytest.raises(function.BenchError, match="two moves"):
+        function.start_below_best(best)
 
 
 def test_null_share_both_orders():
@@ -105,3 +107,66 @@ def test_null_run_holds_the_bank_and_replays_the_decisions(tmp_path):
     assert "code0 code1 code2 code3 track_a" not in text
     assert "ain [clk rst_n replay s3" in text
     assert function.calibration_lines(null=False) == {}
+
+
+def test_start_is_three_codes_below_the_best_code():
+    assert function.start_below_best(4) == 1
+    assert function.start_below_best(12) == 9
+
+
+def test_start_stops_at_code_zero_while_two_moves_remain():
+    assert function.start_below_best(2) == 0
+    with pytest.raises(function.BenchError):
+        function.start_below_best(1)
+
+
+def test_steps_walk_up_from_the_start_code():
+    s21 = [10.0 + 0.01 * code for code in range(16)]
+    s21[1] = 10.05
+    first, second = function.steps_from_start(s21, 0)
+    assert first == pytest.approx(0.05)
+    assert second == pytest.approx(-0.03)
+    with pytest.raises(function.BenchError):
+        function.steps_from_start(s21, 14)
+
+
+# ANTENNA
+
+def test_antenna_impedance_at_vswr_2():
+    assert function.antenna_impedance(0) == pytest.approx(100)
+    assert function.antenna_impedance(180) == pytest.approx(25)
+    assert abs((function.antenna_impedance(90) - 50) / (function.antenna_impedance(90) + 50)) \
+        == pytest.approx(1 / 3)
+
+
+def test_antenna_lines_keep_the_available_power():
+    lines, resistance = function.antenna_lines(0)
+    assert resistance == pytest.approx(100)
+    assert lines[function.SOURCE_LINE] == "rsrc tone rf_in 100"
+    emf = float(lines[function.EMF_LINE].split("=")[1])
+    assert emf ** 2 / (8 * resistance) == pytest.approx(1e-6, rel=1e-5)
+
+
+@pytest.mark.parametrize("phase, element", [(90, "lsrc"), (270, "csrc")])
+def test_antenna_lines_give_the_reactance(phase, element):
+    lines, _ = function.antenna_lines(phase)
+    source = lines[function.SOURCE_LINE].splitlines()
+    assert source[1].startswith(element)
+    impedance = function.antenna_impedance(phase)
+    value = float(source[1].split()[-1])
+    omega = 2 * math.pi * function.ANTENNA_FREQ
+    reactance = omega * value if element == "lsrc" else -1 / (omega * value)
+    assert reactance == pytest.approx(impedance.imag, rel=1e-5)
+
+
+def test_antenna_needs_a_real_vswr():
+    with pytest.raises(function.BenchError):
+        function.antenna_impedance(45, vswr=0.5)
+    with pytest.raises(function.BenchError):
+        function.antenna_impedance(float("nan"))
+
+
+def test_antenna_phase_needs_a_start_code(capsys):
+    with pytest.raises(SystemExit):
+        function.main(["--antenna-phase", "225"])
+    assert "--start-code" in capsys.readouterr().err

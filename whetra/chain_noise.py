@@ -8,7 +8,8 @@ silent in transient.
 import math
 import re
 
-FIGURES = ("env_noise_rel", "chain_noise_mv", "chain_bw_mhz", "chain_margin_mv")
+FIGURES = ("env_noise_rel", "chain_noise_mv", "env_noise_rel_move1", "chain_noise_mv_move1",
+           "chain_bw_mhz", "chain_margin_mv")
 FIGURE = re.compile(r"^([a-z_0-9]+)\s*=\s*(.*?)\s*$")
 MARGIN = re.compile(r"^smallest margin at (\S+)\s*$")
 
@@ -45,7 +46,8 @@ def parse_log(log):
         raise ChainNoiseError(f"the log has no {', '.join(missing)}")
     if device is None:
         raise ChainNoiseError("the log names no device of smallest margin")
-    for name in ("env_noise_rel", "chain_noise_mv", "chain_bw_mhz"):
+    for name in ("env_noise_rel", "chain_noise_mv", "env_noise_rel_move1", "chain_noise_mv_move1",
+                 "chain_bw_mhz"):
         if figures[name] <= 0:
             raise ChainNoiseError(f"{name} must be positive, got {figures[name]}")
     figures["margin_device"] = device

@@ -9,6 +9,7 @@ and SIGNOFF_NETLIST.
 """
 
 import argparse
+import cmath
 import math
 import os
 import re
@@ -38,6 +39,11 @@ SWEEP_LINE = re.compile(r"^sweep code (\d+) s21_db (\S+)\s*$")
 SUPPLY_LINE = "vdd vdd 0 {vdd}"
 NULL_CYCLES = 6                 # the null run's last figure is the compare of cycle 6
 RAMP = 1e-6                     # supply ramp of a power-up run (s)
+SOURCE_LINE = "rsrc tone rf_in 50"
+EMF_LINE = ".param tone_emf={2*sqrt(2*50*1e-6)}"
+TONE_POWER = 1e-6               # -30 dBm available (W)
+ANTENNA_VSWR = 2.0
+ANTENNA_FREQ = 1.8e9
 
 
 class BenchError(RuntimeError):
@@ -141,12 +147,50 @@ def parse_figures(log):
     return figures
 
 
-def steps_from_best_minus_3(s21, best):
-    """First two S21 steps walking up from best - 3 (dB)."""
-    if best < 3:
-        raise BenchError(f"the best code is {best}, so the bench cannot start three codes "
-                         "below it; the bank's range no longer fits the corner")
-    return s21[best - 2] - s21[best - 3], s21[best - 1] - s21[best - 2]
+def start_below_best(best):
+    """Start code of the calibration run: three codes below the best code,
+    or code 0 where the best code is 2 (ff with high passives). Two moves up
+    must remain."""
+    if best < 2:
+        raise BenchError(f"the best code is {best}, so no start leaves two moves up to it; "
+                         "the bank's range no longer fits the corner")
+    return max(best - 3, 0)
+
+
+def steps_from_start(s21, start):
+    """First two S21 steps walking up from the start code (dB)."""
+    if not 0 <= start <= CODES - 3:
+        raise BenchError(f"no two steps up from code {start}")
+    return s21[start + 1] - s21[start], s21[start + 2] - s21[start + 1]
+
+
+def antenna_impedance(phase_deg, vswr=ANTENNA_VSWR):
+    """Source impedance of an antenna of the given VSWR and reflection phase."""
+    if not math.isfinite(phase_deg) or not math.isfinite(vswr) or vswr < 1:
+        raise BenchError(f"no antenna of VSWR {vswr} at {phase_deg} degrees")
+    gamma = (vswr - 1) / (vswr + 1) * cmath.exp(1j * math.radians(phase_deg))
+    if abs(1 - gamma) < 1e-12:
+        raise BenchError("an open antenna has no source impedance")
+    return 50 * (1 + gamma) / (1 - gamma)
+
+
+def antenna_lines(phase_deg, freq=ANTENNA_FREQ):
+    """Line replacements that put the antenna's impedance in place of the
+    50 ohm source, as a resistor and a series coil or capacitor at freq, with
+    the tone's EMF set for the same available power."""
+    impedance = antenna_impedance(phase_deg)
+    resistance, reactance = impedance.real, impedance.imag
+    omega = 2 * math.pi * freq
+    if abs(reactance) < 1e-9:
+        source = f"rsrc tone rf_in {resistance:.6g}"
+    elif reactance > 0:
+        source = (f"rsrc tone rf_antenna {resistance:.6g}\n"
+                  f"lsrc rf_antenna rf_in {reactance / omega:.6g}")
+    else:
+        source = (f"rsrc tone rf_antenna {resistance:.6g}\n"
+                  f"csrc rf_antenna rf_in {-1 / (omega * reactance):.6g}")
+    emf = 2 * math.sqrt(2 * resistance * TONE_POWER)
+    return {SOURCE_LINE: source, EMF_LINE: f".param tone_emf={emf:.6g}"}, resistance
 
 
 def null_share(null_mv, held_mv):
@@ -180,6 +224,9 @@ def main(argv=None):
                              "and run the given number of cycles")
     parser.add_argument("--cycles", type=int, default=8, metavar="N",
                         help="cycles after reset release to run (default 8)")
+    parser.add_argument("--antenna-phase", type=float, metavar="DEGREES",
+                        help="drive from a VSWR 2:1 antenna of this reflection phase instead "
+                             "of 50 ohm, with the same available power (needs --start-code)")
     parser.add_argument("--powerup-delay", type=float, metavar="SECONDS",
                         help="ramp the supply from 0 over 1 us and release reset this long "
                              "after the ramp ends")
@@ -188,6 +235,11 @@ def main(argv=None):
         parser.error("--powerup-delay must lie between 0 and 100e-6 s")
     if args.start_code is not None and not 0 <= args.start_code < CODES:
         parser.error(f"--start-code must lie between 0 and {CODES - 1}")
+    if args.antenna_phase is not None:
+        if args.start_code is None:
+            parser.error("--antenna-phase needs --start-code")
+        if not -360 <= args.antenna_phase <= 360:
+            parser.error("--antenna-phase must lie between -360 and 360 degrees")
     if not 8 <= args.cycles <= 40:
         parser.error("--cycles must lie between 8 and 40")
     try:
@@ -206,16 +258,24 @@ def main(argv=None):
     shutil.copyfile(LOGIC, folder / LOGIC.name)
     full = args.start_code is None and args.powerup_delay is None
 
+    source_lines, sweep_params = {}, None
+    if args.antenna_phase is not None:
+        source_lines, resistance = antenna_lines(args.antenna_phase)
+        sweep_params = {"r_source": f"{resistance:.6g}"}
+        print(f"antenna: VSWR {ANTENNA_VSWR:g} at {args.antenna_phase:g} degrees, "
+              f"{antenna_impedance(args.antenna_phase):.2f} ohm; gains are transducer gains")
+
     try:
-        s21 = parse_sweep(run(prepare(SWEEP_DECK, header, netlist, vdd), "sweep", folder))
+        s21 = parse_sweep(run(prepare(SWEEP_DECK, header, netlist, vdd, sweep_params, source_lines),
+                              "sweep", folder))
         best = best_code(s21)
         if args.start_code is None:
-            steps = steps_from_best_minus_3(s21, best)
-            start = best - 3
+            start = start_below_best(best)
+            steps = steps_from_start(s21, start)
         else:
             start = args.start_code
         params = {"start_code": start, "cycles": args.cycles}
-        lines = {}
+        lines = dict(source_lines)
         if args.powerup_delay is not None:
             params["t_release"] = f"{RAMP + args.powerup_delay:.4g}"
             lines[SUPPLY_LINE] = f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})"
@@ -266,9 +326,11 @@ def main(argv=None):
                 null_mv = null[f"held_move{move}_mv"]
                 report(f"null_move{move}_mv", null_mv)
                 report(f"null_share_move{move}", null_share(null_mv, held))
+                # the first move's samples lie closer together (chain noise deck)
+                suffix = "_move1" if move == 1 else ""
                 report(f"noise_ratio_move{move}",
-                       chain_noise.noise_ratio(held, step, noise["env_noise_rel"],
-                                         noise["chain_noise_mv"]))
+                       chain_noise.noise_ratio(held, step, noise[f"env_noise_rel{suffix}"],
+                                               noise[f"chain_noise_mv{suffix}"]))
             report("null_settle_drift_mv", null["settle_drift_mv"])
             report("chain_margin_mv", noise["chain_margin_mv"])
             print(f"smallest decision-chain margin at {noise['margin_device']}")

@@ -153,7 +153,7 @@ The whole circuit is simulated with the drawn blocks from their extraction: the 
 | Bias | LNA mirror current | 97 to 140 uA | 99.4 | 104.6 | 103.3 | 3,327 um^2 |
 | Decoupling | rail's peak impedance, 0.1 to 6 GHz, 1 nH and 0.1 ohm on each pin | at most 12 ohm | 9.24 | 9.38 | 10.26 | 11,058 um^2 |
 
-The calibration bench prints, at every corner, the first two S21 steps of its own sweep, the held differences of the first two moves (probe less best, at the track-and-hold), the same differences from the null run (bank inputs held at the start code, two winning decisions replayed to the logic), the held difference over its rms noise, the drift of det over the last cycle of reset and the gate's settling error at the hold edges. The noise ratio is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Run CI cedbccf, function:
+The calibration bench prints, at every corner, the first two S21 steps of its own sweep, the held differences of the first two moves (probe less best, at the track-and-hold), the same differences from the null run (bank inputs held at the start code, two winning decisions replayed to the logic), the held difference over its rms noise, the drift of det over the last cycle of reset and the gate's settling error at the hold edges. The noise ratio is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. It weighs the noise by the two samples' spacing: 100 ns for the first move, whose reference is held at the first edge after release, and 150 ns for the second. Run CI cedbccf, function:
 
 | Corner | best code | step1, step2 (dB) | held_move1, held_move2 (mV) | null_move1, null_move2 (mV) | noise ratio 1, 2 | settle_drift_mv | chain margin (mV) | gate_settle_uv | power_mw |
 |---|---|---|---|---|---|---|---|---|---|
