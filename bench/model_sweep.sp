@@ -15,6 +15,7 @@ voos oos 0 0
 * ANTENNA AND LOAD
 * One volt of EMF behind 50 ohm, so S21 is twice v(rf_out) and S11 is twice
 * v(rf_in) less one. The load is noiseless, and the source is held at 290 K.
+* Phases are in degrees, against the source's.
 vsrc rf_src 0 dc 0 ac 1
 rsrc rf_src rf_in 50
 rload rf_out 0 50 noisy=0
@@ -40,9 +41,13 @@ while code < 16
   let s21 = db(2*v(rf_out))
   let s11 = db(2*v(rf_in) - 1)
   let tank = mag(v(xdut.drain))
+  let s21_phase = 180/pi*ph(2*v(rf_out))
+  let s11_phase = 180/pi*ph(2*v(rf_in) - 1)
   set s21_now = $&s21
   set s11_now = $&s11
   set tank_now = $&tank
+  set s21_phase_now = $&s21_phase
+  set s11_phase_now = $&s11_phase
   destroy
   setplot op1
   noise v(rf_out) vsrc lin 1 1.8g 1.8g 1
@@ -57,7 +62,7 @@ while code < 16
     echo "error: the source is not at 290 K in the noise run"
     quit 1
   end
-  echo sweep code $&code s21 $s21_now s11 $s11_now nf $nf_now tank $tank_now
+  echo sweep code $&code s21 $s21_now s11 $s11_now nf $nf_now tank $tank_now s21_phase $s21_phase_now s11_phase $s11_phase_now
   let code = code + 1
 end
 .endc

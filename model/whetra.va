@@ -9,10 +9,13 @@
 // temperatures and interpolated by the parabola through them. Each output
 // is a current into a 1 ohm load that the instances share, so the load's
 // voltage is the figure of the present code (dB, or volts for the tank).
-module whetra_code(b3, b2, b1, b0, s21, s11, nf, tank, vss);
+// S11 and S21 are magnitude (dB) and phase (degrees), each interpolated on
+// its own, so the bench unwraps the phases about the room value. The tank
+// and gt follow the antenna's reflection, but nf stays the 50 ohm figure.
+module whetra_code(b3, b2, b1, b0, s21, s11, nf, tank, gt, vss);
     input b3, b2, b1, b0;
-    inout s21, s11, nf, tank, vss;
-    electrical b3, b2, b1, b0, s21, s11, nf, tank, vss;
+    inout s21, s11, nf, tank, gt, vss;
+    electrical b3, b2, b1, b0, s21, s11, nf, tank, gt, vss;
 
     parameter integer code = 0 from [0:15];
     parameter real vth = 0.9;                   // logic threshold of the bank inputs (V)
@@ -20,11 +23,16 @@ module whetra_code(b3, b2, b1, b0, s21, s11, nf, tank, vss);
     parameter real t_room = 27;
     parameter real t_hot = 125;
     parameter real s21_cold = 0, s21_room = 0, s21_hot = 0;      // dB
+    parameter real s21_phase_cold = 0, s21_phase_room = 0, s21_phase_hot = 0;    // degrees, not used by GT
     parameter real s11_cold = 0, s11_room = 0, s11_hot = 0;      // dB
+    parameter real s11_phase_cold = 0, s11_phase_room = 0, s11_phase_hot = 0;    // degrees
     parameter real nf_cold = 0, nf_room = 0, nf_hot = 0;         // dB
-    parameter real tank_cold = 0, tank_room = 0, tank_hot = 0;   // tank amplitude per volt of EMF
+    parameter real tank_cold = 0, tank_room = 0, tank_hot = 0;   // tank amplitude per volt of EMF behind 50 ohm
+    (* type="instance" *) parameter real antenna_magnitude = 0 from [0:1);   // antenna reflection against 50 ohm
+    (* type="instance" *) parameter real antenna_phase = 0;                  // degrees
 
     real t, w_cold, w_room, w_hot, selected;
+    real s21_db, s11_magnitude, s11_angle, mismatch, wave;
     integer present;
 
     analog begin
@@ -38,10 +46,23 @@ module whetra_code(b3, b2, b1, b0, s21, s11, nf, tank, vss);
                 + 4 * (V(b2, vss) > vth) + 8 * (V(b3, vss) > vth);
         selected = present == code;
 
-        I(s21, vss) <+ -selected * (w_cold * s21_cold + w_room * s21_room + w_hot * s21_hot);
+        // ANTENNA
+        // The wave into the input, at equal available power, scales by
+        // sqrt(1 - |Gs|^2) / |1 - S11 Gs| against a 50 ohm source. With the
+        // 50 ohm load this is exact whatever S12 is, for GT and for the tank.
+        s21_db = w_cold * s21_cold + w_room * s21_room + w_hot * s21_hot;
+        s11_magnitude = pow(10, (w_cold * s11_cold + w_room * s11_room + w_hot * s11_hot) / 20);
+        s11_angle = (w_cold * s11_phase_cold + w_room * s11_phase_room + w_hot * s11_phase_hot
+                     + antenna_phase) * `M_PI / 180;
+        mismatch = 1 - 2 * s11_magnitude * antenna_magnitude * cos(s11_angle)
+                 + pow(s11_magnitude * antenna_magnitude, 2);
+        wave = sqrt((1 - pow(antenna_magnitude, 2)) / mismatch);
+
+        I(s21, vss) <+ -selected * s21_db;
         I(s11, vss) <+ -selected * (w_cold * s11_cold + w_room * s11_room + w_hot * s11_hot);
         I(nf, vss) <+ -selected * (w_cold * nf_cold + w_room * nf_room + w_hot * nf_hot);
-        I(tank, vss) <+ -selected * (w_cold * tank_cold + w_room * tank_room + w_hot * tank_hot);
+        I(tank, vss) <+ -selected * wave * (w_cold * tank_cold + w_room * tank_room + w_hot * tank_hot);
+        I(gt, vss) <+ -selected * (s21_db + 20 * log(wave));
     end
 endmodule
 

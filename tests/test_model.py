@@ -1,3 +1,4 @@
+import cmath
 import math
 
 import pytest
@@ -6,7 +7,8 @@ from whetra import logic, model
 
 
 def sweep_log(rows):
-    return "\n".join(f"sweep code {code} s21 {s21} s11 -20 nf 3.5 tank {tank}"
+    return "\n".join(f"sweep code {code} s21 {s21} s11 -20 nf 3.5 tank {tank} s21_phase -120.5 "
+                     f"s11_phase 35"
                      for code, (s21, tank) in enumerate(rows))
 
 
@@ -15,8 +17,25 @@ def sweep_log(rows):
 def test_sweep_reads_every_code():
     rows = [(12.0 + 0.01 * code, 8.0 + code) for code in range(16)]
     table = model.parse_sweep("noise\n" + sweep_log(rows) + "\nmore noise")
-    assert table[5] == (12.05, -20.0, 3.5, 13.0)
+    assert table[5] == (12.05, -20.0, 3.5, 13.0, -120.5, 35.0)
     assert len(table) == 16
+
+
+def test_sweep_without_phases_is_not_read():
+    text = "\n".join(f"sweep code {code} s21 12 s11 -20 nf 3.5 tank 8" for code in range(16))
+    with pytest.raises(model.BenchError, match="not 0 to 15"):
+        model.parse_sweep(text)
+
+
+def test_sweep_with_a_phase_beyond_half_a_turn_fails():
+    text = sweep_log([(12.0, 8.0)] * 16).replace("s11_phase 35", "s11_phase 270", 1)
+    with pytest.raises(model.BenchError, match="phase"):
+        model.parse_sweep(text)
+
+
+def test_model_lines_keep_four_figures():
+    text = "\n".join(f"model code {code} s21 12 s11 -20 nf 3.5 tank 8" for code in range(16))
+    assert model.parse_sweep(text, model.MODEL_LINE)[3] == (12.0, -20.0, 3.5, 8.0)
 
 
 def test_sweep_with_a_missing_code_fails():
@@ -33,7 +52,7 @@ def test_sweep_with_a_garbled_figure_fails():
 
 
 def test_sweep_with_a_repeated_code_fails():
-    text = sweep_log([(12.0, 8.0)] * 16) + "\nsweep code 3 s21 1 s11 1 nf 1 tank 1"
+    text = sweep_log([(12.0, 8.0)] * 16) + "\n" + sweep_log([(1.0, 1.0)] * 4).splitlines()[3]
     with pytest.raises(model.BenchError, match="bad sweep line"):
         model.parse_sweep(text)
 
@@ -43,6 +62,164 @@ def test_best_code_in_both_orders():
     assert model.best_code(rising) == 15
     assert model.best_code(rising[::-1]) == 0
     assert model.best_code([1.0] * 16) == 0
+
+
+# ANTENNA
+
+def series_two_port(impedance):
+    """S11 and S21 of a series impedance between two 50 ohm ports."""
+    return impedance / (impedance + 100), 100 / (impedance + 100)
+
+
+def test_vswr_two_is_a_third():
+    assert model.reflection(2.0) == pytest.approx(1 / 3)
+    assert model.reflection(1.0) == 0.0
+    with pytest.raises(model.BenchError):
+        model.reflection(0.5)
+
+
+@pytest.mark.parametrize("phase, impedance", [(0, 100), (90, 40 + 30j), (180, 25), (270, 40 - 30j)])
+def test_antenna_impedance_at_vswr_two(phase, impedance):
+    assert model.antenna_impedance(1 / 3, phase) == pytest.approx(impedance)
+
+
+@pytest.mark.parametrize("phase", model.ANTENNA_PHASES)
+def test_antenna_elements_give_the_impedance_at_the_frequency(phase):
+    resistance, inductance, capacitance = model.antenna_elements(1 / 3, phase)
+    omega = 2 * math.pi * model.FREQUENCY
+    assert inductance > 0 and capacitance > 0
+    built = resistance + 1j * (omega * inductance - 1 / (omega * capacitance))
+    assert built == pytest.approx(model.antenna_impedance(1 / 3, phase), abs=1e-9)
+
+
+def test_antenna_elements_use_an_inductor_or_a_capacitor():
+    omega = 2 * math.pi * model.FREQUENCY
+    _, inductance, capacitance = model.antenna_elements(1 / 3, 90)
+    assert inductance == pytest.approx(30 / omega, rel=1e-3)
+    assert capacitance == model.SPARE_CAPACITANCE
+    _, inductance, capacitance = model.antenna_elements(1 / 3, 270)
+    assert capacitance == pytest.approx(1 / (30 * omega), rel=1e-3)
+    assert inductance == model.SPARE_INDUCTANCE
+
+
+@pytest.mark.parametrize("magnitude, phase", [(1.0, 0), (1.2, 90), (-0.1, 0), (0.3, math.nan)])
+def test_antenna_that_is_not_passive_fails(magnitude, phase):
+    with pytest.raises(model.BenchError, match="not passive"):
+        model.antenna_impedance(magnitude, phase)
+    with pytest.raises(model.BenchError, match="not passive"):
+        model.transducer_gain_db(12.0, -20.0, 0.0, magnitude, phase)
+
+
+def test_matched_antenna_gives_s21():
+    assert model.transducer_gain_db(11.5, -15.0, 72.0, 0.0, 135.0) == pytest.approx(11.5)
+    assert model.wave_scale(-15.0, 72.0, 0.0, 135.0) == pytest.approx(1.0)
+
+
+def test_conjugate_antenna_gives_the_mismatch_back():
+    s11 = cmath.rect(0.5, math.radians(40))
+    gain = model.transducer_gain_db(10.0, 20 * math.log10(0.5), 40.0, 0.5, -40.0)
+    assert gain == pytest.approx(10.0 - 10 * math.log10(1 - abs(s11) ** 2))
+
+
+@pytest.mark.parametrize("phase", model.ANTENNA_PHASES)
+@pytest.mark.parametrize("series", [30 + 20j, 10 - 45j])
+def test_gain_matches_the_power_into_the_load(phase, series):
+    s11, s21 = series_two_port(series)
+    source = model.antenna_impedance(1 / 3, phase)
+    direct = 4 * source.real * 50 / abs(source + series + 50) ** 2
+    gain = model.transducer_gain_db(20 * math.log10(abs(s21)), 20 * math.log10(abs(s11)),
+                                    math.degrees(cmath.phase(s11)), 1 / 3, phase)
+    assert gain == pytest.approx(10 * math.log10(direct), abs=1e-9)
+
+
+def antenna_log(gain=lambda code, phase: 11.0 + 0.01 * code, prefix="antenna",
+                phases=model.ANTENNA_PHASES):
+    return "\n".join(f"{prefix} code {code} phase {phase} gt {gain(code, phase)} tank 2.5"
+                     for code in range(16) for phase in phases)
+
+
+def test_antenna_log_reads_every_code_and_phase():
+    table = model.parse_antenna("x\n" + antenna_log(lambda code, phase: code + phase / 1000))
+    assert sorted(table) == list(model.ANTENNA_PHASES)
+    assert table[270][3] == (3.27, 2.5)
+    model_table = model.parse_antenna(antenna_log(prefix="model antenna"), model.MODEL_ANTENNA_LINE)
+    assert model_table[45][15] == (11.15, 2.5)
+
+
+def test_antenna_log_is_not_read_as_the_model_log():
+    with pytest.raises(model.BenchError, match="not 0 to 15"):
+        model.parse_antenna(antenna_log(), model.MODEL_ANTENNA_LINE)
+
+
+def test_antenna_log_with_a_missing_phase_fails():
+    with pytest.raises(model.BenchError, match="at 315 degrees"):
+        model.parse_antenna(antenna_log(phases=model.ANTENNA_PHASES[:-1]))
+
+
+@pytest.mark.parametrize("extra", ["antenna code 2 phase 45 gt 1 tank 1",
+                                   "antenna code 2 phase 30 gt 1 tank 1",
+                                   "antenna code 16 phase 45 gt 1 tank 1"])
+def test_antenna_log_with_a_stray_line_fails(extra):
+    with pytest.raises(model.BenchError, match="bad antenna line"):
+        model.parse_antenna(antenna_log() + "\n" + extra)
+
+
+def test_antenna_log_with_a_garbled_figure_fails():
+    with pytest.raises(model.BenchError, match="gain"):
+        model.parse_antenna(antenna_log().replace("gt 11.0 ", "gt nan ", 1))
+    with pytest.raises(model.BenchError, match="tank amplitude"):
+        model.parse_antenna(antenna_log().replace("tank 2.5", "tank 0", 1))
+
+
+def test_antenna_deck_gets_every_phase():
+    lines = model.antenna_compose(1 / 3)
+    assert lines["compose phases values 0"] == "compose phases values 0 45 90 135 180 225 270 315"
+    resistances = lines["compose resistances values 50"].split()[3:]
+    assert float(resistances[0]) == pytest.approx(100) and float(resistances[4]) == pytest.approx(25)
+    deck = model.ANTENNA_DECK.read_text()
+    for line in lines:
+        assert deck.count(line + "\n") == 1
+
+
+def test_antenna_check_deck_has_an_instance_per_phase():
+    deck = model.antenna_check_deck(125, 1.62, 1 / 3)
+    assert deck.count("whetra_model antenna_magnitude=0.333333333") == 8
+    assert "antenna_phase=315" in deck and "echo model antenna code $&code phase 315" in deck
+
+
+def test_calibration_deck_carries_the_antenna():
+    text = model.calibration_text(1.8, 8, 2e-3, 27, "antenna_90_p", (1 / 3, 90))
+    assert f"{model.XMODEL_LINE} antenna_magnitude=0.333333333 antenna_phase=90" in text
+    plain = model.calibration_text(1.8, 8, 2e-3, 27, "cal_27_8_p")
+    assert "antenna_magnitude" not in plain and model.XMODEL_LINE in plain
+    with pytest.raises(model.BenchError, match="not passive"):
+        model.calibration_text(1.8, 8, 2e-3, 27, "antenna_90_p", (1.0, 90))
+
+
+# TABLE
+
+def flat_sweeps(row):
+    return {temp: [row] * 16 for temp in model.TABLE_TEMPS}
+
+
+def test_table_carries_the_phases_and_the_antenna():
+    text = model.table_spice(flat_sweeps((12.0, -20.0, 3.5, 8.0, -100.0, 35.0)))
+    assert "s11_phase_room=35" in text and "s21_phase_hot=-100" in text
+    assert "params: antenna_magnitude=0 antenna_phase=0" in text
+    assert text.count("antenna_magnitude={antenna_magnitude} antenna_phase={antenna_phase}") == 16
+
+
+def test_table_unwraps_phases_about_the_room_value():
+    assert model.unwrap([170.0, -175.0, 179.0]) == pytest.approx([-190.0, -175.0, -181.0])
+    sweeps = flat_sweeps((12.0, -20.0, 3.5, 8.0, 0.0, -175.0))
+    sweeps[-40.0] = [(12.0, -20.0, 3.5, 8.0, 0.0, 170.0)] * 16
+    text = model.table_spice(sweeps)
+    assert "s11_phase_cold=-190 s11_phase_room=-175" in text
+
+
+def test_table_without_phases_fails():
+    with pytest.raises(model.BenchError, match="both phases"):
+        model.table_spice(flat_sweeps((12.0, -20.0, 3.5, 8.0)))
 
 
 # DETECTOR LAW

@@ -159,7 +159,7 @@ def cases():
 
 def run_case(folder, index, s21, start, offset):
     name = f"case{index:03d}"
-    flat = [(value, 0.0, 0.0, amplitude) for value, amplitude in zip(s21, tank(s21))]
+    flat = [(value, 0.0, 0.0, amplitude, 0.0, 0.0) for value, amplitude in zip(s21, tank(s21))]
     sweeps = {temp: flat for temp in model.TABLE_TEMPS}
     (folder / f"{name}_table.spice").write_text(model.table_spice(sweeps))
     laws = {temp: LAW for temp in model.TABLE_TEMPS}

@@ -4,10 +4,13 @@ The model's table comes from transistor code sweeps of the whole circuit at
 -40, 27 and 125 C at the corner's process and supply, its detector law from
 transient runs of the detector at the same three temperatures, and its
 decision noise from the decision chain's .noise deck. All of them run here,
-at the corner that signoff gives, before the model is compiled and used.
+at the corner that signoff gives, before the model is compiled and used. A
+VSWR 2:1 antenna at eight phases is run on the transistors at the corner's
+temperature, against the model's transducer gain and in its calibration.
 """
 
 import argparse
+import cmath
 import math
 import os
 import random
@@ -27,6 +30,7 @@ SWEEP_DECK = ROOT / "bench" / "model_sweep.sp"
 DETECTOR_DECK = ROOT / "bench" / "model_detector.sp"
 NOISE_DECK = ROOT / "bench" / "chain_noise.sp"
 CALIBRATION_DECK = ROOT / "bench" / "model_calibrate.sp"
+ANTENNA_DECK = ROOT / "bench" / "model_antenna.sp"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 CODES = 16
@@ -41,8 +45,19 @@ PERIOD = 50e-9
 FIRST_EDGE = 25e-9              # clock rises at FIRST_EDGE + k * PERIOD
 T_RELEASE = 300e-9
 WORKERS = 2                     # ngspice runs at once; signoff counts the bench as one
+FREQUENCY = 1.8e9
+Z0 = 50.0
+ANTENNA_VSWR = 2.0
+ANTENNA_PHASES = tuple(range(0, 360, 45))      # degrees
+SPARE_INDUCTANCE = 1e-12        # the antenna's unused reactive part (H, F)
+SPARE_CAPACITANCE = 1e-6
 
-SWEEP_LINE = re.compile(r"^sweep code (\d+) s21 (\S+) s11 (\S+) nf (\S+) tank (\S+)$")
+SWEEP_LINE = re.compile(r"^sweep code (\d+) s21 (\S+) s11 (\S+) nf (\S+) tank (\S+) "
+                        r"s21_phase (\S+) s11_phase (\S+)$")
+ANTENNA_LINE = re.compile(r"^antenna code (\d+) phase (\S+) gt (\S+) tank (\S+)$")
+MODEL_ANTENNA_LINE = re.compile(r"^model antenna code (\d+) phase (\S+) gt (\S+) tank (\S+)$")
+XMODEL_LINE = ("xmodel code3 code2 code1 code0 oos track_a track_b noise cmp det hold_a hold_b "
+               "s21 tank 0 whetra_model")
 LEVEL_LINE = re.compile(r"^level (\d) (\S+) (\S+)$")
 FIGURE_LINE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 MODEL_LINE = re.compile(r"^model code (\d+) s21 (\S+) s11 (\S+) nf (\S+) tank (\S+)$")
@@ -67,7 +82,8 @@ def number(text, what):
 
 
 def parse_sweep(log, pattern=SWEEP_LINE):
-    """Per-code (s21, s11, nf, tank) from a sweep's log."""
+    """Per-code (s21, s11, nf, tank) from a sweep's log, followed by the
+    phases of S21 and S11 (degrees) where the sweep prints them."""
     rows = {}
     for line in log.splitlines():
         match = pattern.match(line.strip())
@@ -76,13 +92,40 @@ def parse_sweep(log, pattern=SWEEP_LINE):
         code = int(match.group(1))
         if code in rows or not 0 <= code < CODES:
             raise BenchError(f"bad sweep line: {line.strip()!r}")
-        rows[code] = tuple(number(match.group(k), f"code {code} figure") for k in range(2, 6))
+        rows[code] = tuple(number(match.group(k), f"code {code} figure")
+                           for k in range(2, pattern.groups + 1))
     if sorted(rows) != list(range(CODES)):
         raise BenchError(f"the sweep gave codes {sorted(rows)}, not 0 to {CODES - 1}")
     for code, row in rows.items():
         if row[3] <= 0:
             raise BenchError(f"code {code} has a tank amplitude of {row[3]}")
+        if any(abs(phase) > 180.001 for phase in row[4:]):
+            raise BenchError(f"code {code} has a phase outside -180 to 180 degrees: {row[4:]}")
     return [rows[code] for code in range(CODES)]
+
+
+def parse_antenna(log, pattern=ANTENNA_LINE, phases=ANTENNA_PHASES):
+    """(gt, tank) of every code at each antenna phase, from an antenna run's log."""
+    rows = {phase: {} for phase in phases}
+    for line in log.splitlines():
+        match = pattern.match(line.strip())
+        if not match:
+            continue
+        code = int(match.group(1))
+        printed = number(match.group(2), "antenna phase")
+        phase = next((phase for phase in phases if abs(phase - printed) < 1e-6), None)
+        if phase is None or not 0 <= code < CODES or code in rows[phase]:
+            raise BenchError(f"bad antenna line: {line.strip()!r}")
+        gain = number(match.group(3), f"code {code} gain at {phase:g} degrees")
+        tank = number(match.group(4), f"code {code} tank at {phase:g} degrees")
+        if tank <= 0:
+            raise BenchError(f"code {code} has a tank amplitude of {tank} at {phase:g} degrees")
+        rows[phase][code] = (gain, tank)
+    for phase, codes in rows.items():
+        if sorted(codes) != list(range(CODES)):
+            raise BenchError(f"the antenna run gave codes {sorted(codes)} at {phase:g} degrees, "
+                             f"not 0 to {CODES - 1}")
+    return {phase: [codes[code] for code in range(CODES)] for phase, codes in rows.items()}
 
 
 def parse_detector(log):
@@ -189,6 +232,75 @@ def noise_record(seed, sigma, cycles=CYCLES):
     return points
 
 
+# ANTENNA
+
+def reflection(vswr):
+    """Reflection magnitude of a VSWR."""
+    if not math.isfinite(vswr) or vswr < 1:
+        raise BenchError(f"a VSWR of {vswr} is not one")
+    return (vswr - 1) / (vswr + 1)
+
+
+def antenna_reflection(magnitude, phase):
+    """Complex reflection of the antenna against 50 ohm, phase in degrees."""
+    if not (math.isfinite(magnitude) and 0 <= magnitude < 1 and math.isfinite(phase)):
+        raise BenchError(f"an antenna reflection of {magnitude} at {phase} degrees is not passive")
+    return cmath.rect(magnitude, math.radians(phase))
+
+
+def antenna_impedance(magnitude, phase):
+    gamma = antenna_reflection(magnitude, phase)
+    return Z0 * (1 + gamma) / (1 - gamma)
+
+
+def antenna_elements(magnitude, phase, frequency=FREQUENCY):
+    """Series resistance, inductance and capacitance that give the antenna's
+    impedance at the frequency. An inductor carries a positive reactance and
+    a capacitor a negative one. The other part stays at its spare value, and
+    the carrying part makes up for it."""
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise BenchError(f"a frequency of {frequency} Hz is not usable")
+    impedance = antenna_impedance(magnitude, phase)
+    omega = 2 * math.pi * frequency
+    if impedance.imag >= 0:
+        capacitance = SPARE_CAPACITANCE
+        inductance = (impedance.imag + 1 / (omega * capacitance)) / omega
+    else:
+        inductance = SPARE_INDUCTANCE
+        capacitance = 1 / (omega * (omega * inductance - impedance.imag))
+    return impedance.real, inductance, capacitance
+
+
+def wave_scale(s11_db, s11_phase, magnitude, phase):
+    """Wave into the input from the antenna over the wave from 50 ohm, at
+    the same available power: sqrt(1 - |Gs|^2) / |1 - S11 Gs|."""
+    gamma = antenna_reflection(magnitude, phase)
+    s11 = cmath.rect(10 ** (s11_db / 20), math.radians(s11_phase))
+    mismatch = abs(1 - s11 * gamma)
+    if mismatch == 0:
+        raise BenchError(f"S11 of {s11_db} dB at {s11_phase} degrees cancels the antenna")
+    return math.sqrt(1 - magnitude ** 2) / mismatch
+
+
+def transducer_gain_db(s21_db, s11_db, s11_phase, magnitude, phase):
+    """GT = |S21|^2 (1 - |Gs|^2) / |1 - S11 Gs|^2 with a 50 ohm load, in dB."""
+    return s21_db + 20 * math.log10(wave_scale(s11_db, s11_phase, magnitude, phase))
+
+
+def antenna_compose(magnitude, phases=ANTENNA_PHASES):
+    """The antenna deck's compose lines for the phases."""
+    elements = [antenna_elements(magnitude, phase) for phase in phases]
+    values = {
+        "phases": [f"{phase:g}" for phase in phases],
+        "resistances": [f"{element[0]:.9g}" for element in elements],
+        "inductances": [f"{element[1]:.9g}" for element in elements],
+        "capacitances": [f"{element[2]:.9g}" for element in elements],
+    }
+    return {f"compose {name} values {default}": f"compose {name} values " + " ".join(values[name])
+            for name, default in (("phases", "0"), ("resistances", "50"),
+                                  ("inductances", "7.82e-15"), ("capacitances", "1e-6"))}
+
+
 # MODEL NETLISTS
 
 def parabola(t, values, temps=TABLE_TEMPS):
@@ -200,21 +312,37 @@ def parabola(t, values, temps=TABLE_TEMPS):
             + y3 * (t - t1) * (t - t2) / ((t3 - t1) * (t3 - t2)))
 
 
+def unwrap(phases):
+    """Phases (degrees) at the table temperatures, each moved by whole turns
+    to within half a turn of the room value, so the parabola through them
+    does not sweep round the circle."""
+    room = phases[1]
+    return [room + (phase - room + 180) % 360 - 180 for phase in phases]
+
+
 def table_spice(sweeps):
-    """The model's per-code table and the subcircuit that joins it to the decision chain."""
+    """The model's per-code table and the subcircuit that joins it to the
+    decision chain. Each row is (s21, s11, nf, tank, s21 phase, s11 phase)."""
     cold, room, hot = (sweeps[t] for t in TABLE_TEMPS)
+    for rows in (cold, room, hot):
+        if len(rows) != CODES or any(len(row) != 6 for row in rows):
+            raise BenchError("every table row needs S21, S11, NF, tank and both phases")
     lines = ["* Model table, written by whetra.model from the transistor code sweeps"]
     for code in range(CODES):
         fields = [f"code={code}"]
-        for index, name in enumerate(("s21", "s11", "nf", "tank")):
-            fields += [f"{name}_cold={cold[code][index]:.9g}", f"{name}_room={room[code][index]:.9g}",
-                       f"{name}_hot={hot[code][index]:.9g}"]
+        for index, name in enumerate(("s21", "s11", "nf", "tank", "s21_phase", "s11_phase")):
+            values = [cold[code][index], room[code][index], hot[code][index]]
+            if name.endswith("_phase"):
+                values = unwrap(values)
+            fields += [f"{name}_{suffix}={value:.9g}"
+                       for suffix, value in zip(("cold", "room", "hot"), values)]
         lines.append(f".model row{code} whetra_code " + " ".join(fields))
     lines.append(".subckt whetra_model b3 b2 b1 b0 oos track_a track_b noise cmp det hold_a hold_b "
-                 "s21 tank vss")
+                 "s21 tank vss params: antenna_magnitude=0 antenna_phase=0")
     for code in range(CODES):
-        lines.append(f"nrow{code} b3 b2 b1 b0 s21 s11 nf tank vss row{code}")
-    for node in ("s21", "s11", "nf", "tank"):
+        lines.append(f"nrow{code} b3 b2 b1 b0 s21 s11 nf tank gt vss row{code} "
+                     "antenna_magnitude={antenna_magnitude} antenna_phase={antenna_phase}")
+    for node in ("s21", "s11", "nf", "tank", "gt"):
         lines.append(f"rload_{node} {node} vss 1")
     lines.append("ndecide tank oos track_a track_b noise cmp det hold_a hold_b vss decision")
     lines.append(".ends whetra_model")
@@ -265,6 +393,49 @@ while code < 16
   let nf = v(xmodel.nf)
   let tank = v(tank)
   echo model code $&code s21 $&s21 s11 $&s11 nf $&nf tank $&tank
+  destroy
+  let code = code + 1
+end
+.endc
+.end
+"""
+
+
+def antenna_check_deck(temp, vdd, magnitude, phases=ANTENNA_PHASES):
+    """Model GT and tank over the 16 codes, one model instance per antenna phase."""
+    instances = []
+    reads = []
+    for index, phase in enumerate(phases):
+        instances.append(f"xantenna{index} b3 b2 b1 b0 oos track_a track_b noise cmp{index} det{index} "
+                         f"hold_a{index} hold_b{index} s21_{index} tank{index} 0 whetra_model "
+                         f"antenna_magnitude={magnitude:.9g} antenna_phase={phase:g}")
+        reads += [f"  let gt = v(xantenna{index}.gt)",
+                  f"  let tank = v(tank{index})",
+                  f"  echo model antenna code $&code phase {phase:g} gt $&gt tank $&tank"]
+    nl = "\n"
+    return f"""* Whetra model figures from a mismatched antenna over the bank codes
+.include model_table.spice
+.include decision_quiet.spice
+.temp {temp:g}
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+voos oos 0 {vdd:g}
+vta track_a 0 {vdd:g}
+vtb track_b 0 {vdd:g}
+{nl.join(instances)}
+.control
+set num_threads=1
+pre_osdi whetra.osdi
+let code = 0
+while code < 16
+  alter vb0 dc = {vdd:g}*(code - 2*floor(code/2))
+  alter vb1 dc = {vdd:g}*(floor(code/2) - 2*floor(code/4))
+  alter vb2 dc = {vdd:g}*(floor(code/4) - 2*floor(code/8))
+  alter vb3 dc = {vdd:g}*floor(code/8)
+  op
+{nl.join(reads)}
   destroy
   let code = code + 1
 end
@@ -415,7 +586,9 @@ def label(temp):
     return f"{temp:g}".replace("-", "m").replace(".", "p")
 
 
-def calibration_text(vdd, start, offset, temp, name):
+def calibration_text(vdd, start, offset, temp, name, antenna=None):
+    """The calibration deck for one run. antenna, when given, is the
+    reflection's (magnitude, phase in degrees) that the model sees."""
     title, body = CALIBRATION_DECK.read_text().split("\n", 1)
     body = body.replace("$ROOT", str(ROOT))
     replacements = {
@@ -426,6 +599,11 @@ def calibration_text(vdd, start, offset, temp, name):
         ".param cycles=34": f".param cycles={CYCLES}",
         "wrdata calibration.txt": f"wrdata {name}.txt",
     }
+    if antenna is not None:
+        magnitude, phase = antenna
+        antenna_reflection(magnitude, phase)
+        replacements[XMODEL_LINE] = (f"{XMODEL_LINE} antenna_magnitude={magnitude:.9g} "
+                                     f"antenna_phase={phase:g}")
     for old, new in replacements.items():
         if body.count(old) != 1:
             raise BenchError(f"{CALIBRATION_DECK.name} has no single {old!r}")
@@ -471,7 +649,9 @@ def bench(folder, header, netlist, vdd, corner_temp):
                     for temp in sweep_temps], folder)
     sweeps = {temp: parse_sweep(logs[f"sweep_{label(temp)}"]) for temp in sweep_temps}
 
-    # DETECTOR LAW AND DECISION NOISE
+    # DETECTOR LAW, DECISION NOISE AND ANTENNA SWEEP
+    # The antenna sweep goes last, where it fills the lane that the short
+    # noise decks leave while the third detector run goes on.
     jobs = []
     for temp in TABLE_TEMPS:
         amp0 = EMF * sweeps[temp][START_MID][3]
@@ -482,7 +662,11 @@ def bench(folder, header, netlist, vdd, corner_temp):
         best = best_code([row[0] for row in sweeps[temp]])
         jobs.append((function.prepare(NOISE_DECK, headers[temp], netlist, vdd, {"code": best}),
                      f"chain_noise_{label(temp)}"))
+    magnitude = reflection(ANTENNA_VSWR)
+    jobs.append((function.prepare(ANTENNA_DECK, headers[corner_temp], netlist, vdd,
+                                  lines=antenna_compose(magnitude)), "antenna"))
     logs = run_all(jobs, folder)
+    antenna = parse_antenna(logs["antenna"])
     laws, taus = {}, {}
     for temp in TABLE_TEMPS:
         levels, taus[temp], _ = parse_detector(logs[f"detector_{label(temp)}"])
@@ -498,7 +682,9 @@ def bench(folder, header, netlist, vdd, corner_temp):
     # MODEL AGAINST TRANSISTORS
     (folder / "model_table.spice").write_text(table_spice(sweeps))
     (folder / "decision_quiet.spice").write_text(decision_spice(laws, taus, vdd, 0.0, [(0.0, 0.0)]))
-    logs = run_all([(check_deck(temp, vdd), f"model_{label(temp)}") for temp in check_temps], folder)
+    jobs = [(check_deck(temp, vdd), f"model_{label(temp)}") for temp in check_temps]
+    jobs.append((antenna_check_deck(corner_temp, vdd, magnitude), "model_antenna"))
+    logs = run_all(jobs, folder)
     errors = {}
     for temp in check_temps:
         model = parse_sweep(logs[f"model_{label(temp)}"], MODEL_LINE)
@@ -506,6 +692,24 @@ def bench(folder, header, netlist, vdd, corner_temp):
         for code in range(CODES):
             print(f"{temp:g} C code {code}: s21 {sweeps[temp][code][0]:.4f} dB transistors, "
                   f"{model[code][0]:.4f} dB model")
+
+    # The formula on the corner's own sweep tells the arithmetic's error
+    # apart from the model's interpolation.
+    model_antenna = parse_antenna(logs["model_antenna"], MODEL_ANTENNA_LINE)
+    gain_error = tank_error = formula_error = 0.0
+    for phase in ANTENNA_PHASES:
+        impedance = antenna_impedance(magnitude, phase)
+        phase_error = 0.0
+        for row, (gain, tank), (model_gain, model_tank) in zip(sweeps[corner_temp], antenna[phase],
+                                                               model_antenna[phase]):
+            phase_error = max(phase_error, abs(model_gain - gain))
+            tank_error = max(tank_error, abs(20 * math.log10(model_tank / tank)))
+            formula = transducer_gain_db(row[0], row[1], row[5], magnitude, phase)
+            formula_error = max(formula_error, abs(formula - gain))
+        gain_error = max(gain_error, phase_error)
+        listed = " ".join(f"{gain:.3f}" for gain, _ in antenna[phase])
+        print(f"antenna {phase:g} deg ({impedance.real:.2f}{impedance.imag:+.2f}j ohm): GT by code "
+              f"{listed} dB on transistors, model within {phase_error:.5f} dB")
 
     # CALIBRATION RECORDS
     runs = []
@@ -522,11 +726,27 @@ def bench(folder, header, netlist, vdd, corner_temp):
         (folder / f"{name}_decision.spice").write_text(
             decision_spice(laws, taus, vdd, sign * OFFSET, points))
         jobs.append((calibration_text(vdd, start, sign * OFFSET, temp, name), name))
-    run_all(jobs, folder)
+
+    # The antenna runs draw the same noise records as the 50 ohm runs from code 8.
+    antenna_runs = [(phase, sign) for phase in ANTENNA_PHASES for sign in (1, -1)]
+    antenna_jobs = []
+    for phase, sign in antenna_runs:
+        name = f"antenna_{phase}_{'p' if sign > 0 else 'n'}"
+        seed = NOISE_SEED * 1000 + 100 * (sign > 0) + START_MID
+        points = noise_record(seed, sigmas[corner_temp])
+        (folder / f"{name}_decision.spice").write_text(
+            decision_spice(laws, taus, vdd, sign * OFFSET, points))
+        antenna_jobs.append((calibration_text(vdd, START_MID, sign * OFFSET, corner_temp, name,
+                                              (magnitude, phase)), name))
+    run_all(jobs + antenna_jobs, folder)
     results = {}
     for (temp, start, sign), (_, name) in zip(runs, jobs):
         columns = read_trace((folder / f"{name}.txt").read_text())
         results[(temp, start, sign)] = analyse(columns, vdd, sign * OFFSET)
+    antenna_results = {}
+    for (phase, sign), (_, name) in zip(antenna_runs, antenna_jobs):
+        columns = read_trace((folder / f"{name}.txt").read_text())
+        antenna_results[(phase, sign)] = analyse(columns, vdd, sign * OFFSET)
 
     # FIGURES
     worst_error, worst_cycles, flips, decisions = 0.0, 0, 0, 0
@@ -563,6 +783,25 @@ def bench(folder, header, netlist, vdd, corner_temp):
             after = s21[end if end is not None else result["record"][-1]["cal"]]
             before, worst_after = gains.get(temp, (s21[START_MID], math.inf))
             gains[temp] = (before, min(worst_after, after))
+    antenna_error, antenna_cycles = 0.0, 0
+    recovered = []
+    for (phase, sign), result in antenna_results.items():
+        phase_gains = [gain for gain, _ in antenna[phase]]
+        best = best_code(phase_gains)
+        end = result["end_code"]
+        if end is None:
+            end = result["record"][-1]["cal"]
+            ending = f"no end within {CYCLES} cycles, cal_code {end}"
+            cycles = CYCLES + 1
+        else:
+            cycles = result["done_cycle"]
+            ending = f"end code {end}, done at cycle {cycles}"
+        antenna_error = max(antenna_error, phase_gains[best] - phase_gains[end])
+        antenna_cycles = max(antenna_cycles, cycles)
+        recovered.append(phase_gains[end] - phase_gains[START_MID])
+        print(f"antenna {phase:g} deg offset {sign * OFFSET * 1e3:+.1f} mV: best code {best}, "
+              f"{ending}; GT {phase_gains[START_MID]:.3f} dB at code {START_MID}, "
+              f"{phase_gains[end]:.3f} dB at the end code, {phase_gains[best]:.3f} dB at the best code")
     for temp in calibration_temps:
         print(f"{temp:g} C: decision noise {sigmas[temp] * 1e3:.3f} mV rms per held difference")
     for temp in TABLE_TEMPS:
@@ -586,6 +825,13 @@ def bench(folder, header, netlist, vdd, corner_temp):
         before, after = gains[temp]
         report(f"gain_before{suffix}_db", before)
         report(f"gain_after{suffix}_db", after)
+    report("antenna_cal_error_db", antenna_error)
+    report("antenna_cal_cycles", antenna_cycles)
+    report("antenna_recovered_min_db", min(recovered))
+    report("antenna_recovered_max_db", max(recovered))
+    report("antenna_model_error_db", gain_error)
+    report("antenna_tank_error_db", tank_error)
+    report("antenna_formula_error_db", formula_error)
     return 0
 
 
