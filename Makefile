@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/whetra.toml
 
-.PHONY: all rtl layout extract layout-plots pi test pytest rtl-test signoff signoff-blocks signoff-whetra rf-rc rf-rc-in-turn calibrate bench twotone powerup calibrate-mid crossings antenna datasheet-plots flow clean
+.PHONY: all rtl layout extract layout-plots pi test pytest rtl-test signoff signoff-blocks signoff-whetra rf-rc rf-rc-in-turn calibrate bench twotone powerup calibrate-mid crossings antenna datasheet-plots datasheet-antenna flow clean
 
 all: rtl layout extract
 
@@ -218,3 +218,12 @@ datasheet-plots: all
 	$(PYTHON) -m whetra.datasheet_plots $(DATASHEET_RUN) --frequency $(CORNERS:%=build/signoff/frequency_%) \
 	    --trace $(DATASHEET_RUN)/spec/model/tt/cal_27_8_p.txt --corner tt --start-code 8 --offset-mv 2 \
 	    --out doc/plots
+
+# The model bench with the Pi coil at 0.9 and 1.1 at every corner, two model
+# runs at a time (each keeps two ngspice runs busy)
+datasheet-antenna: all
+	mkdir -p build/signoff
+	$(call corner_runs,bench/datasheet.toml model_coil_low,tt ss_hot,coil_low)
+	$(call corner_runs,bench/datasheet.toml model_coil_low,ss_cold ff_cold,coil_low)
+	$(call corner_runs,bench/datasheet.toml model_coil_high,tt ss_hot,coil_high)
+	$(call corner_runs,bench/datasheet.toml model_coil_high,ss_cold ff_cold,coil_high)

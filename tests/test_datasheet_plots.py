@@ -176,12 +176,38 @@ def test_calibration_with_a_short_row_fails():
 
 # RUN FOLDERS AND PICTURES
 
+ANTENNA_LOG = """antenna 0 deg offset +2.0 mV: best code 4, end code 4, done at cycle 19; GT 10.770 dB at code 8, 10.931 dB at the end code, 10.931 dB at the best code
+antenna 0 deg offset -2.0 mV: best code 4, end code 5, done at cycle 19; GT 10.770 dB at code 8, 10.925 dB at the end code, 10.931 dB at the best code
+antenna 225 deg offset +2.0 mV: best code 0, end code 0, done at cycle 28; GT 10.672 dB at code 8, 11.397 dB at the end code, 11.397 dB at the best code
+antenna 225 deg offset -2.0 mV: best code 0, end code 0, done at cycle 28; GT 10.672 dB at code 8, 11.397 dB at the end code, 11.397 dB at the best code
+"""
+
+
+def test_antenna_keeps_the_worse_offset():
+    phases = plots.parse_antenna_calibrations(ANTENNA_LOG)
+    assert list(phases) == [0.0, 225.0]
+    assert phases[0.0] == pytest.approx((10.770, 10.925, 10.931))
+
+
+def test_antenna_with_one_phase_fails():
+    with pytest.raises(plots.PlotError):
+        plots.parse_antenna_calibrations(ANTENNA_LOG.splitlines()[0])
+
+
+def test_antenna_with_a_garbled_gain_fails():
+    with pytest.raises(plots.PlotError):
+        plots.parse_antenna_calibrations(ANTENNA_LOG.replace("10.672", "10.6x2"))
+
+
 def write_inputs(root, corners=plots.CORNERS, frequency_corners=("tt", "ff_cold")):
     run = root / "whetra"
     for corner in corners:
         log = run / "spec" / "sparam" / corner / "run.log"
         log.parent.mkdir(parents=True)
         log.write_text(sweep_text(PEAKED))
+        log = run / "spec" / "model" / corner / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(ANTENNA_LOG)
     folders = []
     for corner in frequency_corners:
         log = root / f"frequency_{corner}" / "spec" / "frequency" / corner / "run.log"
@@ -201,7 +227,7 @@ def test_pictures_are_written(tmp_path, capsys):
     run, folders, trace, out = write_inputs(tmp_path)
     plots.make_plots(run, folders, trace, "tt", 8, 2.0, out)
     names = sorted(path.name for path in out.iterdir())
-    assert names == ["calibration.png", "frequency.png", "s21_s11_vs_code.png"]
+    assert names == ["antenna.png", "calibration.png", "frequency.png", "s21_s11_vs_code.png"]
     for name in names:
         assert matplotlib.image.imread(out / name).shape[:2] == (400, 640)
     printed = capsys.readouterr().out

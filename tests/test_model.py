@@ -372,3 +372,27 @@ def test_reference_branches_on_a_compare_too_close_to_call():
     records = logic.reference(8, undecided_first)
     assert len(records) == 3
     assert {record[3] for record in records} == {(10, 9, 0), (7, 8, 0)}
+
+
+# PI COIL TOLERANCE
+
+COIL_NETLIST = """.subckt pi_match pi_a gate vss
+xlpi pi_a gate coil l=4.8670n q=5 f0=1.8g
+.ends pi_match
+"""
+
+
+def test_pi_coil_is_scaled():
+    text = model.scale_pi_coil(COIL_NETLIST, 0.9)
+    assert "xlpi pi_a gate coil l=4.3803n q=5 f0=1.8g" in text
+
+
+@pytest.mark.parametrize("factor", [0.2, 2.0, float("nan")])
+def test_pi_coil_factor_out_of_range_fails(factor):
+    with pytest.raises(model.BenchError):
+        model.scale_pi_coil(COIL_NETLIST, factor)
+
+
+def test_pi_coil_must_be_found_once():
+    with pytest.raises(model.BenchError):
+        model.scale_pi_coil(COIL_NETLIST.replace("xlpi", "xlp"), 1.1)

@@ -18,6 +18,9 @@ DPI = 100
 CODE_LINE = re.compile(r"^code (\d+) s21 (\S+) s11 (\S+)$")
 FREQUENCY_LINE = re.compile(r"^freq (\S+) s21 (\S+) s11 (\S+) nf (\S+)$")
 BEST_LINE = re.compile(r"^best_code = (\S+)$")
+ANTENNA_CAL_LINE = re.compile(
+    r"^antenna (\S+) deg offset ([+-]?\S+) mV: best code (\d+), end code (\d+), done at cycle \d+; "
+    r"GT (\S+) dB at code 8, (\S+) dB at the end code, (\S+) dB at the best code$")
 
 CODE_BITS = ("v(code3)", "v(code2)", "v(code1)", "v(code0)")
 CAL_BITS = ("v(k3)", "v(k2)", "v(k1)", "v(k0)")
@@ -143,6 +146,28 @@ def sweep_logs(run):
     return {corner: run / "spec" / "sparam" / corner / "run.log" for corner in CORNERS}
 
 
+def parse_antenna_calibrations(text, where="the model log"):
+    """Per phase: GT at code 8, the worse end code's GT over the offsets and
+    the best code's GT, from the model bench's antenna calibration lines."""
+    phases = {}
+    for line in text.splitlines():
+        match = ANTENNA_CAL_LINE.match(line.strip())
+        if not match:
+            continue
+        phase = number(match.group(1), "antenna phase")
+        start, end, best = (number(match.group(k), "transducer gain") for k in (5, 6, 7))
+        before, after, peak = phases.get(phase, (start, end, best))
+        phases[phase] = (start, min(after, end), best)
+    if len(phases) < 2:
+        raise PlotError(f"{where} holds {len(phases)} antenna phases, too few to plot")
+    return {phase: phases[phase] for phase in sorted(phases)}
+
+
+def model_logs(run):
+    run = Path(run)
+    return {corner: run / "spec" / "model" / corner / "command.log" for corner in CORNERS}
+
+
 def frequency_logs(folders):
     """Log of each corner found in the frequency run folders."""
     logs = {}
@@ -250,6 +275,26 @@ def calibration_figure(record, corner, start, offset_mv, sources):
     return png_bytes(figure, sources)
 
 
+def antenna_figure(results, sources):
+    figure, left, right = new_figure("Transducer gain from a VSWR 2:1 antenna, model calibration")
+    for corner, phases in results.items():
+        colour = COLOURS[corner]
+        angles = list(phases)
+        left.plot(angles, [value[0] for value in phases.values()], color=colour, linestyle="--",
+                  marker=".", label=f"{corner}, code 8")
+        left.plot(angles, [value[1] for value in phases.values()], color=colour, marker="o",
+                  markersize=3, label=f"{corner}, calibrated")
+        right.plot(angles, [value[1] - value[0] for value in phases.values()], color=colour,
+                   marker="o", markersize=3, label=corner)
+    left.set(xlabel="antenna reflection phase (deg)", ylabel="transducer gain (dB)")
+    right.set(xlabel="antenna reflection phase (deg)", ylabel="gain recovered against code 8 (dB)")
+    for axes in (left, right):
+        axes.set_xticks(range(0, 360, 45))
+    left.legend(fontsize=6, ncol=2)
+    right.legend(fontsize=7)
+    return png_bytes(figure, sources)
+
+
 # OUTPUT
 
 def write_all(folder, pictures):
@@ -285,6 +330,9 @@ def make_plots(run, frequency_folders, trace, corner, start, offset_mv, out):
     frequency_paths = frequency_logs(frequency_folders)
     results = {corner_name: parse_frequency(read_text(path), str(path))
                for corner_name, path in frequency_paths.items()}
+    antenna_paths = model_logs(run)
+    antennas = {corner_name: parse_antenna_calibrations(read_text(path), str(path))
+                for corner_name, path in antenna_paths.items()}
     record = read_calibration(read_text(trace), CORNER_VDD[corner])
     if record["code"][0] != start:
         raise PlotError(f"the trace holds code {record['code'][0]} in reset, not start code {start}")
@@ -293,12 +341,14 @@ def make_plots(run, frequency_folders, trace, corner, start, offset_mv, out):
         "s21_s11_vs_code.png": list(sweep_paths.values()),
         "frequency.png": list(frequency_paths.values()),
         "calibration.png": [Path(trace)],
+        "antenna.png": list(antenna_paths.values()),
     }
     pictures = {
         "s21_s11_vs_code.png": code_figure(sweeps, sources["s21_s11_vs_code.png"]),
         "frequency.png": frequency_figure(results, sources["frequency.png"]),
         "calibration.png": calibration_figure(record, corner, start, offset_mv,
                                               sources["calibration.png"]),
+        "antenna.png": antenna_figure(antennas, sources["antenna.png"]),
     }
     write_all(out, pictures)
     for name in pictures:

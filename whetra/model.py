@@ -611,9 +611,27 @@ def calibration_text(vdd, start, offset, temp, name, antenna=None):
     return f"{title}\n.temp {temp:g}\n{body}"
 
 
+PI_COIL = re.compile(r"^(xlpi pi_a gate coil l=)(\S+?)n(\s.*)$", re.MULTILINE)
+
+
+def scale_pi_coil(netlist_text, factor):
+    """The netlist with the Pi coil's inductance times factor."""
+    if not math.isfinite(factor) or not 0.5 <= factor <= 1.5:
+        raise BenchError(f"a Pi coil factor of {factor} is outside 0.5 to 1.5")
+    found = PI_COIL.findall(netlist_text)
+    if len(found) != 1:
+        raise BenchError(f"the netlist has {len(found)} Pi coil lines, not one")
+    nominal = number(found[0][1], "Pi coil inductance")
+    return PI_COIL.sub(lambda match: f"{match.group(1)}{nominal * factor:.6g}n{match.group(3)}",
+                       netlist_text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m whetra.model")
-    parser.parse_args(argv)
+    parser.add_argument("--coil-factor", type=float, default=None, metavar="FACTOR",
+                        help="run every transistor deck with the Pi coil at this fraction of "
+                             "its nominal inductance (the datasheet's coil tolerance)")
+    args = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
@@ -625,6 +643,11 @@ def main(argv=None):
         return 2
     (folder / ".spiceinit").write_text(SPICEINIT)
     try:
+        if args.coil_factor is not None:
+            scaled = scale_pi_coil(Path(netlist).read_text(), args.coil_factor)
+            netlist = str(folder / "cells_coil.spice")
+            Path(netlist).write_text(scaled)
+            print(f"Pi coil at {args.coil_factor:g} of its nominal inductance")
         copy_logic(folder)
         return bench(folder, header, netlist, vdd, corner_temp)
     except (BenchError, chain_noise.ChainNoiseError) as error:
