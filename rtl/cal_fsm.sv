@@ -15,12 +15,15 @@ module cal_fsm (
     output logic       done
 );
 
-    // Ten compares end by cycle 31 whatever the comparator says
-    localparam logic [3:0] MAX_COMPARES = 4'd10;
+    // Three cycles a compare, and two more for the reverse probe, which comes
+    // at most once, so nine compares end by cycle 1 + 9 * 3 + 2 = 30
+    localparam logic [3:0] MAX_COMPARES = 4'd9;
 
     typedef enum logic [2:0] {
         START,
-        TRACK,          // first cycle after a code change
+        SETTLE,         // reverse probe only, two cycles ahead of TRACK
+        SETTLE_LAST,
+        TRACK,
         TRACK_LAST,
         COMPARE,        // both held, latch fires mid-cycle
         FINISHED
@@ -99,7 +102,9 @@ module cal_fsm (
             done_q    <= 1'b0;
         end else begin
             case (state)
-                TRACK:      state <= TRACK_LAST;
+                SETTLE:      state <= SETTLE_LAST;
+                SETTLE_LAST: state <= TRACK;
+                TRACK:       state <= TRACK_LAST;
 
                 TRACK_LAST: begin
                     state     <= COMPARE;
@@ -119,8 +124,15 @@ module cal_fsm (
                         track_b_q <= 1'b0;
                         done_q    <= 1'b1;
                     end else begin
-                        // The probe goes into the capacitor that does not hold the best code
-                        state     <= TRACK;
+                        // The probe goes into the capacitor that does not hold the best code.
+                        // After a lost compare det still carries the losing probe's level
+                        // through its envelope pole, two codes from the reverse probe, so
+                        // that probe tracks for four cycles. A turn at code 0 or 15 comes
+                        // after a won compare or at the start, and keeps two.
+                        if (lost)
+                            state <= SETTLE;
+                        else
+                            state <= TRACK;
                         best_on_b <= holder_b;
                         track_a_q <= holder_b;
                         track_b_q <= ~holder_b;

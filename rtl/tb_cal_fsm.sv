@@ -5,9 +5,9 @@
 module tb_cal_fsm;
 
     localparam real PERIOD       = 50.0;
-    localparam int  MAX_CYCLES   = 32;
+    localparam int  MAX_CYCLES   = 30;
     localparam int  RUN_CYCLES   = 40;
-    localparam int  MAX_COMPARES = 10;
+    localparam int  MAX_COMPARES = 9;
     localparam int  MAX_REPORTS  = 12;  // failure lines printed per case
 
     // DUT
@@ -80,6 +80,21 @@ module tb_cal_fsm;
     logic [15:0] outcomes;           // cmp of each compare in turn
     int          compare_index;
 
+    // Reference outputs per cycle after release
+    int          ref_code      [1:RUN_CYCLES];
+    int          ref_cal       [1:RUN_CYCLES];
+    bit          ref_track_a   [1:RUN_CYCLES];
+    bit          ref_track_b   [1:RUN_CYCLES];
+    bit          ref_done      [1:RUN_CYCLES];
+    bit          compare_cycle [1:RUN_CYCLES];
+
+    // Outputs seen in the last search
+    int          seen_code     [1:RUN_CYCLES];
+    int          seen_cal      [1:RUN_CYCLES];
+    logic        seen_track_a  [1:RUN_CYCLES];
+    logic        seen_track_b  [1:RUN_CYCLES];
+    logic        seen_done     [1:RUN_CYCLES];
+
     always @(posedge clk)
         edge_index <= rst_n === 1'b1 ? edge_index + 1 : 0;
 
@@ -95,11 +110,12 @@ module tb_cal_fsm;
         end
     end
 
-    // The latch fires only at the falling edge of every third cycle, 25 ns
-    // after the hold edge, and cmp is unknown from 2 ns after each rising
-    // edge. A read at any edge but a decision edge shows as an X on the outputs.
+    // The latch fires only at the falling edge of each compare cycle of the
+    // reference search, 25 ns after the hold edge, and cmp is unknown from
+    // 2 ns after each rising edge. A read at any edge but a decision edge
+    // shows as an X on the outputs.
     always @(negedge clk) begin
-        if (rst_n === 1'b1 && done === 1'b0 && edge_index >= 3 && edge_index % 3 == 0) begin
+        if (rst_n === 1'b1 && edge_index >= 1 && edge_index <= RUN_CYCLES && compare_cycle[edge_index]) begin
             if (track_a !== 1'b0 || track_b !== 1'b0 || oos !== 1'b0 || !valid_a || !valid_b)
                 fail($sformatf("cycle %0d: latch fires with a capacitor not held", edge_index));
             cmp <= forced ? outcomes[compare_index] : hold_a > hold_b;
@@ -140,20 +156,34 @@ module tb_cal_fsm;
     always @(done)     output_changed(5, "done");
 
     // REFERENCE SEARCH
-    // Ideal comparator with a tie going to B, or the forced outcomes. Cycle
-    // numbers are the edges at which done rises and at which start + 2 is
-    // accepted (-1 when never).
+    // Ideal comparator with a tie going to B, or the forced outcomes. Fills
+    // the reference outputs of every cycle and gives the edges at which done
+    // rises and at which start + 2 is accepted (-1 when never).
+    task automatic expect_cycles(input int first, input int last, input int probe, input int best,
+                                 input bit on_a, input bit on_b, input bit finished);
+        for (int cycle = first; cycle <= last && cycle <= RUN_CYCLES; cycle++) begin
+            ref_code[cycle]      = probe;
+            ref_cal[cycle]       = best;
+            ref_track_a[cycle]   = on_a;
+            ref_track_b[cycle]   = on_b;
+            ref_done[cycle]      = finished;
+            compare_cycle[cycle] = 1'b0;
+        end
+    endtask
+
     task automatic predict(input int start, output int best, output int done_cycle,
                            output int move2_cycle);
         int  direction = 1;
         int  losses = 0;
         int  compares = 0;
         bit  best_on_b = 1'b0;
+        bit  lost = 1'b0;
+        int  cycle = 1;         // edge that sets the probe
+        int  tracking;
         int  probe;
         bit  a_higher;
 
         best = start;
-        done_cycle = 1;
         move2_cycle = -1;
         for (int step = 0; step < 40; step++) begin
             probe = best + direction;
@@ -164,7 +194,14 @@ module tb_cal_fsm;
                 continue;
             end
 
-            // The probe goes on the capacitor that does not hold the best code
+            // The probe goes on the capacitor that does not hold the best
+            // code, and a reverse probe tracks for four cycles
+            tracking = lost ? 4 : 2;
+            expect_cycles(cycle, cycle + tracking - 1, probe, best, best_on_b, !best_on_b, 1'b0);
+            expect_cycles(cycle + tracking, cycle + tracking, probe, best, 1'b0, 1'b0, 1'b0);
+            if (cycle + tracking <= RUN_CYCLES) compare_cycle[cycle + tracking] = 1'b1;
+            cycle += tracking + 1;
+
             if (forced)
                 a_higher = outcomes[compares];
             else if (best_on_b)
@@ -172,19 +209,22 @@ module tb_cal_fsm;
             else
                 a_higher = level[best] > level[probe];
             compares++;
-            done_cycle += 3;
 
             if (a_higher == best_on_b) begin
                 best = probe;
                 best_on_b = !best_on_b;
-                if (best == start + 2 && move2_cycle < 0) move2_cycle = done_cycle;
+                lost = 1'b0;
+                if (best == start + 2 && move2_cycle < 0) move2_cycle = cycle;
             end else begin
                 losses++;
+                lost = 1'b1;
                 if (losses == 2) break;
                 direction = -direction;
             end
             if (compares == MAX_COMPARES) break;
         end
+        done_cycle = cycle;
+        expect_cycles(cycle, RUN_CYCLES, best, best, 1'b0, 1'b0, 1'b1);
     endtask
 
     // RESET CHECK
@@ -219,19 +259,20 @@ module tb_cal_fsm;
         int  model_done;
         int  model_move2;
         int  move2_cycle = -1;
-        int  phase;
-        int  first_probe;
+        int  tracked = 0;       // tracking cycles of the present probe
+        int  compare_cal = -1;  // cal_code at the last compare
+        bit  reverse = 1'b0;
         real best_level;
         logic [3:0] last_code;
         logic       last_track_a;
         logic       last_track_b;
+        bit         last_compare;
 
         done_cycle = -1;
         start_code = start[3:0];
         if (!in_reset) enter_reset();
         compare_index = 0;
         predict(start, model_best, model_done, model_move2);
-        first_probe = start == 15 ? 14 : start + 1;
 
         // Release away from an edge
         @(negedge clk);
@@ -241,11 +282,16 @@ module tb_cal_fsm;
         last_code = code;
         last_track_a = track_a;
         last_track_b = track_b;
+        last_compare = 1'b0;
 
         for (int cycle = 1; cycle <= RUN_CYCLES; cycle++) begin
             @(posedge clk);
             #5;
-            phase = (cycle - 1) % 3;
+            seen_code[cycle] = code;
+            seen_cal[cycle] = cal_code;
+            seen_track_a[cycle] = track_a;
+            seen_track_b[cycle] = track_b;
+            seen_done[cycle] = done;
 
             if (!outputs_known()) begin
                 unknown_outputs++;
@@ -254,8 +300,11 @@ module tb_cal_fsm;
             end
             if (oos)
                 fail($sformatf("cycle %0d: oos asserted", cycle));
-            if (cycle == 1 && (track_a || !track_b || code != first_probe))
-                fail("cycle 1: expected A held, B tracking the first probe");
+            if (code != ref_code[cycle] || cal_code != ref_cal[cycle] || done != ref_done[cycle]
+                    || track_a != ref_track_a[cycle] || track_b != ref_track_b[cycle])
+                fail($sformatf("cycle %0d: code %0d, cal_code %0d, track %b%b, done %b, reference %0d, %0d, %b%b, %b",
+                               cycle, code, cal_code, track_a, track_b, done, ref_code[cycle],
+                               ref_cal[cycle], ref_track_a[cycle], ref_track_b[cycle], ref_done[cycle]));
 
             // Best code
             if (!forced) begin
@@ -272,40 +321,52 @@ module tb_cal_fsm;
                 fail($sformatf("cycle %0d: done fell", cycle));
             if (done && done_cycle < 0) begin
                 done_cycle = cycle;
-                if (phase != 0 || cycle < 4)
+                if (!last_compare)
                     fail($sformatf("cycle %0d: done away from a decision edge", cycle));
             end
 
             // Probe timing
+            // A probe that follows a lost compare (cal_code unchanged since
+            // it) tracks for four cycles, every other probe for two.
             if (done) begin
                 if (track_a || track_b || code != cal_code)
                     fail($sformatf("cycle %0d: done with tracking or code %0d != cal_code %0d",
                                    cycle, code, cal_code));
-            end else if (phase < 2) begin
-                if (track_a == track_b)
-                    fail($sformatf("cycle %0d: expected exactly one capacitor tracking", cycle));
+            end else if (track_a || track_b) begin
+                if (track_a && track_b)
+                    fail($sformatf("cycle %0d: both capacitors tracking", cycle));
                 if (code - cal_code != 1 && cal_code - code != 1)
                     fail($sformatf("cycle %0d: probe %0d is no neighbour of %0d", cycle, code, cal_code));
                 if (track_a && (!valid_b || hold_b != level[cal_code]))
                     fail($sformatf("cycle %0d: B does not hold the best code", cycle));
                 if (track_b && (!valid_a || hold_a != level[cal_code]))
                     fail($sformatf("cycle %0d: A does not hold the best code", cycle));
-                if (phase == 0 && cycle > 1 && (code == last_code || last_track_a || last_track_b))
-                    fail($sformatf("cycle %0d: expected a new probe after both held", cycle));
-                if (phase == 1 && (code != last_code || track_a != last_track_a))
-                    fail($sformatf("cycle %0d: probe or capacitor changed after one cycle", cycle));
+                if (code != last_code) begin
+                    if (cycle > 1 && !last_compare)
+                        fail($sformatf("cycle %0d: new probe before both held", cycle));
+                    reverse = compare_cal == cal_code;
+                    tracked = 0;
+                end else if (last_compare) begin
+                    fail($sformatf("cycle %0d: probe %0d tracked again after its compare", cycle, code));
+                end else if (track_a != last_track_a) begin
+                    fail($sformatf("cycle %0d: probe moved to the other capacitor", cycle));
+                end
+                tracked++;
             end else begin
-                if (track_a || track_b)
-                    fail($sformatf("cycle %0d: expected both held", cycle));
                 if (code != last_code)
                     fail($sformatf("cycle %0d: code changed at the hold edge", cycle));
+                if (tracked != (reverse ? 4 : 2))
+                    fail($sformatf("cycle %0d: probe %0d tracked for %0d cycles, expected %0d",
+                                   cycle, code, tracked, reverse ? 4 : 2));
                 if (last_track_a && hold_a != level[code] || last_track_b && hold_b != level[code])
                     fail($sformatf("cycle %0d: probe capacitor holds no level of code %0d", cycle, code));
+                compare_cal = cal_code;
             end
 
             last_code = code;
             last_track_a = track_a;
             last_track_b = track_b;
+            last_compare = !done && !track_a && !track_b;
         end
 
         // Outcome
@@ -327,6 +388,16 @@ module tb_cal_fsm;
             fail($sformatf("second move at cycle %0d, expected 7", move2_cycle));
         if (start == 8 && !forced && done_cycle > worst_mid_scale)
             worst_mid_scale = done_cycle;
+    endtask
+
+    // Outputs of one cycle of the last search against values written out by hand
+    task automatic expect_seen(input int cycle, input int probe, input int best,
+                               input logic [1:0] tracking);
+        if (seen_code[cycle] != probe || seen_cal[cycle] != best
+                || {seen_track_a[cycle], seen_track_b[cycle]} !== tracking || seen_done[cycle] !== 1'b0)
+            fail($sformatf("cycle %0d: code %0d, cal_code %0d, track %b%b, done %b, expected %0d, %0d, %b, 0",
+                           cycle, seen_code[cycle], seen_cal[cycle], seen_track_a[cycle],
+                           seen_track_b[cycle], seen_done[cycle], probe, best, tracking));
     endtask
 
     task automatic search_case(input string name, input int start, input int expect_best,
@@ -399,10 +470,14 @@ module tb_cal_fsm;
     // then a full search from 10.
     task automatic reset_mid_search(input int at_edge);
         int done_cycle;
+        int first_best;
+        int first_done;
+        int first_move2;
 
         table_peak(13);
         start_code = 4'd8;
         enter_reset();
+        predict(8, first_best, first_done, first_move2);
         @(negedge clk);
         #7 rst_n = 1'b1;
         repeat (at_edge) @(posedge clk);
@@ -414,14 +489,14 @@ module tb_cal_fsm;
         #0.5 check_reset_values("start_code change in reset");
         repeat (2) @(posedge clk);
         #1 check_reset_values("clocked in reset after the search");
-        run_search(10, 13, 16, 1'b1, 1'b1, done_cycle);
+        run_search(10, 13, 18, 1'b1, 1'b1, done_cycle);
         finish_case($sformatf("reset after edge %0d of a search, then start 10: cal_code %0d, done at cycle %0d",
                               at_edge, cal_code, done_cycle));
     endtask
 
     // EVERY COMPARATOR OUTCOME
-    // At most ten compares are made, so ten outcome bits give every search.
-    task automatic every_outcome(input int start);
+    // At most nine compares are made, so nine outcome bits give every search.
+    task automatic every_outcome(input int start, input int expect_worst);
         int done_cycle;
         int worst = 0;
         int errors;
@@ -437,9 +512,76 @@ module tb_cal_fsm;
             if (done_cycle > worst) worst = done_cycle;
         end
         forced = 1'b0;
+        if (worst != expect_worst)
+            fail($sformatf("latest done at cycle %0d, expected %0d", worst, expect_worst));
         if (start == 8) worst_forced = worst;
         finish_case($sformatf("every comparator outcome from start %0d: latest done at cycle %0d",
                               start, worst));
+    endtask
+
+    // REVERSE PROBE
+    // Written out cycle by cycle, apart from the reference search. From 8
+    // toward a peak at 5 the first probe (9) loses and 7 tracks on B for
+    // four cycles, then 6 and 5 for two each.
+    task automatic reverse_from_mid_scale();
+        int done_cycle;
+
+        table_peak(5);
+        run_search(8, 5, 18, 1'b0, 1'b0, done_cycle);
+        expect_seen(1, 9, 8, 2'b01);
+        expect_seen(2, 9, 8, 2'b01);
+        expect_seen(3, 9, 8, 2'b00);
+        for (int cycle = 4; cycle <= 7; cycle++)
+            expect_seen(cycle, 7, 8, 2'b01);
+        expect_seen(8, 7, 8, 2'b00);
+        expect_seen(9, 6, 7, 2'b10);
+        expect_seen(10, 6, 7, 2'b10);
+        expect_seen(11, 6, 7, 2'b00);
+        expect_seen(12, 5, 6, 2'b01);
+        expect_seen(13, 5, 6, 2'b01);
+        expect_seen(14, 5, 6, 2'b00);
+        finish_case($sformatf("reverse probe from 8, peak 5: cal_code %0d, done at cycle %0d",
+                              cal_code, done_cycle));
+    endtask
+
+    // From 0 toward a peak at 3 the fourth probe (4) loses and 2 tracks on A
+    // for four cycles, then loses too.
+    task automatic reverse_from_bottom();
+        int done_cycle;
+
+        table_peak(3);
+        run_search(0, 3, 18, 1'b0, 1'b0, done_cycle);
+        expect_seen(10, 4, 3, 2'b10);
+        expect_seen(11, 4, 3, 2'b10);
+        expect_seen(12, 4, 3, 2'b00);
+        for (int cycle = 13; cycle <= 16; cycle++)
+            expect_seen(cycle, 2, 3, 2'b10);
+        expect_seen(17, 2, 3, 2'b00);
+        finish_case($sformatf("reverse probe from 0, peak 3: cal_code %0d, done at cycle %0d",
+                              cal_code, done_cycle));
+    endtask
+
+    // A turn at either end of the bank takes no compare and tracks for two cycles
+    task automatic turn_at_the_ends();
+        int done_cycle;
+
+        table_peak(12);
+        run_search(15, 12, 13, 1'b0, 1'b0, done_cycle);
+        expect_seen(1, 14, 15, 2'b01);
+        expect_seen(2, 14, 15, 2'b01);
+        expect_seen(3, 14, 15, 2'b00);
+        expect_seen(4, 13, 14, 2'b10);
+        finish_case($sformatf("turn at 15 from start 15, peak 12: cal_code %0d, done at cycle %0d",
+                              cal_code, done_cycle));
+
+        table_rising();
+        run_search(12, 15, 13, 1'b0, 1'b0, done_cycle);
+        expect_seen(9, 15, 14, 2'b00);
+        expect_seen(10, 14, 15, 2'b10);
+        expect_seen(11, 14, 15, 2'b10);
+        expect_seen(12, 14, 15, 2'b00);
+        finish_case($sformatf("turn at 15 after a won compare, start 12: cal_code %0d, done at cycle %0d",
+                              cal_code, done_cycle));
     endtask
 
     // SEQUENCE
@@ -475,24 +617,34 @@ module tb_cal_fsm;
         search_case("terrace", 8, -1, -1, 1'b0);
         search_case("terrace", 2, -1, -1, 1'b0);
 
+        // Reverse probe and turns at the ends
+        reverse_from_mid_scale();
+        reverse_from_bottom();
+        turn_at_the_ends();
+
         // Saturation
-        // From either end the ten compares stop the search short of the far end.
+        // From either end the nine compares stop the search short of the far
+        // end. The longest search reverses after its first compare: from 8
+        // down to 0, and from 9, where the nine compares stop it at 1.
         table_rising();
         search_case("rising", 8, 15, 25, 1'b0);
         search_case("rising", 12, 15, 13, 1'b0);
         search_case("rising", 14, 15, 7, 1'b0);
         search_case("rising", 15, 15, 4, 1'b0);
-        search_case("rising", 0, 10, 31, 1'b0);
+        search_case("rising", 0, 9, 28, 1'b0);
         table_falling();
-        search_case("falling", 8, 0, 28, 1'b0);
-        search_case("falling", 3, 0, 13, 1'b0);
-        search_case("falling", 1, 0, 7, 1'b0);
+        search_case("falling", 8, 0, 30, 1'b0);
+        search_case("falling", 9, 1, 30, 1'b0);
+        search_case("falling", 3, 0, 15, 1'b0);
+        search_case("falling", 1, 0, 9, 1'b0);
         search_case("falling", 0, 0, 4, 1'b0);
-        search_case("falling", 15, 5, 31, 1'b0);
+        search_case("falling", 15, 6, 28, 1'b0);
 
         // Noisy comparator
+        // Nine compares with the one reverse probe end at cycle 30. From 15
+        // the turn at the end uses up the reversal, so no reverse probe comes.
         for (int start = 0; start < 16; start++)
-            every_outcome(start);
+            every_outcome(start, start == 15 ? 28 : 30);
 
         for (int at_edge = 0; at_edge <= 12; at_edge++)
             reset_mid_search(at_edge);

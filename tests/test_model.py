@@ -158,15 +158,15 @@ def ramp_decider(rising):
 
 
 @pytest.mark.parametrize("start, end, done", [(8, 15, 25), (12, 15, 13), (14, 15, 7), (15, 15, 4),
-                                              (0, 10, 31)])
+                                              (0, 9, 28)])
 def test_reference_on_a_rising_table(start, end, done):
     (cycles,) = logic.reference(start, ramp_decider(True))
     done_cycle = next(index + 1 for index, state in enumerate(cycles) if state[2])
     assert (cycles[-1][1], done_cycle) == (end, done)
 
 
-@pytest.mark.parametrize("start, end, done", [(8, 0, 28), (3, 0, 13), (1, 0, 7), (0, 0, 4),
-                                              (15, 5, 31)])
+@pytest.mark.parametrize("start, end, done", [(8, 0, 30), (9, 1, 30), (3, 0, 15), (1, 0, 9),
+                                              (0, 0, 4), (15, 6, 28)])
 def test_reference_on_a_falling_table(start, end, done):
     (cycles,) = logic.reference(start, ramp_decider(False))
     done_cycle = next(index + 1 for index, state in enumerate(cycles) if state[2])
@@ -176,9 +176,45 @@ def test_reference_on_a_falling_table(start, end, done):
 def test_reference_first_cycles_from_three_below():
     table = logic.table_peak(7)
     (cycles,) = logic.reference(4, logic.level_decider(table, 4, 0.0))
-    assert cycles[0] == (5, 4, 0)
-    assert cycles[3] == (6, 5, 0)
-    assert cycles[6] == (7, 6, 0)
+    assert cycles[0] == (5, 4, 0, logic.TRACK_B)
+    assert cycles[3] == (6, 5, 0, logic.TRACK_A)
+    assert cycles[6] == (7, 6, 0, logic.TRACK_B)
+
+
+def test_reference_reverse_probe_tracks_four_cycles():
+    table = logic.table_peak(5)
+    (cycles,) = logic.reference(8, logic.level_decider(table, 8, 0.0))
+    assert cycles[:3] == [(9, 8, 0, logic.TRACK_B)] * 2 + [(9, 8, 0, 0)]
+    assert cycles[3:8] == [(7, 8, 0, logic.TRACK_B)] * 4 + [(7, 8, 0, 0)]
+    assert cycles[8:11] == [(6, 7, 0, logic.TRACK_A)] * 2 + [(6, 7, 0, 0)]
+    assert cycles[-1] == (5, 5, 1, 0) and len(cycles) == 18
+
+
+def test_reference_turn_at_the_end_tracks_two_cycles():
+    (cycles,) = logic.reference(15, ramp_decider(False))
+    assert cycles[:4] == [(14, 15, 0, logic.TRACK_B)] * 2 + [(14, 15, 0, 0), (13, 14, 0, logic.TRACK_A)]
+
+
+def test_check_catches_a_reverse_probe_held_early():
+    table = logic.table_peak(5)
+    (expected,) = logic.reference(8, logic.level_decider(table, 8, 0.0))
+    states = expected + [expected[-1]] * (model.CYCLES - len(expected))
+    record = [{"code": code, "cal": cal, "done": done, "track": track, "oos": 0}
+              for code, cal, done, track in states]
+    assert logic.check(record, expected, model.CYCLES) == []
+    record[5]["track"] = 0
+    problems = logic.check(record, expected, model.CYCLES)
+    assert len(problems) == 1 and problems[0].startswith("cycle 6:")
+    with pytest.raises(logic.BenchError, match="record"):
+        logic.check(record[:20], expected, model.CYCLES)
+
+
+def test_reference_ends_by_cycle_30_whatever_the_comparator_says():
+    def undecided(code_a, code_b):
+        return None
+    for start in range(logic.CODES):
+        latest = max(len(cycles) for cycles in logic.reference(start, undecided))
+        assert latest == (28 if start == 15 else 30)
 
 
 def test_rtl_summary_needs_both_lines():
@@ -194,4 +230,4 @@ def test_reference_branches_on_a_compare_too_close_to_call():
         return None if {code_a, code_b} == {8, 9} else code_a < code_b
     records = logic.reference(8, undecided_first)
     assert len(records) == 3
-    assert {record[3] for record in records} == {(10, 9, 0), (7, 8, 0)}
+    assert {record[3] for record in records} == {(10, 9, 0, logic.TRACK_A), (7, 8, 0, logic.TRACK_B)}

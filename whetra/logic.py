@@ -20,7 +20,8 @@ from whetra import model
 ROOT = model.ROOT
 RTL = (ROOT / "rtl" / "tb_cal_fsm.sv", ROOT / "rtl" / "cal_fsm.sv")
 CODES = model.CODES
-MAX_COMPARES = 10
+MAX_COMPARES = 9
+TRACK_B, TRACK_A = 1, 2        # track field of a record, 2 * track_a + track_b
 VDD = 1.8
 TEMP = 27.0
 
@@ -64,12 +65,14 @@ def level(s21, code, start):
 # REFERENCE SEARCH
 
 def reference(start, decide):
-    """Every cycle-by-cycle (code, cal_code, done) record that the search
-    may give, from the first edge after release. decide(code_a, code_b)
-    gives cmp for a compare with those codes on the two capacitors, or None
-    where either outcome is right. The search probes upward first, a losing
-    probe reverses it once, a second loss ends it, a probe past 0 or 15
-    counts as a loss without a compare, and ten compares end it."""
+    """Every cycle-by-cycle (code, cal_code, done, track) record that the
+    search may give, from the first edge after release. decide(code_a,
+    code_b) gives cmp for a compare with those codes on the two capacitors,
+    or None where either outcome is right. The search probes upward first, a
+    losing probe reverses it once, a second loss ends it, a probe past 0 or
+    15 counts as a loss without a compare, and nine compares end it. Each
+    probe tracks for two cycles and is compared in the third, and the probe
+    after a lost compare tracks for four."""
     if not 0 <= start < CODES:
         raise BenchError(f"start code {start} is outside the bank")
 
@@ -81,10 +84,12 @@ def reference(start, decide):
             return None, down, reversed_once
         return (best + 1 if down else best - 1), not down, True
 
-    def search(cycles, best, best_on_b, probe, down, reversed_once, compares):
+    def search(cycles, best, best_on_b, probe, down, reversed_once, compares, tracking):
         if probe is None:
-            return [cycles]
+            return [cycles + [(best, best, 1, 0)]]
         probe_on_b = not best_on_b
+        track = TRACK_B if probe_on_b else TRACK_A
+        cycles = cycles + [(probe, best, 0, track)] * tracking + [(probe, best, 0, 0)]
         code_a, code_b = (best, probe) if probe_on_b else (probe, best)
         outcome = decide(code_a, code_b)
         records = []
@@ -101,14 +106,12 @@ def reference(start, decide):
                 new_probe, new_down, new_reversed = next_probe(best, not down, True)
             if compares + 1 == MAX_COMPARES:
                 new_probe = None
-            state = (new_probe if new_probe is not None else new_best, new_best,
-                     int(new_probe is None))
-            records += search(cycles + [cycles[-1]] * 2 + [state], new_best, new_on_b, new_probe,
-                              new_down, new_reversed, compares + 1)
+            records += search(cycles, new_best, new_on_b, new_probe, new_down, new_reversed,
+                              compares + 1, 2 if won else 4)
         return records
 
     probe, down, reversed_once = next_probe(start, False, False)
-    return search([(probe, start, 0)], start, False, probe, down, reversed_once, 0)
+    return search([], start, False, probe, down, reversed_once, 0, 2)
 
 
 def level_decider(s21, start, offset, margin=0.2e-3):
@@ -124,17 +127,18 @@ def level_decider(s21, start, offset, margin=0.2e-3):
 
 def check(record, expected, cycles):
     """Mismatches between a run's record and one reference record, as text."""
+    if len(record) < cycles:
+        raise BenchError(f"the run's record has {len(record)} cycles, not {cycles}")
     problems = []
     for cycle in range(1, cycles + 1):
         state = record[cycle - 1]
-        code, cal, done = expected[min(cycle, len(expected)) - 1]
-        if (state["code"], state["cal"], state["done"]) != (code, cal, done):
-            problems.append(f"cycle {cycle}: code {state['code']}, cal_code {state['cal']}, "
-                            f"done {state['done']}, expected {code}, {cal}, {done}")
+        code, cal, done, track = expected[min(cycle, len(expected)) - 1]
+        seen = (state["code"], state["cal"], state["done"], state["track"])
+        if seen != (code, cal, done, track):
+            problems.append(f"cycle {cycle}: code {seen[0]}, cal_code {seen[1]}, done {seen[2]}, "
+                            f"track {seen[3]:02b}, expected {code}, {cal}, {done}, {track:02b}")
         if state["oos"]:
             problems.append(f"cycle {cycle}: oos high after release")
-        if state["track"] == 3:
-            problems.append(f"cycle {cycle}: both capacitors track")
     return problems
 
 
