@@ -127,7 +127,7 @@ The landed netlists, logic and calibration bench were reviewed against the slow 
 Review of the plan beyond the specification
 -------------------------------------------
 
-The plan's next steps (the amplifier in its package, the calibration against a mismatched antenna and the drawn detection chain) were reviewed against the landed netlists, benches and records, with AC sweeps of the whole circuit against a VSWR 2:1 antenna and the CI's run times on a second machine. Cases 2 and 3 are closed by the package and stability work below, and case 4 only in part. Cases 1 and 5 belong to the calibration's next step and are still open.
+The plan's next steps (the amplifier in its package, the calibration against a mismatched antenna and the drawn detection chain) were reviewed against the landed netlists, benches and records, with AC sweeps of the whole circuit against a VSWR 2:1 antenna and the CI's run times on a second machine. Cases 2 and 3 are closed by the package and stability work, case 4 by the merged extractions of the whole circuit, and cases 1 and 5 by the calibration against a mismatched antenna.
 
 .. list-table::
    :header-rows: 1
@@ -141,8 +141,8 @@ The plan's next steps (the amplifier in its package, the calibration against a m
    * - 1
      - At antenna phases of 225 and 270 degrees the best shunt capacitance at pi_a lies below the node's floor of 0.82 pF, so no bank code reaches it, and a bank centred at code 7 or 8 would give steps under budget at MIM 0.85.
      - high
-     - Not yet done. The bank keeps its best code near 4 and the search starts at code 8. The gain given up against the best possible shunt is still to be computed in ``whetra.match``, and the model bench has no antenna case yet.
-     - none yet; ``mid_scale_end_code`` stays on the pending list
+     - The bank keeps its best code near 4 and the search starts at code 8. ``python3 -m whetra.match bank-floor`` gives the gain that the best code gives up against the best shunt any bank could give: 0.167 dB at 225 degrees and 0.097 dB at 270 degrees, 0.191 dB with the coil at 1.1. A smaller antenna-node capacitance (at most about 130 fF with the 30 pF block) would let the bank centre at code 5 and bring the worst to 0.123 dB, but the drawn DC block's bottom plates alone put 228 fF there, so it was not taken. The model calibrates from code 8 at eight antenna phases.
+     - pytest on the bank-floor figure; ``antenna_cal_error`` and ``antenna_model_error`` at every corner (model bench); ``make antenna`` on transistors
    * - 2
      - A decoupled cascode gate cannot cure K = -0.82, because the stability bench already holds vdd ideal. The loop is inside the drawn core.
      - high
@@ -161,8 +161,8 @@ The plan's next steps (the amplifier in its package, the calibration against a m
    * - 5
      - A third tracking cycle for a reverse probe leaves 0.43 of the 12 to 14 mV carry error, too little margin at ss_hot with +2 mV of offset and 3 mV rms of noise.
      - medium
-     - Not yet done. The plan's fix (four tracking cycles for a reverse probe, nine compares) belongs to the search from the product's start.
-     - none yet; ``mid_scale_end_code`` stays on the pending list
+     - A probe that follows a lost compare tracks four cycles, and the search stops after nine compares, so ``done`` comes by cycle 30. From code 8 the reverse probe to code 7 now holds 18 to 21 mV above code 8, and the search ends within one code of the best code at every corner (calibration records note).
+     - RTL testbench cases for the reverse probe and the longest searches; the logic bench; ``make calibrate-mid`` at every corner
 
 Calibration budgets at every corner
 -----------------------------------

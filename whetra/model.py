@@ -806,7 +806,7 @@ def bench(folder, header, netlist, vdd, corner_temp):
             after = s21[end if end is not None else result["record"][-1]["cal"]]
             before, worst_after = gains.get(temp, (s21[START_MID], math.inf))
             gains[temp] = (before, min(worst_after, after))
-    antenna_error, antenna_cycles = 0.0, 0
+    antenna_error, antenna_cycles, antenna_distance = 0.0, 0, 0
     recovered = []
     for (phase, sign), result in antenna_results.items():
         phase_gains = [gain for gain, _ in antenna[phase]]
@@ -821,6 +821,7 @@ def bench(folder, header, netlist, vdd, corner_temp):
             ending = f"end code {end}, done at cycle {cycles}"
         antenna_error = max(antenna_error, phase_gains[best] - phase_gains[end])
         antenna_cycles = max(antenna_cycles, cycles)
+        antenna_distance = max(antenna_distance, abs(end - best))
         recovered.append(phase_gains[end] - phase_gains[START_MID])
         print(f"antenna {phase:g} deg offset {sign * OFFSET * 1e3:+.1f} mV: best code {best}, "
               f"{ending}; GT {phase_gains[START_MID]:.3f} dB at code {START_MID}, "
@@ -850,6 +851,7 @@ def bench(folder, header, netlist, vdd, corner_temp):
         report(f"gain_after{suffix}_db", after)
     report("antenna_cal_error_db", antenna_error)
     report("antenna_cal_cycles", antenna_cycles)
+    report("antenna_code_distance", antenna_distance)
     report("antenna_recovered_min_db", min(recovered))
     report("antenna_recovered_max_db", max(recovered))
     report("antenna_model_error_db", gain_error)

@@ -66,7 +66,7 @@ At the first rising edge after release, offset storage ends, capacitor A holds t
 | n + 2, falling | the latch compares the two held levels |
 | n + 3 | the decision is taken, and the next probe's code step comes with it |
 
-A probe costs three cycles, so from three codes below the best code the first move comes at cycle 4 and the second at cycle 7. A losing probe reverses the search once, and two losing probes end it (`done`). The search stops after ten compares, which a search from code 8 never needs, so that `done` comes within 31 cycles whatever the comparator decides.
+A probe costs three cycles, so from three codes below the best code the first move comes at cycle 4 and the second at cycle 7. A losing probe reverses the search once, and two losing probes end it (`done`). The probe that follows a lost compare tracks for four cycles instead of two, because the detector's envelope pole (60 to 90 ns) still carries the losing probe's level, and from code 8 the reverse probe also crosses the bank's major carry. A turn at code 0 or 15 needs no compare and keeps two cycles. The search stops after nine compares, which a search from code 8 never needs, so that `done` comes by cycle 30 whatever the comparator decides.
 
 | Signal | Direction | Meaning |
 |---|---|---|
@@ -203,7 +203,8 @@ Each time runs from the creation of the run's folder to its last file. The plant
 
 `model/whetra.va` is a Verilog-A model of the LNA and its calibration chain, compiled by OpenVAF and used in ngspice. It is continuous in time (no event functions), and it has two modules:
 
-- `whetra_code` holds one row of a per-code table, the S21, S11, noise figure and tank amplitude per volt of EMF of its bank code at -40, 27 and 125 C. Sixteen instances share the output nodes, and the row whose code is on the bank inputs drives them. Each figure follows the parabola through its three temperatures.
+- `whetra_code` holds one row of a per-code table, the S21 and S11 (magnitude and phase), noise figure and tank amplitude per volt of EMF of its bank code at -40, 27 and 125 C. Sixteen instances share the output nodes, and the row whose code is on the bank inputs drives them. Each figure follows the parabola through its three temperatures.
+- The antenna's reflection G_s is a parameter of the model (`antenna_magnitude`, `antenna_phase`). The model gives the transducer gain GT = |S21|^2 (1 - |G_s|^2) / |1 - S11 G_s|^2, which is exact with a 50 ohm load whatever S12 is, and scales the tank amplitude by sqrt(1 - |G_s|^2) / |1 - S11 G_s| against a 50 ohm source of the same available power.
 - `whetra_decision` turns the tank amplitude into det. The auto-zero stores the amplitude while `oos` is high, det then follows the measured law `s tanh(g x / s)` of the amplitude change x (its own swing s toward each rail) through the envelope pole, and each hold capacitor follows det while its track input is high. The comparator decides on the held difference plus the residual offset and a decision-noise input.
 
 The model bench (`python3 -m whetra.model`, bench `model` in `signoff/whetra.toml`) builds the model's parameters at the corner that it runs at. Nothing is kept between runs.
@@ -214,10 +215,11 @@ The model bench (`python3 -m whetra.model`, bench `model` in `signoff/whetra.tom
 4. The model runs alone over the 16 codes at the corner's temperature and at -6.5 and 76 C, midway between the table's temperatures, and `s21_error_db` is its largest S21 difference from the transistor sweeps. At a table temperature the model returns its own table, so the midway points carry the figure.
 5. The logic (`build/rtl/cal_fsm.vvp`) runs in d_cosim against the model from reset, from every start code, with the comparator offset at +2 and -2 mV (the locked bound on the three-sigma offset). A Gaussian term of the estimated rms noise, one draw a cycle, is added at the decision. Its seed is fixed in the bench (20, combined with the start code and the offset sign), so every run draws the same record. `cal_error_db` is the S21 that the end code gives up against the best code of the transistor sweep, and `cal_cycles` the cycle after reset release at which `done` rises, each the worst of every start and both signs. The bench also counts the decisions that the noise turned round.
 6. From code 8 the same calibration runs at -40 and 125 C as well, and `gain_before*_db` and `gain_after*_db` give S21 at code 8 and at the end code for the datasheet's gain spread.
+7. With a VSWR 2:1 antenna at eight phases (0 to 315 degrees) the whole circuit runs an AC sweep over the 16 codes on transistors (`bench/model_antenna.sp`, the antenna as a resistor with a series coil or capacitor), and `antenna_model_error_db` is the model's largest GT difference from it. From code 8 the calibration then runs against the model with the antenna at each phase and both offset signs. `antenna_cal_error_db` is the GT that the end code gives up against the best code of that phase, `antenna_code_distance` the end code's largest distance from it, and `antenna_recovered_min_db` and `antenna_recovered_max_db` the GT gained against code 8. `python3 -m whetra.model --coil-factor 0.9` runs the same with the Pi coil scaled (`make datasheet-antenna`).
 
 ## Logic bench and flow
 
-The logic bench (`python3 -m whetra.logic`, bench `logic`, no corners) first runs the RTL testbench `rtl/tb_cal_fsm.sv` in Icarus. Its power-up case starts with `rst_n` low and no edge on it, and every case counts the outputs that are unknown after reset (`unknown_outputs`). The logic then runs in d_cosim against the model on made-up tables: a peak at codes 0, 3, 8, 12 and 15 from every start within eight codes of it, a table rising to 15 and one falling to 0, a detector driven into clipping, and offsets of 2 and 50 mV of either sign. Every cycle's code, cal_code and done must match a reference search written from the Operation section above. A compare within 0.2 mV of the threshold may go either way, and the reference then allows both. `failures` counts the failed co-simulated cases and the RTL testbench's failed cases.
+The logic bench (`python3 -m whetra.logic`, bench `logic`, no corners) first runs the RTL testbench `rtl/tb_cal_fsm.sv` in Icarus. Its power-up case starts with `rst_n` low and no edge on it, and every case counts the outputs that are unknown after reset (`unknown_outputs`). The logic then runs in d_cosim against the model on made-up tables: a peak at codes 0, 3, 8, 12 and 15 from every start within eight codes of it, a table rising to 15 and one falling to 0, a detector driven into clipping, and offsets of 2 and 50 mV of either sign. Every cycle's code, cal_code, done and tracking outputs must match a reference search written from the Operation section above. A compare within 0.2 mV of the threshold may go either way, and the reference then allows both. `failures` counts the failed co-simulated cases and the RTL testbench's failed cases.
 
 `flow/flow.py` takes `rtl/cal_fsm.sv` through the stock OpenROAD flow for sky130hd (`$FLOW_HOME`, `/opt/orfs/flow` when unset) at 20 MHz into the run folder, and prints the violations left after routing (router DRC, antenna, slew and capacitance, unrouted nets and placement) and the worst setup and hold slack at the slow and fast corners. `make flow` runs it into `build/flow`, and the `flow` bench runs it in CI.
 
@@ -225,7 +227,7 @@ We time the calibration logic at two of the kit's Liberty corners, ss_100C_1v60 
 
 ## Use
 
-The main job is the whole-circuit calibration at the typical corner. It sweeps the 16 bank codes for S21, starts the logic three codes below the best one and runs the transistor circuit with the logic co-simulated in Icarus:
+The main job is the whole-circuit calibration at the typical corner. It sweeps the 16 bank codes for S21, starts the logic three codes below the best one (at code 0 where the best code is 2) and runs the transistor circuit with the logic co-simulated in Icarus:
 
     make calibrate
 
@@ -237,7 +239,7 @@ One bench at one corner, while designing:
 
     make bench BENCH=sparam CORNER=ss_hot
 
-`make flow` takes the logic through the OpenROAD flow into `build/flow`. `make pi` regenerates the Pi from the core and bank figures in the Makefile. `make layout` builds the GDS of the drawn blocks, `make extract` the core's merged capacitance extraction for the whole circuit, and `make rf-rc` runs sparam, noise, stability and the package bench at every corner with the core's wire resistance (`make test` runs the same one corner at a time beside the sign-off).
+`make flow` takes the logic through the OpenROAD flow into `build/flow`. `make pi` regenerates the Pi from the core and bank figures in the Makefile. `make layout` builds the GDS of the drawn blocks, `make extract` the drawn blocks' merged capacitance extractions for the whole circuit, and `make rf-rc` runs sparam, noise, stability and the package bench at every corner with the core's wire resistance (`make test` runs the same one corner at a time beside the sign-off).
 
 Records too long for CI each run every corner side by side, with their logs in `build/signoff/`:
 
@@ -246,7 +248,9 @@ Records too long for CI each run every corner side by side, with their logs in `
 | `make twotone` | two-tone intercept at tt | 6 minutes |
 | `make calibrate-mid` | the whole calibration from code 8, the product's start, until `done` | about 10 minutes |
 | `make powerup` | calibration from a 1 us supply ramp with reset released 5 us after it | about 25 minutes |
-| `make crossings` | sparam, startup and comparator at the four crossings of the specification's ranges | about 10 minutes |
+| `make crossings` | sparam, startup, comparator and the whole calibration from three codes below the best code at the four crossings of the specification's ranges | about 15 minutes |
+| `make antenna` | the whole calibration from code 8 with a VSWR 2:1 antenna at 225 and 270 degrees, at tt and ss_hot | about 15 minutes |
+| `make datasheet-antenna` | the model bench with the Pi coil at 0.9 and 1.1 of nominal at every corner | about 10 minutes |
 | `make datasheet-plots` | the frequency sweep at the best code at every corner, then the datasheet's plots from the sign-off run in `build/signoff/whetra` | 1 minute after a sign-off run |
 
 ## Required tools
