@@ -52,7 +52,7 @@ The row (second move within 8 cycles) is met at every corner. After 5 us of rese
 Calibration from code 8
 -----------------------
 
-``make calibrate-mid`` runs the whole calibration from code 8, the product's start code, for 34 cycles after reset release, with the logic co-simulated. It prints the end code against the best code of the corner's sweep, the S21 that the end code gives up, and the cycle at which ``done`` rises. Run "calibrate-mid", commit 06c06bd (circuits of 94aebd9).
+``make calibrate-mid`` runs the whole calibration from code 8, the product's start code, for 34 cycles after reset release, with the logic co-simulated. It prints the end code against the best code of the corner's sweep, the S21 that the end code gives up, and the cycle at which ``done`` rises. Run "calibrate-mid", commit 609b81b, on the drawn blocks.
 
 .. list-table::
    :header-rows: 1
@@ -62,44 +62,40 @@ Calibration from code 8
      - end code
      - S21 given up (dB)
      - done at cycle
-     - held difference of code 7 against 8 (mV)
-     - S21(7) less S21(8) (dB)
+     - code 9 against code 8 (mV)
+     - code 7 against code 8 (mV)
    * - tt
-     - 5
-     - 8
-     - 0.038
-     - 7
-     - -2.1
-     - 0.023
+     - 4
+     - 4
+     - 0
+     - 21
+     - -28.1
+     - +21.4
    * - ss_hot
      - 4
-     - 8
-     - 0.082
-     - 7
-     - -6.3
-     - 0.038
+     - 3
+     - 0.0008
+     - 24
+     - -20.4
+     - +18.3
    * - ss_cold
-     - 5
-     - 8
-     - 0.041
-     - 7
-     - -4.7
-     - 0.026
+     - 4
+     - 4
+     - 0
+     - 21
+     - -19.6
+     - +18.5
    * - ff_cold
-     - 7
      - 6
-     - 0.001
-     - 13
-     - 4.3
-     - 0.008
+     - 6
+     - 0
+     - 15
+     - -16.5
+     - +20.5
 
-Both rows of this configuration (at most 0.5 dB given up, done within 32 cycles) are met at every corner, but at tt, ss_hot and ss_cold the search ends at code 8 without moving, three or four codes above the best code. These runs are kept, and the case is on the pending list.
+The search ends within one code of the best code at every corner. At ss_hot codes 3 and 4 differ by 0.0008 dB, so the last compare went either way. The two right-hand columns are the held differences (probe less code 8) at the first two compares.
 
-- The search probes code 9 first, which loses correctly (by 14 to 17 mV).
-- It then reverses to code 7, which is the major carry (1000 to 0111, eight units off and seven on). B tracks code 7 for two cycles, but the envelope filter (a pole near 60 ns on det) still carries part of code 9's lower level, and the carry dips the tank. B reads 2 to 6 mV below A, although code 7 is 0.023 to 0.038 dB better, so the second probe loses as well and the search ends.
-- At ff_cold code 9 lies closer to code 8, the reverse probe wins, and the search ends one code from the best code, within 0.001 dB of it.
-
-The search from three codes below the best code never reverses, so the calibration bench does not see this. The likely fixes are a third tracking cycle for a reverse probe, which costs one cycle only when the search reverses, or a faster envelope pole, which costs noise.
+In the first record of this run (commit 06c06bd, on the schematics) the search ended at code 8 at tt, ss_hot and ss_cold. Code 9 lost correctly, but the reverse probe to code 7, which is also the major carry (1000 to 0111), was tracked for only two cycles right after code 9, so the envelope filter still carried part of code 9's lower level and code 7 read 2 to 6 mV below code 8. The logic now tracks a probe that follows a lost compare for four cycles, which leaves about 0.19 of that error, and code 7 wins by 18 to 21 mV. The search stops after nine compares, so ``done`` still comes by cycle 30.
 
 Crossings
 ---------
