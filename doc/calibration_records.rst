@@ -100,57 +100,78 @@ In the first record of this run (commit 06c06bd, on the schematics) the search e
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest bench once at four crossings of the specification's ranges that the CI corners do not cover: sparam for the core, Pi and bank, startup for the bias, and comparator (one nominal sample) for the detector, track-and-hold, preamplifier and latch. Run "crossings", commit 94aebd9.
+``make crossings`` runs each block's shortest bench once at four crossings of the specification's ranges that the CI corners do not cover: sparam for the core, Pi and bank, startup for the bias, comparator (one nominal sample) for the detector, track-and-hold, preamplifier and latch, and the calibration bench with its null run and noise estimate. Run "crossings", commit 8c32f99, on the drawn blocks.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Process, supply, temperature, passives
-     - best code
-     - S21 (dB)
-     - S11 (dB)
-     - step1, step2 (dB)
-     - start-up (us)
-     - offset (mV)
-     - held step, 0.01 dB (mV)
-   * - x_ss_cold
-     - ss, 1.98 V, -40 C, typical
-     - 5
-     - 12.18
-     - -24.5
-     - 0.0178, 0.0092
-     - 0.168
-     - -0.54
-     - 10.56
-   * - x_ff_hot
-     - ff, 1.62 V, 125 C, typical
-     - 5
-     - 10.36
-     - -26.4
-     - 0.0252, 0.0149
-     - 0.038
+     - x_ss_cold
+     - x_ff_hot
+     - x_ss_passives_low
+     - x_ff_passives_high
+   * - Process, supply, temperature, passives
+     - ss, 1.98 V, -40 C
+     - ff, 1.62 V, 125 C
+     - ss, 1.62 V, 125 C, low
+     - ff, 1.98 V, -40 C, high
+   * - S21 (dB), S11 (dB) at the best code
+     - 13.05, -31.0
+     - 11.72, -27.7
+     - 11.93, -27.6
+     - 13.75, -25.1
+   * - best code, S21 peak (GHz)
+     - 4, 1.835
+     - 5, 1.79
+     - 6, 1.885
+     - 3, 1.735
+   * - first two steps from best - 3 (dB)
+     - 0.0280, 0.0174
+     - 0.0251, 0.0133
+     - 0.0131, 0.0063
+     - 0.0350, 0.0191
+   * - start-up (us)
+     - 0.202
+     - 0.071
+     - 0.030
+     - 0.179
+   * - offset, nominal sample (mV)
+     - -0.20
      - 0.22
-     - 4.05
-   * - x_ss_passives_low
-     - ss, 1.62 V, 125 C, res and cap low
-     - 5
-     - 11.61
-     - -27.5
-     - 0.0162, 0.0099
-     - -0.0001
-     - -0.07
-     - 2.39
-   * - x_ff_passives_high
-     - ff, 1.98 V, -40 C, res and cap high
-     - 4
-     - 11.73
-     - -32.3
-     - 0.0286, 0.0158
-     - 0.224
-     - 0.37
-     - 16.26
+     - -0.15
+     - 0.36
+   * - second move (cycle)
+     - 7
+     - 7
+     - 7
+     - 7
+   * - held differences (mV)
+     - 18.94, 17.37
+     - 10.62, 5.48
+     - 3.92, 4.79
+     - 38.81, 34.84
+   * - null-run share
+     - 0.018, 0.006
+     - 0.009, 0.109
+     - 0.063, 0.040
+     - 0.011, 0.010
+   * - noise ratio (at least 3 and 2)
+     - 7.52, 5.60
+     - 3.28, **1.54**
+     - **1.39**, **1.31**
+     - 9.65, 6.93
+   * - chain margin (mV, at least 100)
+     - 330
+     - **62**
+     - **74**
+     - 351
 
-Every row of the crossings configuration is met (S11, S21, best code inside 3 to 12, both steps, start-up within 5 us, offset within 2 mV), so no block stopped working and no case had to become a new row of the main configuration. The start-up figure at x_ss_passives_low is signed: the bias is on before the supply reaches 95%.
+Every row of the main configuration that these benches carry is met at every crossing: S11, S21, a best code inside 3 to 12, both steps, start-up within 5 us, the offset within 2 mV and the second move by cycle 8. The best code at x_ff_passives_high is now 3 (it was 2 before the band was centred), and the calibration bench would start at code 0 there if it fell to 2.
 
-The held step for a 0.01 dB tone step is smallest at the hot crossings (2.4 mV with low passives, 4.1 mV at ff), because the detector's conversion falls with temperature and with the res-low bias. The real steps there are 0.016 and 0.025 dB, which gives about 3.8 and 10 mV, so the plan's 4 mV worst-corner budget for the held difference is just missed at x_ss_passives_low. We did not run the whole calibration at the crossings.
+Three of the project's calibration budgets are missed at the two hot crossings with 1.62 V, and these misses are on the pending list:
+
+- At x_ss_passives_low the first two steps are only 0.013 and 0.006 dB, because the low MIM spread moves the best code up to 6, where S21 is flat, and the res-low bias lowers the detector's conversion at 125 C. The held differences are 3.9 and 4.8 mV against about 2.9 mV rms of decision-chain noise, which gives ratios of 1.4 and 1.3.
+- At x_ff_hot the second move holds only 5.5 mV (a 0.013 dB step) against about 3.6 mV of noise, a ratio of 1.5.
+- The decision chain's headroom at 1.62 V and 125 C is 74 mV for the detector's third-stage tail (x_ss_passives_low) and 62 mV for the preamplifier's second-stage pair (x_ff_hot), against the 100 mV budget. The calibration still makes its second move by cycle 7 at both, because the runs are noiseless.
+
+Both are matters of the detection chain (its noise at 125 C and its standing drops at low supply), which is still a schematic and will be drawn next. We did not change it here.
