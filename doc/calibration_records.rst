@@ -1,7 +1,7 @@
 Calibration records and crossings
 =================================
 
-These runs are too long for CI, so they are make targets whose results we keep here, failures too. Each runs every corner side by side with ``signoff sim`` on the transistor schematics (estimated wire loads, no layout yet). The circuit of every run below is the one of commit 94aebd9. The core, the bank and the bias have since been drawn and the Pi synthesised again for them, and the make targets now simulate the drawn blocks, but these records have not been run again, so they stand for the schematic design only.
+These runs are too long for CI, so they are make targets whose results we keep here, failures too. Each runs every corner side by side with ``signoff sim`` on the drawn LNA core, bank, bias and decoupling (capacitance extraction, fingers merged) and the detection chain's schematics, with the logic co-simulated. Each section names its run and commit.
 
 Power-up calibration
 --------------------

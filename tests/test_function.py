@@ -159,6 +159,12 @@ def test_antenna_lines_give_the_reactance(phase, element):
     assert reactance == pytest.approx(impedance.imag, rel=1e-5)
 
 
+
+def test_capacitive_antenna_keeps_a_dc_path():
+    lines, _ = function.antenna_lines(225)
+    assert lines[function.SOURCE_LINE].splitlines()[2] == "rleak rf_antenna rf_in 1g"
+
+
 def test_antenna_needs_a_real_vswr():
     with pytest.raises(function.BenchError):
         function.antenna_impedance(45, vswr=0.5)

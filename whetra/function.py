@@ -187,8 +187,10 @@ def antenna_lines(phase_deg, freq=ANTENNA_FREQ):
         source = (f"rsrc tone rf_antenna {resistance:.6g}\n"
                   f"lsrc rf_antenna rf_in {reactance / omega:.6g}")
     else:
+        # the leak gives rf_in its DC level, which the capacitor alone leaves floating
         source = (f"rsrc tone rf_antenna {resistance:.6g}\n"
-                  f"csrc rf_antenna rf_in {-1 / (omega * reactance):.6g}")
+                  f"csrc rf_antenna rf_in {-1 / (omega * reactance):.6g}\n"
+                  f"rleak rf_antenna rf_in 1g")
     emf = 2 * math.sqrt(2 * resistance * TONE_POWER)
     return {SOURCE_LINE: source, EMF_LINE: f".param tone_emf={emf:.6g}"}, resistance
 

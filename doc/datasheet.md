@@ -117,7 +117,7 @@ The logic runs from the 20 MHz clock. Reset (`rst_n` low) must stay asserted for
 | n + 2, falling | the latch compares the two held levels |
 | n + 3 | the decision is taken, and the next probe's code step comes with it |
 
-The search probes upward first. A losing probe reverses it once, a second losing probe ends it, and a probe past code 0 or 15 counts as a loss without a compare. It stops after ten compares, so `done` rises by cycle 31 after release whatever the comparator decides. The -30 dBm tone must be present from the start of reset until `done`.
+The search probes upward first. A losing probe reverses it once, a second losing probe ends it, and a probe past code 0 or 15 counts as a loss without a compare. The probe that follows a lost compare tracks for four cycles instead of two. The search stops after nine compares, so `done` rises by cycle 30 after release whatever the comparator decides. The -30 dBm tone must be present from the start of reset until `done`.
 
 The search ends within 31 cycles after release from any start code (the ten-compare limit binds on the starts from 12 to 15, far above the best code). From code 8, the product's start, it ends within 22 cycles at every corner (model). At 20 MHz the whole calibration takes at most 1.6 us after reset release.
 
