@@ -6,7 +6,7 @@ These runs are too long for CI, so they are make targets whose results we keep h
 Power-up calibration
 --------------------
 
-``make powerup`` ramps the supply from 0 over 1 us, holds reset for 5 us after the ramp (the reset time that the README requires) and then runs the calibration from three codes below the best code, with the logic co-simulated. Run "powerup", commit 324780a, whose circuits are those of 94aebd9.
+``make powerup`` ramps the supply from 0 over 1 us, holds reset for 5 us after the ramp (the reset time that the README requires) and then runs the calibration from three codes below the best code, with the logic co-simulated. Run "powerup", commit 8c32f99, on the drawn blocks.
 
 .. list-table::
    :header-rows: 1
@@ -17,37 +17,42 @@ Power-up calibration
      - held_move1_mv
      - held_move2_mv
      - settle_drift_mv
+     - gate_settle_uv
      - power_mw
    * - tt
-     - 5
+     - 4
      - 7
-     - 10.99
-     - 8.28
+     - 18.77
+     - 17.38
      - 0.000
-     - 11.06
+     - 35.5
+     - 11.94
    * - ss_hot
      - 4
      - 7
-     - 7.94
-     - 9.72
+     - 8.23
+     - 9.30
      - -0.002
-     - 9.43
+     - 22.6
+     - 8.86
    * - ss_cold
-     - 5
+     - 4
      - 7
-     - 9.85
-     - 6.97
-     - 0.001
-     - 6.04
-   * - ff_cold
-     - 7
-     - 7
-     - 9.18
-     - 6.28
+     - 14.77
+     - 15.88
      - 0.000
-     - 13.79
+     - 19.5
+     - 5.93
+   * - ff_cold
+     - 6
+     - 7
+     - 23.55
+     - 15.91
+     - 0.000
+     - 33.8
+     - 21.50
 
-The row (second move within 8 cycles) is met at every corner. After 5 us of reset det moves by at most 2 uV over the last cycle, against 0.04 to 0.43 mV with the 300 ns reset of the CI bench, so the 5 us in the README leaves a wide margin at the slowest corner.
+The row (second move within 8 cycles) is met at every corner. After 5 us of reset det moves by at most 2 uV over the last cycle, against 0.06 to 0.49 mV with the 300 ns reset of the CI bench. The held differences lie within 0.2 to 1.2 mV of the CI bench's, which releases reset at 300 ns. The gate's settling error at the hold edges is 20 to 36 uV here against 8 to 18 uV in the CI bench; the null run, which counts it with every other artefact, is not part of this record.
 
 Calibration from code 8
 -----------------------
