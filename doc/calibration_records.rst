@@ -52,7 +52,7 @@ Power-up calibration
      - 33.8
      - 21.50
 
-The row (second move within 8 cycles) is met at every corner. After 5 us of reset det moves by at most 2 uV over the last cycle, against 0.06 to 0.49 mV with the 300 ns reset of the CI bench. The held differences lie within 0.2 to 1.2 mV of the CI bench's, which releases reset at 300 ns. The gate's settling error at the hold edges is 20 to 36 uV here against 8 to 18 uV in the CI bench; the null run, which counts it with every other artefact, is not part of this record.
+The row (second move within 8 cycles) is met at every corner. After 5 us of reset det moves by at most 2 uV over the last cycle, against 0.06 to 0.49 mV with the 300 ns reset of the CI bench. The held differences lie within 0.1 to 1.5 mV of those of the CI bench, which releases reset at 300 ns (run CI cedbccf). The gate's settling error at the hold edges is 20 to 36 uV here against 8 to 18 uV in the CI bench; the null run, which counts it with every other artefact, is not part of this record.
 
 Calibration from code 8
 -----------------------
