@@ -102,6 +102,47 @@ The search ends within one code of the best code at every corner. At ss_hot code
 
 In the first record of this run (commit 06c06bd, on the schematics) the search ended at code 8 at tt, ss_hot and ss_cold. Code 9 lost correctly, but the reverse probe to code 7, which is also the major carry (1000 to 0111), was tracked for only two cycles right after code 9, so the envelope filter still carried part of code 9's lower level and code 7 read 2 to 6 mV below code 8. The logic now tracks a probe that follows a lost compare for four cycles, which leaves about 0.19 of that error, and code 7 wins by 18 to 21 mV. The search stops after nine compares, so ``done`` still comes by cycle 30.
 
+Calibration from code 8 with a mismatched antenna
+-------------------------------------------------
+
+``make antenna`` runs the same calibration from code 8 with the 50 ohm source replaced by a VSWR 2:1 antenna of the same available power (a resistor with a series capacitor at 1.8 GHz, and a 1 Gohm leak across the capacitor for the DC level). The two phases are those of the longest search, where the best code is 0. Each run sweeps the 16 codes for its own transducer gain first. Run "antenna", commit 00ddd6e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Antenna phase, corner
+     - best code
+     - end code
+     - done at cycle
+     - GT at code 8 (dB)
+     - GT at the end code (dB)
+   * - 225 degrees, tt
+     - 0
+     - 0
+     - 30
+     - 11.79
+     - 12.40
+   * - 225 degrees, ss_hot
+     - 0
+     - 0
+     - 30
+     - 10.67
+     - 11.40
+   * - 270 degrees, tt
+     - 0
+     - 0
+     - 30
+     - 11.68
+     - 12.44
+   * - 270 degrees, ss_hot
+     - 0
+     - 0
+     - 30
+     - 10.49
+     - 11.39
+
+Every run ends at the best code, one code a compare after the reverse probe, with ``done`` at cycle 30, the latest that the logic allows. Calibration recovers 0.61 to 0.90 dB of transducer gain against code 8. The model bench gives the same best codes and GT at code 8 and at code 0 within 0.001 dB at ss_hot (run CI of the datasheet). A first attempt at ss_hot stalled in the operating point, because the series capacitor left rf_in without a DC path. The leak was added, and the runs above are the second attempt.
+
 Crossings
 ---------
 
