@@ -95,7 +95,7 @@ In the package the on-chip vss sits a bond wire above the board. It is the retur
 
 ## Results
 
-The whole circuit is simulated with the drawn blocks from their extraction: the LNA core, the bank, the bias and the decoupling with capacitance only and their parallel fingers merged (`make extract`). The Pi coil, the two off-core coils (lumped, Q = 5), the Pi's fixed MIMs and the detection chain are schematics, and the part of M1's well junction that extraction leaves out is added at the top level (226 fF). `make rf-rc` runs the RF rows, stability and the package bench again with the core's wire resistance (`bench/rf_rc.toml`). Every figure below comes from the CI script on a clean clone of commit cedbccf with an empty HOME (run "CI cedbccf", 20.7 minutes on 8 cores). Its verdicts were SIGNOFF PASS for `lna_core`, `bank`, `bias` and `decap`, and SIGNOFF OPEN for `whetra`, where the one failure (the first move's noise ratio at ss_hot) is on `signoff/pending`. Every planted fault was caught: the start-up fault by the startup row, the bank's layout fault by LVS, the crossed detector coupling by the model's calibration row and the logic's swapped capacitor sense by the logic bench. The datasheet (`doc/datasheet.md`) gives every row at every corner and the gain spread before and after calibration. The records outside CI (runs "powerup", "calibrate-mid" and "crossings" in the calibration records note) were made on the schematics before the layout and have not been run again.
+The whole circuit is simulated with the drawn blocks from their extraction: the LNA core, the bank, the bias and the decoupling with capacitance only and their parallel fingers merged (`make extract`). The Pi coil, the two off-core coils (lumped, Q = 5), the Pi's fixed MIMs and the detection chain are schematics, and the part of M1's well junction that extraction leaves out is added at the top level (226 fF). `make rf-rc` runs the RF rows, stability and the package bench again with the core's wire resistance (`bench/rf_rc.toml`). Every figure below comes from the CI script on a clean clone of commit cedbccf with an empty HOME (run "CI cedbccf", 20.7 minutes on 8 cores). Its verdicts were SIGNOFF PASS for `lna_core`, `bank`, `bias` and `decap`, and SIGNOFF OPEN for `whetra`, where the one failure (the first move's noise ratio at ss_hot) is on `signoff/pending`. Every planted fault was caught: the start-up fault by the startup row, the bank's layout fault by LVS, the crossed detector coupling by the model's calibration row and the logic's swapped capacitor sense by the logic bench. The datasheet (`doc/datasheet.md`) gives every row at every corner and the gain spread before and after calibration. The records outside CI (runs "powerup", "calibrate-mid", "antenna" and "crossings" in the calibration records note) were run on the drawn blocks, each on the commit it names.
 
 | Row | Limit | Worst figure | Where | Netlist | Run | Status |
 |---|---|---|---|---|---|---|
@@ -140,8 +140,10 @@ The whole circuit is simulated with the drawn blocks from their extraction: the 
 | Rollett factor, 0.1 to 6 GHz (stretch) | above 1 | 2.85 | ff_cold | core C | CI cedbccf, stability | met |
 | Rollett factor, 0.1 to 6 GHz (stretch, project copy) | above 1 | 3.02 | ff_cold | core RC | CI cedbccf, rf-rc stability | met |
 | Start-up at -40 and 125 C (stretch) | at most 5 us | 0.582 us | ss_hot temp=-40 | core C | CI cedbccf, startup | met |
-| Calibration from a supply ramp, reset 5 us after it | at most 8 cycles | 7 | every corner | schematics | powerup | met on the schematics |
-| Calibration from code 8, S21 given up and cycles | 0.5 dB, 32 cycles | 0.082 dB, 13 cycles | ss_hot, ff_cold | schematics | calibrate-mid | met on the schematics, but the search ends at code 8 at three corners (pending) |
+| Calibration from a supply ramp, reset 5 us after it | at most 8 cycles | 7 | every corner | core C | powerup (8c32f99) | met |
+| Calibration from code 8, S21 given up and cycles | 0.5 dB, 32 cycles | 0.0008 dB, 24 cycles | ss_hot | core C | calibrate-mid (609b81b) | met, end code within one code of the best at every corner |
+| Calibration from code 8, VSWR 2:1 antenna at 225 and 270 degrees | 0.5 dB, 32 cycles | 0 dB, 30 cycles | tt, ss_hot | core C | antenna (00ddd6e) | met, end code equal to the best code |
+| Calibration budgets at the four crossings (project rows) | as above | noise ratios 1.39, 1.31 and chain margin 74 mV; second move ratio 1.54 and chain margin 62 mV | x_ss_passives_low; x_ff_hot | core C | crossings (8c32f99) | unmet, pending |
 
 "Core C" is the core's capacitance extraction (with the drawn bank, bias and decoupling), "core RC" the same with the core's wire resistance. The package rows put 1 nH and 0.1 ohm on each supply pin (README, Pins and package). The best code is 3 to 5 with the core's resistance and 4 to 6 without, and 1 to 6 in the package. The drawn blocks' own rows, each on its extracted netlist alone (run CI cedbccf):
 
