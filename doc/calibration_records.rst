@@ -141,7 +141,7 @@ Calibration from code 8 with a mismatched antenna
      - 10.49
      - 11.39
 
-Every run walks down one code a compare after the reverse probe and ends at the best code, with ``done`` at cycle 30, the latest that the logic allows. Calibration recovers 0.61 to 0.90 dB of transducer gain against code 8. The model bench gives the same best codes and GT at code 8 and at code 0 within 0.001 dB at ss_hot (run CI of the datasheet). A first attempt at ss_hot stalled in the operating point, because the series capacitor left rf_in without a DC path. The leak was added, and the runs above are the second attempt.
+Every run walks down one code a compare after the reverse probe and ends at the best code, with ``done`` at cycle 30, the latest that the logic allows. Calibration recovers 0.61 to 0.90 dB of transducer gain against code 8. The model bench of run CI 5f10bae gives the same best codes, and GT at code 8 and at code 0 within 0.01 dB. A first attempt at ss_hot stalled in the operating point, because the series capacitor left rf_in without a DC path. The leak was added, and the runs above are the second attempt.
 
 Crossings
 ---------

@@ -167,7 +167,7 @@ The plan's next steps (the amplifier in its package, the calibration against a m
 Calibration budgets at every corner
 -----------------------------------
 
-The plan's budgets for the calibration signal against the figures of the calibration bench, with the drawn core (capacitance only, fingers merged), bank, bias and decoupling in the whole circuit (run CI cedbccf, function; steps also from sparam and the synthesis). The noise ratio is an estimate from .noise.
+The plan's budgets for the calibration signal against the figures of the calibration bench, with the drawn core (capacitance only, fingers merged), bank, bias and decoupling in the whole circuit (run CI 5f10bae, function; steps also from sparam and the synthesis). The noise ratio is an estimate from .noise.
 
 .. list-table::
    :header-rows: 1
@@ -198,10 +198,10 @@ The plan's budgets for the calibration signal against the figures of the calibra
      - 2.53, 0.37
    * - Held difference over its rms noise
      - at least 3 and 2
-     - 6.32, 5.46
-     - 2.88, 2.89
-     - 8.18, 8.19
-     - 6.53, 3.81
+     - 6.96, 5.46
+     - 3.23, 2.89
+     - 9.18, 8.19
+     - 7.00, 3.81
    * - Decision-chain Vds less Vdsat (mV)
      - at least 100
      - 238
@@ -223,6 +223,6 @@ The plan's budgets for the calibration signal against the figures of the calibra
 
 In the synthesis the steps are 0.0153 and 0.0083 dB at MIM factor 0.85, the worst of the three factors.
 
-- Every budget is met at every corner except the first move's noise ratio at ss_hot, 2.88 against 3, which is on the pending list. In run CI f008eb1, before the core's stripe metal, the damped tap and the new Pi, it was 2.02 and the first move's null-run share at ss_hot was 0.37. With the new core and Pi the first move at ss_hot holds 8.35 mV and its null run gives -0.37 mV. Why the null run shrank has not been analysed.
+- Every budget is met at every corner. The first move's noise ratio at ss_hot is 3.23. It was 2.88 in run CI cedbccf, when the noise deck weighed the first move's noise with the second move's sample spacing (failure note on the first move's noise spacing). In run CI f008eb1, before the core's stripe metal, the damped tap and the new Pi, it was 2.02 and the first move's null-run share at ss_hot was 0.37. With the new core and Pi the first move at ss_hot holds 8.35 mV and its null run gives -0.37 mV. Why the null run shrank has not been analysed.
 - With the schematic blocks (run CI 2b841bb) the first move's noise ratio at ss_hot was 2.71, and the null run was largest at ff_cold (a share of 0.19). The attempts on the detector's noise are in the failure note on detector noise.
-- The gate's settling error at the hold edges is 8.4 to 17.6 uV (run CI cedbccf). Its former 30 uV budget is replaced by the null run, which counts the gate with every other artefact.
+- The gate's settling error at the hold edges is 8.4 to 17.6 uV (run CI 5f10bae). Its former 30 uV budget is replaced by the null run, which counts the gate with every other artefact.

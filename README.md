@@ -95,57 +95,60 @@ In the package the on-chip vss sits a bond wire above the board. It is the retur
 
 ## Results
 
-The whole circuit is simulated with the drawn blocks from their extraction: the LNA core, the bank, the bias and the decoupling with capacitance only and their parallel fingers merged (`make extract`). The Pi coil, the two off-core coils (lumped, Q = 5), the Pi's fixed MIMs and the detection chain are schematics, and the part of M1's well junction that extraction leaves out is added at the top level (226 fF). `make rf-rc` runs the RF rows, stability and the package bench again with the core's wire resistance (`bench/rf_rc.toml`). Every figure below comes from the CI script on a clean clone of commit cedbccf with an empty HOME (run "CI cedbccf", 20.7 minutes on 8 cores). Its verdicts were SIGNOFF PASS for `lna_core`, `bank`, `bias` and `decap`, and SIGNOFF OPEN for `whetra`, where the one failure (the first move's noise ratio at ss_hot) is on `signoff/pending`. Every planted fault was caught: the start-up fault by the startup row, the bank's layout fault by LVS, the crossed detector coupling by the model's calibration row and the logic's swapped capacitor sense by the logic bench. The datasheet (`doc/datasheet.md`) gives every row at every corner and the gain spread before and after calibration. The records outside CI (runs "powerup", "calibrate-mid", "antenna" and "crossings" in the calibration records note) were run on the drawn blocks, each on the commit it names.
+The whole circuit is simulated with the drawn blocks from their extraction: the LNA core, the bank, the bias and the decoupling with capacitance only and their parallel fingers merged (`make extract`). The Pi coil, the two off-core coils (lumped, Q = 5), the Pi's fixed MIMs and the detection chain are schematics, and the part of M1's well junction that extraction leaves out is added at the top level (226 fF). `make rf-rc` runs the RF rows, stability and the package bench again with the core's wire resistance (`bench/rf_rc.toml`). Every figure below comes from the CI script on a clean clone of commit 5f10bae with an empty HOME (run "CI 5f10bae", 20.9 minutes on 8 cores), except the records named in the Run column. Its verdicts were SIGNOFF PASS for `lna_core`, `bank`, `bias` and `decap`, and SIGNOFF OPEN for `whetra`, where the one failure (the antenna calibration's end code at ss_cold, two codes from the best code at one phase) is on `signoff/pending`. Every planted fault was caught: the start-up fault by the startup row, the bank's layout fault by LVS, the crossed detector coupling by the model's calibration row and the logic's swapped capacitor sense by the logic bench. The datasheet (`doc/datasheet.md`) gives every row at every corner and the gain spread before and after calibration. The records outside CI (runs "powerup", "calibrate-mid", "antenna" and "crossings" in the calibration records note) were run on the drawn blocks, each on the commit it names.
 
 | Row | Limit | Worst figure | Where | Netlist | Run | Status |
 |---|---|---|---|---|---|---|
-| S11 at the best code | at most -8 dB | -28.7 dB | ss_cold | core C | CI cedbccf, sparam | met |
-| S11 at the best code | at most -8 dB | -28.6 dB | ss_hot | core RC | CI cedbccf, rf-rc sparam | met |
-| S21 at the best code | at least 9 dB | 11.53 dB | ss_hot | core C | CI cedbccf, sparam | met |
-| S21 at the best code | at least 9 dB | 11.45 dB | ss_hot | core RC | CI cedbccf, rf-rc sparam | met |
-| Noise figure, coils included | at most 7 dB | 4.91 dB | ss_hot | core C | CI cedbccf, noise | met |
-| Noise figure, coils included | at most 7 dB | 5.50 dB | ss_hot | core RC | CI cedbccf, rf-rc noise | met |
-| Input P1dB | at least -22 dBm | -19.1 dBm | ff_cold | core C | CI cedbccf, compression | met |
-| Supply power, calibration running | at most 16 mW | 11.94 mW | tt | core C | CI cedbccf, function | met |
-| Second move from best - 3, typical | at most 8 cycles | 7 | tt | core C | CI cedbccf, function | met |
-| Second move from best - 3, every corner | at most 8 cycles | 7 | every corner | core C | CI cedbccf, function | met |
-| Bias start-up, 1 us and 100 us ramps | at most 5 us | 0.582 us | ss_cold | core C | CI cedbccf, startup | met |
-| Decision-chain offset, 3 sigma of 30 samples | within 2 mV | -1.13 to +1.19 mV | tt | core C | CI cedbccf, comparator | met |
-| First S21 step from best - 3 (project row) | at least 0.010 dB | 0.0206 dB | ff_cold | core C | CI cedbccf, sparam | met |
-| Second S21 step from best - 3 (project row) | at least 0.006 dB | 0.0120 dB | ff_cold | core C | CI cedbccf, sparam | met |
-| First S21 step from best - 3 (project row) | at least 0.010 dB | 0.0233 dB | tt | core RC | CI cedbccf, rf-rc sparam | met |
-| Second S21 step from best - 3 (project row) | at least 0.006 dB | 0.0124 dB | tt | core RC | CI cedbccf, rf-rc sparam | met |
-| S21 peak at the best code, typical (project row) | 1.75 to 1.85 GHz | 1.82 GHz | tt | core C | CI cedbccf, sparam | met |
-| S21 peak at the best code, every corner (project row) | 1.70 to 1.90 GHz | 1.76 to 1.85 GHz | ss_hot, ff_cold | core C | CI cedbccf, sparam | met |
-| S21 peak at the best code, every corner (project row) | 1.70 to 1.90 GHz | 1.73 to 1.82 GHz | ss_hot, ff_cold | core RC | CI cedbccf, rf-rc sparam | met |
-| Rollett factor, 0.1 to 6 GHz, in the package (project row) | above 1 | 1.96 | ff_cold | core C | CI cedbccf, package | met |
-| Rollett factor, 0.1 to 6 GHz, in the package (project row) | above 1 | 2.18 | ff_cold | core RC | CI cedbccf, rf-rc package | met |
-| S21 at the best code in the package (project row) | at least 9 dB | 12.97 dB | ss_hot | core C | CI cedbccf, package | met |
-| S21 at the best code in the package (project row) | at least 9 dB | 12.70 dB | ss_hot | core RC | CI cedbccf, rf-rc package | met |
-| First move, held difference over its noise (project row, estimate from .noise) | at least 3 | 2.88 | ss_hot | core C | CI cedbccf, function | unmet, pending |
-| Second move, held difference over its noise (project row, estimate from .noise) | at least 2 | 2.89 | ss_hot | core C | CI cedbccf, function | met |
-| Null-run difference over the held difference, first move (project row) | at most 0.25 | 0.102 | ff_cold | core C | CI cedbccf, function | met |
-| Null-run difference over the held difference, second move (project row) | at most 0.25 | 0.047 | ss_hot | core C | CI cedbccf, function | met |
-| Decision-chain Vds less Vdsat (project row) | at least 100 mV | 114 mV | ss_hot | core C | CI cedbccf, function | met |
-| Calibration within 32 cycles, S21 short of the best code, every start code, offset +/-2 mV | at most 0.5 dB | 0.084 dB | ss_cold | model | CI cedbccf, model | met |
-| Cycles from reset release until done, every start code | at most 32 | 31 | every corner | model | CI cedbccf, model | met |
-| Model S21 against the transistors, worst code | at most 1 dB | 0.077 dB | ff_cold | model | CI cedbccf, model | met |
-| Logic bench failures | 0 | 0 | | RTL and model | CI cedbccf, logic | met |
-| Outputs unknown after reset (Icarus) | 0 | 0 | | RTL | CI cedbccf, logic | met |
-| Violations after routing | 0 | 0 | | flow | CI cedbccf, flow | met |
-| Setup and hold slack, slow corner, 5% derate | at least 0 ns | 4.10 and 0.55 ns | ss_100C_1v60 | flow | CI cedbccf, flow | met |
-| Setup and hold slack, fast corner, 5% derate | at least 0 ns | 10.16 and 0.16 ns | ff_n40C_1v95 | flow | CI cedbccf, flow | met |
-| S11 (stretch) | at most -12 dB | -28.7 dB | ss_cold | core C | CI cedbccf, sparam | met |
-| IIP3 (stretch) | at least -10 dBm | -9.7 dBm at ff_cold, no figure at ss_hot | ss_hot | core C | CI cedbccf, twotone | unmet, pending |
-| Rollett factor, 0.1 to 6 GHz (stretch) | above 1 | 2.85 | ff_cold | core C | CI cedbccf, stability | met |
-| Rollett factor, 0.1 to 6 GHz (stretch, project copy) | above 1 | 3.02 | ff_cold | core RC | CI cedbccf, rf-rc stability | met |
-| Start-up at -40 and 125 C (stretch) | at most 5 us | 0.582 us | ss_hot temp=-40 | core C | CI cedbccf, startup | met |
+| S11 at the best code | at most -8 dB | -28.7 dB | ss_cold | core C | CI 5f10bae, sparam | met |
+| S11 at the best code | at most -8 dB | -28.6 dB | ss_hot | core RC | CI 5f10bae, rf-rc sparam | met |
+| S21 at the best code | at least 9 dB | 11.53 dB | ss_hot | core C | CI 5f10bae, sparam | met |
+| S21 at the best code | at least 9 dB | 11.45 dB | ss_hot | core RC | CI 5f10bae, rf-rc sparam | met |
+| Noise figure, coils included | at most 7 dB | 4.91 dB | ss_hot | core C | CI 5f10bae, noise | met |
+| Noise figure, coils included | at most 7 dB | 5.50 dB | ss_hot | core RC | CI 5f10bae, rf-rc noise | met |
+| Input P1dB | at least -22 dBm | -19.1 dBm | ff_cold | core C | CI 5f10bae, compression | met |
+| Supply power, calibration running | at most 16 mW | 11.94 mW | tt | core C | CI 5f10bae, function | met |
+| Second move from best - 3, typical | at most 8 cycles | 7 | tt | core C | CI 5f10bae, function | met |
+| Second move from best - 3, every corner | at most 8 cycles | 7 | every corner | core C | CI 5f10bae, function | met |
+| Bias start-up, 1 us and 100 us ramps | at most 5 us | 0.582 us | ss_cold | core C | CI 5f10bae, startup | met |
+| Decision-chain offset, 3 sigma of 30 samples | within 2 mV | -1.13 to +1.19 mV | tt | core C | CI 5f10bae, comparator | met |
+| First S21 step from best - 3 (project row) | at least 0.010 dB | 0.0206 dB | ff_cold | core C | CI 5f10bae, sparam | met |
+| Second S21 step from best - 3 (project row) | at least 0.006 dB | 0.0120 dB | ff_cold | core C | CI 5f10bae, sparam | met |
+| First S21 step from best - 3 (project row) | at least 0.010 dB | 0.0233 dB | tt | core RC | CI 5f10bae, rf-rc sparam | met |
+| Second S21 step from best - 3 (project row) | at least 0.006 dB | 0.0124 dB | tt | core RC | CI 5f10bae, rf-rc sparam | met |
+| S21 peak at the best code, typical (project row) | 1.75 to 1.85 GHz | 1.82 GHz | tt | core C | CI 5f10bae, sparam | met |
+| S21 peak at the best code, every corner (project row) | 1.70 to 1.90 GHz | 1.76 to 1.85 GHz | ss_hot, ff_cold | core C | CI 5f10bae, sparam | met |
+| S21 peak at the best code, every corner (project row) | 1.70 to 1.90 GHz | 1.73 to 1.82 GHz | ss_hot, ff_cold | core RC | CI 5f10bae, rf-rc sparam | met |
+| Rollett factor, 0.1 to 6 GHz, in the package (project row) | above 1 | 1.96 | ff_cold | core C | CI 5f10bae, package | met |
+| Rollett factor, 0.1 to 6 GHz, in the package (project row) | above 1 | 2.18 | ff_cold | core RC | CI 5f10bae, rf-rc package | met |
+| S21 at the best code in the package (project row) | at least 9 dB | 12.97 dB | ss_hot | core C | CI 5f10bae, package | met |
+| S21 at the best code in the package (project row) | at least 9 dB | 12.70 dB | ss_hot | core RC | CI 5f10bae, rf-rc package | met |
+| First move, held difference over its noise (project row, estimate from .noise) | at least 3 | 3.23 | ss_hot | core C | CI 5f10bae, function | met |
+| Second move, held difference over its noise (project row, estimate from .noise) | at least 2 | 2.89 | ss_hot | core C | CI 5f10bae, function | met |
+| Null-run difference over the held difference, first move (project row) | at most 0.25 | 0.102 | ff_cold | core C | CI 5f10bae, function | met |
+| Null-run difference over the held difference, second move (project row) | at most 0.25 | 0.047 | ss_hot | core C | CI 5f10bae, function | met |
+| Decision-chain Vds less Vdsat (project row) | at least 100 mV | 114 mV | ss_hot | core C | CI 5f10bae, function | met |
+| Calibration within 32 cycles, S21 short of the best code, every start code, offset +/-2 mV | at most 0.5 dB | 0.038 dB | ss_hot | model | CI 5f10bae, model | met |
+| Cycles from reset release until done, every start code | at most 32 | 30 | every corner | model | CI 5f10bae, model | met |
+| Calibration from code 8, VSWR 2:1 antenna at eight phases, offset +/-2 mV, GT short of the best code (project row) | at most 0.5 dB | 0.053 dB | tt | model | CI 5f10bae, model | met |
+| The same, end code's distance from the best code (project row) | at most 1 code | 2 codes | ss_cold (180 degrees, -2 mV) | model | CI 5f10bae, model | unmet, pending (0.007 dB given up) |
+| Model GT against the transistors with the antenna, worst code and phase (project row) | at most 0.2 dB | 0.0001 dB | every corner | model | CI 5f10bae, model | met |
+| Model S21 against the transistors, worst code | at most 1 dB | 0.077 dB | ff_cold | model | CI 5f10bae, model | met |
+| Logic bench failures | 0 | 0 | | RTL and model | CI 5f10bae, logic | met |
+| Outputs unknown after reset (Icarus) | 0 | 0 | | RTL | CI 5f10bae, logic | met |
+| Violations after routing | 0 | 0 | | flow | CI 5f10bae, flow | met |
+| Setup and hold slack, slow corner, 5% derate | at least 0 ns | 4.23 and 0.59 ns | ss_100C_1v60 | flow | CI 5f10bae, flow | met |
+| Setup and hold slack, fast corner, 5% derate | at least 0 ns | 10.25 and 0.16 ns | ff_n40C_1v95 | flow | CI 5f10bae, flow | met |
+| S11 (stretch) | at most -12 dB | -28.7 dB | ss_cold | core C | CI 5f10bae, sparam | met |
+| IIP3 (stretch) | at least -10 dBm | -9.7 dBm at ff_cold, no figure at ss_hot | ss_hot | core C | CI 5f10bae, twotone | unmet, pending |
+| Rollett factor, 0.1 to 6 GHz (stretch) | above 1 | 2.85 | ff_cold | core C | CI 5f10bae, stability | met |
+| Rollett factor, 0.1 to 6 GHz (stretch, project copy) | above 1 | 3.02 | ff_cold | core RC | CI 5f10bae, rf-rc stability | met |
+| Start-up at -40 and 125 C (stretch) | at most 5 us | 0.582 us | ss_hot temp=-40 | core C | CI 5f10bae, startup | met |
 | Calibration from a supply ramp, reset 5 us after it | at most 8 cycles | 7 | every corner | core C | powerup (8c32f99) | met |
 | Calibration from code 8, S21 given up and cycles | 0.5 dB, 32 cycles | 0.0008 dB, 24 cycles | ss_hot | core C | calibrate-mid (609b81b) | met, end code within one code of the best at every corner |
 | Calibration from code 8, VSWR 2:1 antenna at 225 and 270 degrees | 0.5 dB, 32 cycles | 0 dB, 30 cycles | tt, ss_hot | core C | antenna (00ddd6e) | met, end code equal to the best code |
 | Calibration budgets at the four crossings (project rows) | as above | noise ratios 1.39, 1.31 and chain margin 74 mV; second move ratio 1.54 and chain margin 62 mV | x_ss_passives_low; x_ff_hot | core C | crossings (8c32f99) | unmet, pending |
 
-"Core C" is the core's capacitance extraction (with the drawn bank, bias and decoupling), "core RC" the same with the core's wire resistance. The package rows put 1 nH and 0.1 ohm on each supply pin (README, Pins and package). The best code is 3 to 5 with the core's resistance and 4 to 6 without, and 1 to 6 in the package. The drawn blocks' own rows, each on its extracted netlist alone (run CI cedbccf):
+"Core C" is the core's capacitance extraction (with the drawn bank, bias and decoupling), "core RC" the same with the core's wire resistance. The package rows put 1 nH and 0.1 ohm on each supply pin (README, Pins and package). The best code is 3 to 5 with the core's resistance and 4 to 6 without, and 1 to 6 in the package. The drawn blocks' own rows, each on its extracted netlist alone (run CI 5f10bae):
 
 | Block | Row | Limit | tt | ss_hot | ff_cold | Area |
 |---|---|---|---|---|---|---|
@@ -155,14 +158,14 @@ The whole circuit is simulated with the drawn blocks from their extraction: the 
 | Bias | LNA mirror current | 97 to 140 uA | 99.4 | 104.6 | 103.3 | 3,327 um^2 |
 | Decoupling | rail's peak impedance, 0.1 to 6 GHz, 1 nH and 0.1 ohm on each pin | at most 12 ohm | 9.24 | 9.38 | 10.26 | 11,058 um^2 |
 
-The calibration bench prints, at every corner, the first two S21 steps of its own sweep, the held differences of the first two moves (probe less best, at the track-and-hold), the same differences from the null run (bank inputs held at the start code, two winning decisions replayed to the logic), the held difference over its rms noise, the drift of det over the last cycle of reset and the gate's settling error at the hold edges. The noise ratio is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. It weighs the noise by the two samples' spacing: 100 ns for the first move, whose reference is held at the first edge after release, and 150 ns for the second. Run CI cedbccf, function:
+The calibration bench prints, at every corner, the first two S21 steps of its own sweep, the held differences of the first two moves (probe less best, at the track-and-hold), the same differences from the null run (bank inputs held at the start code, two winning decisions replayed to the logic), the held difference over its rms noise, the drift of det over the last cycle of reset and the gate's settling error at the hold edges. The noise ratio is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. It weighs the noise by the two samples' spacing: 100 ns for the first move, whose reference is held at the first edge after release, and 150 ns for the second. Run CI 5f10bae, function:
 
 | Corner | best code | step1, step2 (dB) | held_move1, held_move2 (mV) | null_move1, null_move2 (mV) | noise ratio 1, 2 | settle_drift_mv | chain margin (mV) | gate_settle_uv | power_mw |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 4 | 0.0323, 0.0210 | 19.49, 18.25 | -0.43, -0.15 | 6.32, 5.46 | 0.20 | 238 | 13.5 | 11.94 |
-| ss_hot | 4 | 0.0284, 0.0142 | 8.35, 9.11 | -0.37, -0.42 | 2.88, 2.89 | 0.43 | 114 | 17.6 | 8.86 |
-| ss_cold | 4 | 0.0410, 0.0270 | 14.62, 16.04 | -0.16, 0.25 | 8.18, 8.19 | 0.49 | 117 | 16.5 | 5.93 |
-| ff_cold | 6 | 0.0206, 0.0120 | 24.75, 14.44 | 2.53, 0.37 | 6.53, 3.81 | 0.06 | 347 | 8.4 | 21.50 |
+| tt | 4 | 0.0323, 0.0210 | 19.49, 18.25 | -0.43, -0.15 | 6.96, 5.46 | 0.20 | 238 | 13.5 | 11.94 |
+| ss_hot | 4 | 0.0284, 0.0142 | 8.35, 9.11 | -0.37, -0.42 | 3.23, 2.89 | 0.43 | 114 | 17.6 | 8.86 |
+| ss_cold | 4 | 0.0410, 0.0270 | 14.62, 16.04 | -0.16, 0.25 | 9.18, 8.19 | 0.49 | 117 | 16.5 | 5.93 |
+| ff_cold | 6 | 0.0206, 0.0120 | 24.75, 14.44 | 2.53, 0.37 | 7.00, 3.81 | 0.06 | 347 | 8.4 | 21.50 |
 
 The synthesised Pi has a computed loss of 1.995 dB (`make pi`), its first two steps from best - 3 are at least 0.0153 and 0.0083 dB with the MIMs at 0.85, 1.0 and 1.17 of nominal, and its S21 peak lies at code 4 or 5 (pytest).
 
@@ -170,7 +173,7 @@ The synthesised Pi has a computed loss of 1.995 dB (`make pi`), its first two st
 
 The core's contact-stripe metal, the decoupling block, the damped output tap, L_d at 10.1 nH and L_s at 0.95 nH (with the Pi synthesised again for 67.5 ohm) moved the figures at 1.8 GHz as follows (core C):
 
-| Corner | S21 (dB), f008eb1 | S21 (dB), cedbccf | NF (dB), f008eb1 | NF (dB), cedbccf | S21 peak (GHz), f008eb1 | S21 peak (GHz), cedbccf |
+| Corner | S21 (dB), f008eb1 | S21 (dB), 5f10bae | NF (dB), f008eb1 | NF (dB), 5f10bae | S21 peak (GHz), f008eb1 | S21 peak (GHz), 5f10bae |
 |---|---|---|---|---|---|---|
 | tt | 12.90 | 12.61 | 3.30 | 3.20 | 1.70 | 1.82 |
 | ss_hot | 11.53 | 11.53 | 5.10 | 4.91 | 1.65 | 1.76 |
@@ -181,24 +184,24 @@ The peaks of run f008eb1 were read from its frequency plot at 50 MHz steps. S21 
 
 ### CI run time
 
-Run CI cedbccf took 20.7 minutes on this machine's 8 cores. The sign-off of the whole circuit took 15.7 minutes for its rows and 4.3 minutes for its faults, and the drawn blocks and the RF rows with wire resistance (at most 88 s a run) ran beside it. The longest single run of each bench in that run:
+Run CI 5f10bae took 20.9 minutes on this machine's 8 cores. The sign-off of the whole circuit took 15.6 minutes for its rows and 4.5 minutes for its faults, and the drawn blocks and the RF rows with wire resistance (at most 78 s a run) ran beside it. The longest single run of each bench in that run:
 
 | Bench | Longest run | Where | Time-out | Within a third |
 |---|---|---|---|---|
-| function | 185 s | ff_cold | 20 min | yes (400 s) |
-| twotone | 160 s | ff_cold | 30 min | yes |
-| model | 151 s | ff_cold | 20 min | yes (400 s) |
-| comparator | 128 s | tt, sample 14 | 30 min | yes |
-| compression | 116 s | ff_cold | 30 min | yes |
-| flow | 96 s | | 30 min | yes |
-| logic | 31 s | | 30 min | yes |
-| sparam | 13 s | ff_cold | 30 min | yes |
-| startup | 11 s | ss_hot | 30 min | yes |
-| noise | 10 s | tt | 30 min | yes |
-| stability | 7 s | ff_cold | 30 min | yes |
-| package | 5 s | ff_cold | 30 min | yes |
+| model | 182 s | ff_cold | 20 min | yes (400 s) |
+| twotone | 173 s | tt | 30 min | yes |
+| function | 158 s | ff_cold | 20 min | yes (400 s) |
+| comparator | 130 s | tt, sample 14 | 30 min | yes |
+| compression | 113 s | tt | 30 min | yes |
+| flow | 103 s | | 30 min | yes |
+| logic | 29 s | | 30 min | yes |
+| sparam | 15 s | ff_cold | 30 min | yes |
+| noise | 12 s | tt | 30 min | yes |
+| startup | 10 s | tt | 30 min | yes |
+| stability | 8 s | ff_cold | 30 min | yes |
+| package | 5 s | ss_hot | 30 min | yes |
 
-Each time runs from the creation of the run's folder to its last file. The planted fault with the crossed detector coupling runs the model bench at every corner and took 254 s. Run CI 985917c had taken 41.7 minutes, with the calibration transient at 610 s, because the whole circuit evaluated every finger of the bank, the bias and the decoupling block (failure note on whole-circuit run time). Their merged extractions cut every whole-circuit bench by a factor of two to three and moved no row's worst figure by more than its last printed digit, except the calibration bench's held and null-run differences (table above).
+Each time runs from the creation of the run's folder to its last file. The planted fault with the crossed detector coupling runs the model bench at every corner and took 267 s. Run CI 985917c had taken 41.7 minutes, with the calibration transient at 610 s, because the whole circuit evaluated every finger of the bank, the bias and the decoupling block (failure note on whole-circuit run time). Their merged extractions cut every whole-circuit bench by a factor of two to three (run CI cedbccf, 20.7 minutes) and moved no row's worst figure by more than its last printed digit, except the calibration bench's held and null-run differences. The model bench's antenna runs and the new logic added about 30 s to its longest run.
 
 
 ## Behavioural model
