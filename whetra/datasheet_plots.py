@@ -290,7 +290,10 @@ def antenna_figure(results, sources):
     right.set(xlabel="antenna reflection phase (deg)", ylabel="gain recovered against code 8 (dB)")
     for axes in (left, right):
         axes.set_xticks(range(0, 360, 45))
-    left.legend(fontsize=6, ncol=2)
+    # headroom above the curves for the legend
+    bottom, top = left.get_ylim()
+    left.set_ylim(bottom, top + 0.45 * (top - bottom))
+    left.legend(fontsize=6, ncol=2, loc="upper center")
     right.legend(fontsize=7)
     return png_bytes(figure, sources)
 
