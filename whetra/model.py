@@ -364,9 +364,9 @@ def decision_spice(laws, taus, vdd, offset, noise_points):
     return "\n".join(lines) + "\n"
 
 
-def check_deck(temp, vdd):
-    """Model figures over the 16 codes at one temperature."""
-    return f"""* Whetra model figures over the bank codes
+def model_deck_head(title, temp, vdd):
+    """Title, model files, temperature and held controls of a model-only deck."""
+    return f"""* Whetra model figures {title}
 .include model_table.spice
 .include decision_quiet.spice
 .temp {temp:g}
@@ -377,7 +377,12 @@ vb3 b3 0 0
 voos oos 0 {vdd:g}
 vta track_a 0 {vdd:g}
 vtb track_b 0 {vdd:g}
-xmodel b3 b2 b1 b0 oos track_a track_b noise cmp det hold_a hold_b s21 tank 0 whetra_model
+"""
+
+
+def check_deck(temp, vdd):
+    """Model figures over the 16 codes at one temperature."""
+    return model_deck_head("over the bank codes", temp, vdd) + f"""xmodel b3 b2 b1 b0 oos track_a track_b noise cmp det hold_a hold_b s21 tank 0 whetra_model
 .control
 set num_threads=1
 pre_osdi whetra.osdi
@@ -413,18 +418,7 @@ def antenna_check_deck(temp, vdd, magnitude, phases=ANTENNA_PHASES):
                   f"  let tank = v(tank{index})",
                   f"  echo model antenna code $&code phase {phase:g} gt $&gt tank $&tank"]
     nl = "\n"
-    return f"""* Whetra model figures from a mismatched antenna over the bank codes
-.include model_table.spice
-.include decision_quiet.spice
-.temp {temp:g}
-vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 0
-vb3 b3 0 0
-voos oos 0 {vdd:g}
-vta track_a 0 {vdd:g}
-vtb track_b 0 {vdd:g}
-{nl.join(instances)}
+    return model_deck_head("from a mismatched antenna over the bank codes", temp, vdd) + f"""{nl.join(instances)}
 .control
 set num_threads=1
 pre_osdi whetra.osdi
