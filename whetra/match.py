@@ -260,12 +260,7 @@ def antenna_impedance(vswr, phase_deg, r_ref=50.0):
     r_ref = _check_positive("r_ref", r_ref)
     if vswr < 1:
         raise MatchError(f"vswr must be at least 1, got {vswr!r}")
-    try:
-        phase = float(phase_deg)
-    except (TypeError, ValueError):
-        raise MatchError(f"phase is not a number: {phase_deg!r}") from None
-    if not math.isfinite(phase):
-        raise MatchError(f"phase must be finite, got {phase_deg!r}")
+    phase = _finite("phase", phase_deg)
     gamma = (vswr - 1) / (vswr + 1) * complex(math.cos(math.radians(phase)),
                                               math.sin(math.radians(phase)))
     return r_ref * (1 + gamma) / (1 - gamma)

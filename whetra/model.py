@@ -380,46 +380,11 @@ vtb track_b 0 {vdd:g}
 """
 
 
-def check_deck(temp, vdd):
-    """Model figures over the 16 codes at one temperature."""
-    return model_deck_head("over the bank codes", temp, vdd) + f"""xmodel b3 b2 b1 b0 oos track_a track_b noise cmp det hold_a hold_b s21 tank 0 whetra_model
-.control
-set num_threads=1
-pre_osdi whetra.osdi
-let code = 0
-while code < 16
-  alter vb0 dc = {vdd:g}*(code - 2*floor(code/2))
-  alter vb1 dc = {vdd:g}*(floor(code/2) - 2*floor(code/4))
-  alter vb2 dc = {vdd:g}*(floor(code/4) - 2*floor(code/8))
-  alter vb3 dc = {vdd:g}*floor(code/8)
-  op
-  let s21 = v(s21)
-  let s11 = v(xmodel.s11)
-  let nf = v(xmodel.nf)
-  let tank = v(tank)
-  echo model code $&code s21 $&s21 s11 $&s11 nf $&nf tank $&tank
-  destroy
-  let code = code + 1
-end
-.endc
-.end
-"""
-
-
-def antenna_check_deck(temp, vdd, magnitude, phases=ANTENNA_PHASES):
-    """Model GT and tank over the 16 codes, one model instance per antenna phase."""
-    instances = []
-    reads = []
-    for index, phase in enumerate(phases):
-        instances.append(f"xantenna{index} b3 b2 b1 b0 oos track_a track_b noise cmp{index} det{index} "
-                         f"hold_a{index} hold_b{index} s21_{index} tank{index} 0 whetra_model "
-                         f"antenna_magnitude={magnitude:.9g} antenna_phase={phase:g}")
-        reads += [f"  let gt = v(xantenna{index}.gt)",
-                  f"  let tank = v(tank{index})",
-                  f"  echo model antenna code $&code phase {phase:g} gt $&gt tank $&tank"]
+def model_deck_loop(vdd, reads):
+    """Control block that steps the bank inputs over the 16 codes and runs
+    the reads at each code's operating point."""
     nl = "\n"
-    return model_deck_head("from a mismatched antenna over the bank codes", temp, vdd) + f"""{nl.join(instances)}
-.control
+    return f""".control
 set num_threads=1
 pre_osdi whetra.osdi
 let code = 0
@@ -436,6 +401,34 @@ end
 .endc
 .end
 """
+
+
+def check_deck(temp, vdd):
+    """Model figures over the 16 codes at one temperature."""
+    instance = ("xmodel b3 b2 b1 b0 oos track_a track_b noise cmp det hold_a hold_b s21 tank 0 "
+                "whetra_model\n")
+    reads = ["  let s21 = v(s21)",
+             "  let s11 = v(xmodel.s11)",
+             "  let nf = v(xmodel.nf)",
+             "  let tank = v(tank)",
+             "  echo model code $&code s21 $&s21 s11 $&s11 nf $&nf tank $&tank"]
+    return model_deck_head("over the bank codes", temp, vdd) + instance + model_deck_loop(vdd, reads)
+
+
+def antenna_check_deck(temp, vdd, magnitude, phases=ANTENNA_PHASES):
+    """Model GT and tank over the 16 codes, one model instance per antenna phase."""
+    instances = []
+    reads = []
+    for index, phase in enumerate(phases):
+        instances.append(f"xantenna{index} b3 b2 b1 b0 oos track_a track_b noise cmp{index} det{index} "
+                         f"hold_a{index} hold_b{index} s21_{index} tank{index} 0 whetra_model "
+                         f"antenna_magnitude={magnitude:.9g} antenna_phase={phase:g}")
+        reads += [f"  let gt = v(xantenna{index}.gt)",
+                  f"  let tank = v(tank{index})",
+                  f"  echo model antenna code $&code phase {phase:g} gt $&gt tank $&tank"]
+    nl = "\n"
+    return model_deck_head("from a mismatched antenna over the bank codes", temp, vdd) + f"""{nl.join(instances)}
+""" + model_deck_loop(vdd, reads)
 
 
 # CALIBRATION TRACE
