@@ -163,6 +163,11 @@ The plan's next steps (the amplifier in its package, the calibration against a m
      - medium
      - A probe that follows a lost compare tracks four cycles, and the search stops after nine compares, so ``done`` comes by cycle 30. From code 8 the reverse probe to code 7 now holds 18 to 21 mV above code 8, and the search ends within one code of the best code at every corner (calibration records note).
      - RTL testbench cases for the reverse probe and the longest searches; the logic bench; ``make calibrate-mid`` at every corner
+   * - 6
+     - Supply power (11.94 mW) is the core's capacitance extraction. With its wire resistance the mirror diode returns through the core's vss wiring and the LNA draws more.
+     - low
+     - The datasheet and README say so.
+     - no run with wire resistance
 
 Calibration budgets at every corner
 -----------------------------------

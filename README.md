@@ -106,7 +106,7 @@ The whole circuit is simulated with the drawn blocks from their extraction: the 
 | Noise figure, coils included | at most 7 dB | 4.91 dB | ss_hot | core C | CI 5f10bae, noise | met |
 | Noise figure, coils included | at most 7 dB | 5.50 dB | ss_hot | core RC | CI 5f10bae, rf-rc noise | met |
 | Input P1dB | at least -22 dBm | -19.1 dBm | ff_cold | core C | CI 5f10bae, compression | met |
-| Supply power, calibration running | at most 16 mW | 11.94 mW | tt | core C | CI 5f10bae, function | met |
+| Supply power, calibration running (core's capacitance extraction, see below) | at most 16 mW | 11.94 mW | tt | core C | CI 5f10bae, function | met |
 | Second move from best - 3, typical | at most 8 cycles | 7 | tt | core C | CI 5f10bae, function | met |
 | Second move from best - 3, every corner | at most 8 cycles | 7 | every corner | core C | CI 5f10bae, function | met |
 | Bias start-up, 1 us and 100 us ramps | at most 5 us | 0.582 us | ss_cold | core C | CI 5f10bae, startup | met |
@@ -148,7 +148,7 @@ The whole circuit is simulated with the drawn blocks from their extraction: the 
 | Calibration from code 8, VSWR 2:1 antenna at 225 and 270 degrees | 0.5 dB, 32 cycles | 0 dB, 30 cycles | tt, ss_hot | core C | antenna (00ddd6e) | met, end code equal to the best code |
 | Calibration budgets at the four crossings (project rows) | as above | noise ratios 1.39, 1.31 and chain margin 74 mV; second move ratio 1.54 and chain margin 62 mV | x_ss_passives_low; x_ff_hot | core C | crossings (8c32f99) | unmet, pending |
 
-"Core C" is the core's capacitance extraction (with the drawn bank, bias and decoupling), "core RC" the same with the core's wire resistance. The package rows put 1 nH and 0.1 ohm on each supply pin (README, Pins and package). The best code is 3 to 5 with the core's resistance and 4 to 6 without, and 1 to 6 in the package. The drawn blocks' own rows, each on its extracted netlist alone (run CI 5f10bae):
+"Core C" is the core's capacitance extraction (with the drawn bank, bias and decoupling), "core RC" the same with the core's wire resistance. The supply power is given for core C only. With the core's wire resistance the LNA current is higher, because the LNA's mirror diode returns through the core's vss wiring while M1's source returns on its own pin, so the drawn core draws more than 11.94 mW; no run gives that figure. The package rows put 1 nH and 0.1 ohm on each supply pin (README, Pins and package). The best code is 3 to 5 with the core's resistance and 4 to 6 without, and 1 to 6 in the package. The drawn blocks' own rows, each on its extracted netlist alone (run CI 5f10bae):
 
 | Block | Row | Limit | tt | ss_hot | ff_cold | Area |
 |---|---|---|---|---|---|---|

@@ -60,7 +60,7 @@ Corners: tt (1.80 V, 27 C), ss_hot (ss, resistors and capacitors high, 1.62 V, 1
 | Noise figure, coils included (dB) | at most 7 | 3.20 | 4.91 | 3.22 | 2.06 | extracted |
 | Noise figure, coils included (dB) | at most 7 | 3.83 | 5.50 | 3.77 | 2.64 | extracted, RC |
 | Input P1dB (dBm) | at least -22 | -16.7 | -14.9 | -13.4 | -19.1 | extracted |
-| Supply power, calibration running (mW) | at most 16 at tt | 11.94 | | | | extracted |
+| Supply power, calibration running, core's capacitance extraction (mW) | at most 16 at tt | 11.94 | | | | extracted |
 | Second move from three codes below the best (cycle) | at most 8 | 7 | 7 | 7 | 7 | extracted |
 | Bias start-up, 1 us and 100 us ramps (us) | at most 5 | 0.142 | 0.259 | 0.582 | -0.015 | extracted |
 | Decision-chain offset, 3 sigma of 30 samples (mV) | within 2 | -1.13 to +1.19 | | | | extracted |
@@ -72,6 +72,8 @@ Corners: tt (1.80 V, 27 C), ss_hot (ss, resistors and capacitors high, 1.62 V, 1
 | Least Rollett factor, 0.1 to 6 GHz (stretch) | above 1 | 4.90 | 8.20 | 8.39 | 2.85 | extracted |
 | Least Rollett factor, 0.1 to 6 GHz | above 1 | 4.69 | 7.20 | 7.43 | 3.02 | extracted, RC |
 | Start-up at -40 and 125 C (stretch, us) | at most 5 | 0.230, 0.021 | 0.582, 0.259 | 0.582, 0.259 | -0.015, -0.139 | extracted |
+
+The supply power is that of the core's capacitance extraction. With the core's wire resistance the LNA current is higher, because the LNA's mirror diode returns through the core's vss wiring while M1's source returns on its own pin, so the drawn core draws more than this figure. No run gives the supply power with the core's wire resistance.
 
 A negative start-up time means that the bias reached a quarter of its typical current before the supply reached 95% of its final value, which happens on the 100 us ramp. The IIP3 bench gives no intercept at ss_hot, where the third-order products do not rise at 3 dB per dB over its tone levels, so that stretch row is open.
 
